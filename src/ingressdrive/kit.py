@@ -6,9 +6,12 @@ same files that signoff includes: parsing the whole .lib takes seconds a run, th
 includes well under one.
 """
 
+import math
 import os
 import re
 from pathlib import Path
+
+from . import ngspice
 
 NFET_LV = "sky130_fd_pr__nfet_01v8"
 PFET_LV = "sky130_fd_pr__pfet_01v8"
@@ -61,3 +64,69 @@ def model_lines(process, mismatch=False):
     if process not in PROCESSES:
         raise KitError(f"process {process!r} is none of {', '.join(PROCESSES)}")
     return list(_section(combined_library(), process + ("_mm" if mismatch else "")))
+
+
+# The probe of the corner-order test: one device of each thick-oxide polarity, W 2 um,
+# L 0.5 um, |Vgs| = |Vds| = 3.3 V, body on source, 27 C.
+HV_PROBE = {"w": 2.0, "l": 0.5, "v": 3.3, "temp": 27}
+
+
+def hv_probe_deck(process):
+    """The deck that prints the saturation currents (uA) of the g5v0d10v5 devices at a process corner."""
+    w, l, v, temp = (HV_PROBE[key] for key in ("w", "l", "v", "temp"))
+    return "\n".join([
+        f"* ingressdrive.kit: saturation currents of the g5v0d10v5 devices, {process}",
+        *model_lines(process),
+        f".temp {temp}",
+        f"vdn dn 0 {v}",
+        f"xn dn dn 0 0 {NFET_HV} w={w} l={l}",
+        f"vsp sp 0 {v}",
+        f"xp 0 0 sp sp {PFET_HV} w={w} l={l}",
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let idn_ua = -i(vdn) * 1e6",
+        "let idp_ua = -i(vsp) * 1e6",
+        "print idn_ua idp_ua",
+        ".endc",
+        ".end",
+    ]) + "\n"
+
+
+def _current(values, name, process):
+    if name not in values:
+        raise KitError(f"the {process} probe printed no {name}")
+    try:
+        value = float(values[name])
+    except ValueError:
+        raise KitError(f"the {process} probe printed {name} = {values[name]!r}, not a number") from None
+    if not math.isfinite(value) or value <= 0:
+        raise KitError(f"the {process} probe printed {name} = {values[name]!r}, not a positive current")
+    return value
+
+
+def hv_currents(process, folder=None):
+    """{"nfet": uA, "pfet": uA}: saturation drain current magnitudes of nfet_g5v0d10v5 and
+    pfet_g5v0d10v5 (HV_PROBE sizes and bias) at a process corner, by one batch ngspice run."""
+    try:
+        output = ngspice.run(hv_probe_deck(process), folder)
+    except ngspice.NgspiceError as error:
+        raise KitError(f"the {process} probe failed: {error}") from None
+    values = ngspice.figures(output)
+    return {"nfet": _current(values, "idn_ua", process), "pfet": _current(values, "idp_ua", process)}
+
+
+def slow_n_fast_p(currents=None):
+    """The process section whose g5v0d10v5 NMOS is slower and PMOS faster than at tt, by measured
+    current, never by label. currents: {process: hv_currents(process)}; measured at every
+    process when None. Exactly one section must qualify."""
+    if currents is None:
+        currents = {process: hv_currents(process) for process in PROCESSES}
+    if "tt" not in currents:
+        raise KitError("slow_n_fast_p needs the tt currents to compare with")
+    typical = currents["tt"]
+    found = [process for process, measured in currents.items()
+             if measured["nfet"] < typical["nfet"] and measured["pfet"] > typical["pfet"]]
+    if len(found) != 1:
+        raise KitError(f"{len(found)} sections are slow-N/fast-P ({', '.join(found) or 'none'}): {currents}")
+    return found[0]

@@ -1,0 +1,117 @@
+"""Runs one of the project's bench decks at one PVT point with ngspice, and reads its figures.
+
+A run is built the way signoff builds its runs (ingressdrive: architecture, section 4): the
+kit's model lines for the process and the temperature first, then the cells (the schematic
+under test and the sky130_fd_sc_hd cells the bench instantiates, copied out of the kit's
+library into the run folder), then the bench, then the point's .param lines AFTER the bench,
+since ngspice keeps the last .param and a default left in a bench would otherwise win
+silently. Each run folder has its own .spiceinit (one thread); ingressdrive.ngspice runs it.
+
+The bench prints its figures as "name = number" lines. Any ngspice error fails the run,
+except a failed measure whose name the caller lists in may_fail (as a bench's may_fail in
+the signoff configuration); a wanted figure that is missing, printed twice or not a finite
+number fails it too.
+"""
+
+import math
+import re
+from pathlib import Path
+
+from . import kit, ngspice
+
+# ngspice.SPICEINIT (the kit's init, one thread) and ten digits in printed figures, as signoff prints them
+SPICEINIT = (*ngspice.SPICEINIT, "set numdgt=10")
+HD_PREFIX = "sky130_fd_sc_hd__"
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+class BenchError(RuntimeError):
+    """A run that failed, or whose printed figures can't be read."""
+
+
+def parse_figures(text, wanted=()):
+    """{name: value} of every 'name = value' line (one token after '='), and each wanted name checked.
+
+    A figure line whose value is no finite number raises, as does a wanted name that is missing or
+    printed more than once. Lines with more after the value (a .meas with from= and to=) are not figures.
+    """
+    found, counts = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = _FIGURE.match(line)
+        if not match:
+            continue
+        name, value = match[1], match[2]
+        try:
+            figure = float(value)
+        except ValueError:
+            raise BenchError(f"line {number}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(figure):
+            raise BenchError(f"line {number}: {name} = {value} is not a finite number")
+        found[name] = figure
+        counts[name] = counts.get(name, 0) + 1
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise BenchError(f"no line 'NAME = number' for {', '.join(missing)}")
+    twice = [name for name in wanted if counts[name] > 1]
+    if twice:
+        raise BenchError(f"printed more than once: {', '.join(twice)}")
+    return {name: found[name] for name in wanted} if wanted else found
+
+
+def hd_library():
+    return kit.pdk_root() / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+
+def hd_cells(text, library_text=None):
+    """The .subckt blocks of the sky130_fd_sc_hd cells that text instantiates, and those they instantiate."""
+    library_text = library_text if library_text is not None else hd_library().read_text()
+    blocks = {match[1]: match[0] for match in
+              re.finditer(rf"^\.subckt ({HD_PREFIX}\w+)\b.*?^\.ends\b.*?$", library_text, re.S | re.M | re.I)}
+    wanted = []
+
+    def need(source):
+        for line in source.splitlines():
+            if line.lstrip().lower().startswith(("x", "+")):
+                for name in re.findall(rf"\b({HD_PREFIX}\w+)\b", line):
+                    if name not in wanted:
+                        if name not in blocks:
+                            raise BenchError(f"{name} is not in the kit's sky130_fd_sc_hd library")
+                        wanted.append(name)
+                        need(blocks[name])
+
+    need(text)
+    return "\n".join(blocks[name] for name in wanted)
+
+
+def deck(bench_text, process, temp, params, title="run"):
+    """The text of one run: models and temperature, cells, the bench (its title line and .end dropped),
+    then the point's .param lines."""
+    lines = bench_text.splitlines()
+    if not lines:
+        raise BenchError("the bench is empty")
+    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    return "\n".join([f"* {title}: {process}, {temp} C, " + ", ".join(f"{k}={v}" for k, v in params.items()),
+                      *kit.model_lines(process), f".temp {temp}", ".include cells.spice", *body,
+                      *(f".param {name}={value}" for name, value in params.items()), ".end", ""])
+
+
+def run(bench_path, netlists, process, temp, params, folder, wanted=(), may_fail=()):
+    """Runs the bench deck at (process, temp, params) on the given cell netlists in folder, and returns
+    its figures (the wanted ones, or all). params holds vdd and the bench's parameters (vddh, cload)."""
+    bench_path = Path(bench_path)
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    bench_text = bench_path.read_text()
+    cells = [Path(path).read_text() for path in netlists]
+    (folder / "cells.spice").write_text("\n".join([*cells, hd_cells(bench_text)]) + "\n")
+    allow = [rf"^\s*Error: measure\s+{re.escape(name)}\s" for name in may_fail]
+    try:
+        output = ngspice.run(deck(bench_text, process, temp, params, title=bench_path.name), folder, "run.sp",
+                             init=SPICEINIT, allow=allow)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
+    (folder / "run.log").write_text(output)
+    try:
+        return parse_figures(output, wanted)
+    except BenchError as error:
+        raise BenchError(f"{error}; see {folder / 'run.log'}") from None

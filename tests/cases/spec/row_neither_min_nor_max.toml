@@ -1,0 +1,18 @@
+kind = "analog"
+kit = "sky130"
+
+[[corner]]
+name = "tt"
+process = "tt"
+vdd = 1.8
+temp = 27
+
+[[spec]]
+name = "tplh"
+figure = "delay.tplh_ns"
+max = 5
+
+[[spec]]
+name = "unit_only"
+figure = "delay.tphl_ns"
+unit = "ns"

@@ -1,0 +1,83 @@
+"""The central cell's benches, run on its schematic by the project's own run builder (ingressdrive.bench),
+and that builder's reading of printed figures.
+
+Second opinion on the power bench (ingressdrive: architecture, section 6): at tt, 27 C, VDDL 1.8 V,
+VDDH 3.3 V the average VDDH current toggling at 2 MHz lies between 1.0 and 1.6 times cload x VDDH x f,
+which a factor of 2 or an average over half a period would leave. Design review of the plan, round 1,
+finding 6: the point's .param lines come after the bench's defaults, so the figure follows VDDH.
+"""
+
+from pathlib import Path
+
+import pytest
+
+from ingressdrive import bench, circuit, netlist
+
+ROOT = Path(__file__).resolve().parents[1]
+POWER = ROOT / "benches/ls18to33/power.sp"
+DELAY = ROOT / "benches/ls18to33/delay.sp"
+SCHEMATIC = ROOT / "views/ls18to33_c1p2/ls18to33_c1p2.spice"
+POWER_FIGURES = ["iavg_ua", "idle_high_na", "idle_low_na"]
+
+CLOAD_F = 1.2e-12
+F_HZ = 2e6
+
+
+def power_at(folder, vddh, vdd=1.8):
+    return bench.run(POWER, [SCHEMATIC], "tt", 27, {"vdd": vdd, "vddh": vddh, "cload": "1.2p"}, folder,
+                     wanted=POWER_FIGURES)
+
+
+def test_power_average_against_cload_vddh_f(tmp_path):
+    figures = power_at(tmp_path, 3.3)
+    cvf_ua = CLOAD_F * 3.3 * F_HZ * 1e6  # 1.2 pF x 3.3 V x 2 MHz = 7.92 uA
+    assert cvf_ua == pytest.approx(7.92)
+    ratio = figures["iavg_ua"] / cvf_ua
+    assert 1.0 <= ratio <= 1.6, f"iavg_ua {figures['iavg_ua']} uA is {ratio:.3f} x cload x VDDH x f"
+
+
+def test_power_average_follows_vddh(tmp_path):
+    low = power_at(tmp_path / "vddh_3.0", 3.0)["iavg_ua"]
+    high = power_at(tmp_path / "vddh_3.6", 3.6)["iavg_ua"]
+    # cload x VDDH x f alone grows by 3.6 / 3.0 = 1.2 times
+    assert high > 1.1 * low, f"iavg_ua {low} uA at VDDH 3.0 V, {high} uA at 3.6 V"
+
+
+def test_missed_edge_is_a_figure_not_an_error(tmp_path):
+    # at the contention point (fs, -40 C, VDDL 1.62 V, VDDH 3.6 V) a latch pull-down of 2 x 0.7 um cannot flip
+    # the latch: the delay bench prints the half period as a lower bound and functional = 0, and its failed
+    # measures are allowed
+    sizes = circuit.read_sizes(ROOT / "designs/ls18to33/sizes.json")
+    sizes["latch"]["n"].update(w=0.7, nf=2)
+    weak = netlist.write(circuit.ls18to33(sizes), tmp_path / "weak.spice")
+    point = {"vdd": 1.62, "vddh": 3.6, "cload": "1.2p"}
+    figures = bench.run(DELAY, [weak], "fs", -40, point, tmp_path / "run",
+                        wanted=["tplh_ns", "tphl_ns", "skew_ns", "functional"], may_fail=["tout", "t10", "t90"])
+    assert figures == {"tplh_ns": 10, "tphl_ns": 10, "skew_ns": 10, "functional": 0}
+    with pytest.raises(bench.BenchError, match="measure"):
+        bench.run(DELAY, [weak], "fs", -40, point, tmp_path / "strict",
+                  wanted=["tplh_ns"])
+
+
+def test_figures_read():
+    text = "iavg_ua = 9.1211900000e+00\nivdd_avg =  -9.12e-06 from=  5.5e-07 to=  1.55e-06\nidle_low_na = 6.3e-02\n"
+    assert bench.parse_figures(text, ["iavg_ua", "idle_low_na"]) == {"iavg_ua": 9.12119, "idle_low_na": 0.063}
+
+
+@pytest.mark.parametrize("text, says", [
+    ("iavg_ua = 9.1x\n", "not a number"),
+    ("iavg_ua = nan\n", "not a finite number"),
+    ("idle_low_na = 1\n", "iavg_ua"),
+    ("", "iavg_ua"),
+    ("iavg_ua = 9\niavg_ua = 10\n", "more than once"),
+])
+def test_figures_missing_or_garbled_fail(text, says):
+    with pytest.raises(bench.BenchError, match=says):
+        bench.parse_figures(text, ["iavg_ua"])
+
+
+def test_failed_run_fails(tmp_path):
+    broken = tmp_path / "broken.sp"
+    broken.write_text("broken bench\nXDUT a b c d e no_such_cell\n.control\ntran 1n 10n\nprint x_ns\n.endc\n.end\n")
+    with pytest.raises(bench.BenchError):
+        bench.run(broken, [SCHEMATIC], "tt", 27, {"vdd": 1.8}, tmp_path / "run", wanted=["x_ns"])
