@@ -81,3 +81,17 @@ def test_failed_run_fails(tmp_path):
     broken.write_text("broken bench\nXDUT a b c d e no_such_cell\n.control\ntran 1n 10n\nprint x_ns\n.endc\n.end\n")
     with pytest.raises(bench.BenchError):
         bench.run(broken, [SCHEMATIC], "tt", 27, {"vdd": 1.8}, tmp_path / "run", wanted=["x_ns"])
+
+
+FAST = ROOT / "benches/ls18to33/fast.sp"
+
+
+def test_fast_bench_full_swing_and_a_slow_output(tmp_path):
+    # at 1.2 pF OUT reaches both rails within each 10 ns half period (rise and fall about 1 ns);
+    # at 30 pF it cannot: the figures drop well below 90% and the rise (the weaker PMOS per um) lower
+    point = {"vdd": 1.8, "vddh": 3.3, "cload": "1.2p"}
+    full = bench.run(FAST, [SCHEMATIC], "tt", 27, point, tmp_path / "full", wanted=["rise_reach_pct", "fall_reach_pct"])
+    assert full["rise_reach_pct"] > 99 and full["fall_reach_pct"] > 99
+    slow = bench.run(FAST, [SCHEMATIC], "tt", 27, point | {"cload": "30p"}, tmp_path / "slow",
+                     wanted=["rise_reach_pct", "fall_reach_pct"])
+    assert slow["rise_reach_pct"] < 90 and slow["fall_reach_pct"] < 90

@@ -20,8 +20,10 @@ CL out 0 {cload}
 .control
 save v(in) v(out)
 * tolerances and the 100 ps maximum step: delays and transitions within 1.5 ps of a 1 ps-step
-* run at fs, -40 C, 1.62 V, 3.6 V (0.3 s a run on the schematic)
-option reltol=1e-4 trtol=1
+* run at fs, -40 C, 1.62 V, 3.6 V (0.3 s a run on the schematic). KLU factors the extracted
+* netlist's matrix (about 1,300 nodes) in less than half the time of the default solver, with
+* the same figures to the printed digit (0.7 s a run on the extracted netlist, against 1.1 s)
+option reltol=1e-4 trtol=1 klu
 tran 50p 42n 0 100p
 let hp = 10e-9
 let tend = 42e-9

@@ -1,0 +1,66 @@
+"""The central cell's device list and netlist, built from a sizes file."""
+
+import copy
+import json
+
+import pytest
+
+from ingressdrive import circuit, kit, netlist
+
+SIZES = circuit.read_sizes("designs/ls18to33/sizes.json")
+
+
+def test_ports_groups_and_chain_parity():
+    cell = circuit.ls18to33(SIZES)
+    assert cell.ports == ["IN", "OUT", "VDDL", "VDDH", "VSS"]
+    assert set(cell.groups()) == {"input_n", "input_p", "latch_n", "latch_p", "chain_n", "chain_p"}
+    # the chain hangs on X with three inverting stages: OUT = not X, and X falls when IN rises
+    assert cell.device("MN1").g == "IN" and cell.device("MN1").d == "X"
+    assert [cell.device(f"MNC{k}").g for k in (1, 2, 3)] == ["X", "S1", "S2"]
+    assert cell.device("MPC3").d == "OUT" and cell.device("MPC3").total_w == 32
+    assert all(d.thick for d in cell.devices if d.group.startswith(("latch", "chain")))
+    assert not any(d.thick for d in cell.devices if d.group.startswith("input"))
+
+
+def test_netlist_writes_finger_width_and_count():
+    text = netlist.subckt(circuit.ls18to33(SIZES))
+    assert ".subckt ls18to33_c1p2 IN OUT VDDL VDDH VSS" in text
+    assert "XMN1 X IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=2" in text
+    assert "XMPC3 OUT S2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=8" in text
+
+
+def test_a_chain_out_of_phase_is_refused():
+    sizes = copy.deepcopy(SIZES)
+    sizes["chain"]["from"] = "Y"
+    with pytest.raises(circuit.SizesError, match="out of phase"):
+        circuit.ls18to33(sizes)
+
+
+def test_sizes_just_below_the_kits_minimum_are_refused():
+    w_min, l_min = kit.min_size(True)
+    sizes = copy.deepcopy(SIZES)
+    sizes["latch"]["n"].update(w=w_min, l=l_min)
+    circuit.ls18to33(sizes)  # at the minimum: accepted
+    sizes["latch"]["n"]["l"] = l_min - 0.005
+    with pytest.raises(circuit.SizesError, match="latch.n"):
+        circuit.ls18to33(sizes)
+    sizes = copy.deepcopy(SIZES)
+    sizes["chain"]["stages"][1]["p"]["w"] = w_min - 0.005
+    with pytest.raises(circuit.SizesError, match="chain.stages.1.p"):
+        circuit.ls18to33(sizes)
+
+
+def test_missing_entry_and_garbled_or_absent_file_fail(tmp_path):
+    sizes = copy.deepcopy(SIZES)
+    del sizes["input"]["p"]
+    with pytest.raises(circuit.SizesError, match="input.p is missing"):
+        circuit.ls18to33(sizes)
+    sizes = copy.deepcopy(SIZES)
+    sizes["latch"]["p"]["w"] = "wide"
+    with pytest.raises(circuit.SizesError, match="latch.p needs numbers"):
+        circuit.ls18to33(sizes)
+    (tmp_path / "bad.json").write_text(json.dumps(SIZES)[:-5])
+    with pytest.raises(circuit.SizesError, match="line 1"):
+        circuit.read_sizes(tmp_path / "bad.json")
+    with pytest.raises(circuit.SizesError, match="can't be read"):
+        circuit.read_sizes(tmp_path / "absent.json")

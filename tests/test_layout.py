@@ -1,0 +1,141 @@
+"""The layout primitives and the central cell, measured in the GDS they write: every group's ring is closed and
+of the right tap type, finger arrays give the W and L asked (gate = poly AND diff), the top cell labels its five
+ports on metal."""
+
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from ingressdrive import circuit
+from ingressdrive.layout import cells, primitives as P, tech
+
+ROOT = Path(__file__).resolve().parents[1]
+HV_N, HV_P = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
+LV_N, LV_P = "sky130_fd_pr__nfet_01v8", "sky130_fd_pr__pfet_01v8"
+
+
+def _device(name, model, d, g, s, w, l, nf):
+    return circuit.Device(name, model, d, g, s, s, w, l, nf, "test")
+
+
+def _written(layout, tmp_path):
+    """layout as read back from the GDS it writes."""
+    path = tmp_path / "t.gds"
+    layout.write(str(path))
+    back = db.Layout()
+    back.read(str(path))
+    return back
+
+
+def _region(layout, cell, spec):
+    return db.Region(cell.begin_shapes_rec(layout.layer(*spec))).merged()
+
+
+def _new():
+    layout = db.Layout()
+    layout.dbu = tech.DBU
+    return layout
+
+
+GROUPS = {
+    "hv nmos pair (P-tap)": ("p", lambda ly: P.device_group(ly, "g", [
+        _device("MN1", HV_N, "X", "IN", "VSS", 2.0, 0.5, 2), _device("MN2", HV_N, "Y", "INB", "VSS", 2.0, 0.5, 2)], True)),
+    "cross-coupled pair (N-tap)": ("n", lambda ly: P.cross_coupled_pair(
+        ly, "g", _device("MP1", HV_P, "X", "Y", "VDDH", 1.0, 0.5, 1), _device("MP2", HV_P, "Y", "X", "VDDH", 1.0, 0.5, 1))),
+    "chain, N half (P-tap)": ("p", lambda ly: P.inverter_chain_half(ly, "g", [
+        _device("MNC1", HV_N, "S1", "X", "VSS", 1.0, 0.5, 1), _device("MNC2", HV_N, "OUT", "S1", "VSS", 4.0, 0.5, 4)])),
+    "chain, P half (N-tap)": ("n", lambda ly: P.inverter_chain_half(ly, "g", [
+        _device("MPC1", HV_P, "S1", "X", "VDDH", 2.0, 0.5, 1), _device("MPC2", HV_P, "OUT", "S1", "VDDH", 4.0, 0.6, 8)],
+        flip=True)),
+    "thin nmos (P-tap)": ("p", lambda ly: P.device_group(ly, "g", [_device("MNI", LV_N, "INB", "IN", "VSS", 1.0, 0.15, 1)], False)),
+    "thin pmos (N-tap)": ("n", lambda ly: P.device_group(ly, "g", [_device("MPI", LV_P, "INB", "IN", "VDDL", 2.0, 0.15, 2)],
+                                                          False, flip=True)),
+}
+
+
+@pytest.mark.parametrize("case", GROUPS)
+def test_each_group_sits_in_a_closed_ring_of_the_right_tap_type(case, tmp_path):
+    kind, build = GROUPS[case]
+    layout = _new()
+    name = build(layout).cell.name
+    layout = _written(layout, tmp_path)
+    cell = layout.cell(name)
+    tap = _region(layout, cell, tech.TAP)
+    ring_polygon = next(tap.each())
+    assert tap.count() == 1 and ring_polygon.holes() == 1  # one ring, closed all round
+    hole = db.Region(db.Polygon(list(ring_polygon.each_point_hole(0))))
+    assert (_region(layout, cell, tech.DIFF) - hole).is_empty()  # every device inside
+    nsdm, psdm, nwell = (_region(layout, cell, spec) for spec in (tech.NSDM, tech.PSDM, tech.NWELL))
+    if kind == "p":
+        assert (tap - psdm).is_empty() and (tap & nsdm).is_empty() and (tap & nwell).is_empty()
+    else:
+        assert (tap - nsdm).is_empty() and (tap & psdm).is_empty() and (tap - nwell).is_empty()
+    outer = tap.bbox()
+    ring = P.RING
+    sides = [db.Box(outer.left + ring, outer.bottom, outer.right - ring, outer.bottom + ring),
+             db.Box(outer.left + ring, outer.top - ring, outer.right - ring, outer.top),
+             db.Box(outer.left, outer.bottom + ring, outer.left + ring, outer.top - ring),
+             db.Box(outer.right - ring, outer.bottom + ring, outer.right, outer.top - ring)]
+    for spec in (tech.LI, tech.MET1):  # li1 and met1 over the whole ring
+        assert (tap - _region(layout, cell, spec)).is_empty()
+    for spec in (tech.LICON, tech.MCON):  # contacts on every side
+        cuts = _region(layout, cell, spec) & tap
+        assert all(not (cuts & db.Region(side)).is_empty() for side in sides), spec
+
+
+ARRAYS = [("n", True, 2.0, 0.5, 2), ("p", True, 0.555, 0.6, 3), ("n", True, 4.005, 1.0, 8),
+          ("n", False, 1.0, 0.15, 1), ("p", False, 0.42, 0.15, 4), ("p", True, 0.42, 0.5, 1)]
+
+
+@pytest.mark.parametrize("polarity, thick, w, l, nf", ARRAYS)
+def test_finger_arrays_give_the_w_and_l_asked(polarity, thick, w, l, nf, tmp_path):
+    layout = _new()
+    name = P.mos_array(layout, polarity, thick, w, l, nf).cell.name
+    layout = _written(layout, tmp_path)
+    cell = layout.cell(name)
+    gates = sorted((_region(layout, cell, tech.POLY) & _region(layout, cell, tech.DIFF)).each(), key=lambda p: p.bbox().left)
+    assert len(gates) == nf
+    for gate in gates:
+        assert gate.is_box() and (gate.bbox().width(), gate.bbox().height()) == (tech.nm(l), tech.nm(w))
+    marker = (_region(layout, cell, tech.HVI) & _region(layout, cell, tech.DIFF)).area()
+    assert marker == (_region(layout, cell, tech.DIFF).area() if thick else 0)
+
+
+def test_an_array_below_the_kits_minimum_is_refused():
+    with pytest.raises(P.LayoutError):
+        P.mos_array(_new(), "n", True, 1.0, 0.4, 1)  # thick oxide under l 0.5 um
+    with pytest.raises(P.LayoutError):
+        P.mos_array(_new(), "p", False, 0.3, 0.15, 1)
+
+
+@pytest.fixture(scope="module")
+def central(tmp_path_factory):
+    cell = circuit.build("ls18to33", ROOT / "designs/ls18to33/sizes.json")
+    path = cells.write(cell, tmp_path_factory.mktemp("gds") / f"{cell.name}.gds")
+    layout = db.Layout()
+    layout.read(str(path))
+    return cell, layout
+
+
+def test_the_top_cell_labels_its_five_ports_on_metal(central):
+    cell, layout = central
+    top = layout.cell(cell.name)
+    assert top is not None and layout.top_cell().name == cell.name
+    found = {}
+    for label, drawn in ((tech.MET1_LABEL, tech.MET1), (tech.MET1_PIN, tech.MET1),
+                         (tech.MET2_LABEL, tech.MET2), (tech.MET2_PIN, tech.MET2)):
+        metal = _region(layout, top, drawn)
+        for shape in top.shapes(layout.layer(*label)).each(db.Shapes.STexts):
+            spot = shape.text.trans.disp
+            assert metal.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).count() == 1, shape.text.string
+            found[shape.text.string] = label
+    assert set(found) == {"IN", "OUT", "VDDL", "VDDH", "VSS"} == set(cell.ports)
+
+
+def test_the_top_cell_holds_every_gate_of_the_schematic(central):
+    cell, layout = central
+    top = layout.cell(cell.name)
+    gates = list((_region(layout, top, tech.POLY) & _region(layout, top, tech.DIFF)).each())
+    assert len(gates) == sum(device.nf for device in cell.devices)
+    assert sum(gate.area() for gate in gates) == sum(device.nf * tech.nm(device.w) * tech.nm(device.l) for device in cell.devices)

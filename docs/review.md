@@ -1,0 +1,30 @@
+# Design review: each finding and what shows its fix
+
+The findings are those of "Design review of the plan, round 1" (eleven) and of the second
+review of the plan (an issue of this project, one case so far). For each, the test or run
+that shows the fix, or "not built yet" with the part of the work that will build it (each
+such part stands on signoff/pending). "CI's sign-off run" is `signoff run
+signoff/ls18to33.toml`, whole, as `make test` runs it on the extracted netlist (Magic R and
+C) at the 135 points of the specification.
+
+## Round 1
+
+| # | finding | shown by | status |
+|---|---|---|---|
+| 1 | contention corner named by label, not behaviour | `tests/test_kit.py::test_slow_n_fast_p_is_fs`: a DC run of the kit's five sections finds `fs` as the one with the g5v0d10v5 NMOS below tt (642.6 against 684.9 uA) and the PMOS above (337.8 against 313.2 uA); the latch pull-down (4.0 um) is 2.1 times the width at which the latch stops flipping at fs, -40 C, 1.62 V, 3.6 V (note "Sizing of ls18to33_c1p2", section 2, run R2) | fixed for the hand-sized cell; the optimiser's inner points are not built yet (sizing: optimiser) |
+| 2 | halved pull-down fault not caught, or voided | `tests/test_benches.py::test_missed_edge_is_a_figure_not_an_error`: a latch that cannot flip gives tplh, tphl and skew of 10 ns (the half period) and functional = 0, with the failed measures allowed as the configuration's `may_fail` lists them, and voids the run without them. The halved design (2.0 um) still meets tplh and tphl on the schematic at the nine ss, 1.62 V points (same note, section 5, run R6) | the bench part is fixed; the fault itself is not entered yet (fault: halve_latch_pulldown) and will be a listed miss |
+| 3 | electrode-drive Monte Carlo row on counts alone | the locked edrive4 limits put the row `dead_time_mismatch` on `seq.dead_ns`; `tests/test_spec.py::test_edrive4_gives_40_points` reads it | the block is not built yet (edrive4) |
+| 4 | interlock releases while the old channel is above 10% | - | not built yet (edrive4); the added dead time after the sense is budgeted in "ingressdrive: architecture", section 3.2 |
+| 5 | VDDH before VDDL raises all electrodes | - | not built yet: the power-up bench of the central cell and the datasheet that states its result (views: datasheet), and the electrode drive's hold-low (edrive4) |
+| 6 | optimiser's supply settings overridden by the bench | `tests/test_benches.py::test_power_average_follows_vddh`: the project's run builder writes the point's `.param` lines after the bench, and `power.iavg_ua` grows more than 1.1 times from VDDH 3.0 to 3.6 V | fixed in the run builder; the optimiser that will use it is not built yet (sizing: optimiser) |
+| 7 | determinism never checked | - | not built yet (sizing: determinism) |
+| 8 | electrode drive missing from the CI budget | - | not built yet (edrive4); CI's duration with the central cell alone is printed by `.ci/run` stage by stage |
+| 9 | benches too slow for CI | one run of each bench on the extracted netlist, ngspice alone on one core, timed with /usr/bin/time on the decks of a sign-off run (`signoff run` and `signoff sim`, 2026-12-20): delay 0.7 s and power 0.6 s at tt, 27 C, 1.8 V / 3.3 V; fast 0.92 s at ss, 85 C, 1.62 V / 3.0 V with a 30 pF load. Not timed at every point | met: each under 1 s |
+| 10 | raw files fill the disk | every bench saves only the vectors it measures (delay: v(in), v(out); power: i(vh); fast: v(out)) and writes no raw file; a delay run's folder of a sign-off run held 92 kB, of which 62 kB is the extracted netlist that signoff writes there | met |
+| 11 | split-gate option read literally is a crowbar | the output stage is a plain tapered chain of three inverters hung on X (`src/ingressdrive/circuit.py`, `tests/test_circuit.py::test_ports_groups_and_chain_parity`); no latch node drives the last stage's gates. CI's sign-off run: idle VDDH current at most 5.5 nA (held high) and 2.6 nA (held low) at 135 points after extraction | fixed by the choice of topology |
+
+## Second review (an issue of this project)
+
+| # | case | shown by | status |
+|---|---|---|---|
+| 1 | the interlock senses only outputs, so a channel that is granted but has not yet risen is missed: SEL moving from 1 to 0 two ns after channel 1 was granted launches channel 0 while E1 is still to rise, and both sit above 10% of VDDH during E1's fall | holds for the plan as written (section 3.2 senses outputs and resolves only simultaneous requests): by reasoning, not simulated, since the block is not built | not built yet: the rule "one grant at a time, the next only after the previous grant is withdrawn, its slowest channel delay has passed and its output is sensed low" and a bench that sweeps closely spaced SEL changes stand in the note "edrive4: the rules its build must keep" and on signoff/pending as `unbuilt:edrive4:one_grant_at_a_time` |
