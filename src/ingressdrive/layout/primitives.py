@@ -421,10 +421,7 @@ def cross_coupled_pair(layout, name, first, second, thick=True, flip=True, xs=No
     second's gate and back) is made where the pair's four met2 exits meet the cell's channel."""
     if not (first.d == second.g and second.d == first.g):
         raise LayoutError(f"{first.name} and {second.name} are not cross-coupled")
-    arrays = [(device.name, mos_array(layout, device.polarity, thick, device.w, device.l, device.nf,
-                                      name=f"{name}_{device.name}", standalone=False)) for device in (first, second)]
-    xs = xs or slots([prim.info["length"] for _n, prim in arrays], thick)
-    return guarded_group(layout, name, [(label, prim, x) for (label, prim), x in zip(arrays, xs)], thick, flip, inner)
+    return device_group(layout, name, [first, second], thick, flip, xs, inner)
 
 
 def inverter_chain_half(layout, name, devices, thick=True, flip=False, xs=None, inner=None):
@@ -433,10 +430,7 @@ def inverter_chain_half(layout, name, devices, thick=True, flip=False, xs=None, 
     for before, after in zip(devices, devices[1:]):
         if after.g != before.d:
             raise LayoutError(f"{after.name}'s input {after.g} is not {before.name}'s output {before.d}")
-    arrays = [(device.name, mos_array(layout, device.polarity, thick, device.w, device.l, device.nf,
-                                      name=f"{name}_{device.name}", standalone=False)) for device in devices]
-    xs = xs or slots([prim.info["length"] for _n, prim in arrays], thick)
-    return guarded_group(layout, name, [(label, prim, x) for (label, prim), x in zip(arrays, xs)], thick, flip, inner)
+    return device_group(layout, name, devices, thick, flip, xs, inner)
 
 
 def device_group(layout, name, devices, thick, flip=False, xs=None, inner=None):

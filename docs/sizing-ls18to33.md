@@ -123,3 +123,28 @@ ngspice alone, one core, on the schematic, each of the 135 decks of R1 re-run in
 delay bench 0.254 s a run on average, 0.364 s at most; power bench 0.282 s on average,
 0.386 s at most. R1 as a whole (630 runs, two workers) took 99 s. The budget is 1 s a run
 on the extracted netlist (ingressdrive: architecture, section 8), which has not been run.
+
+## 7. After layout and extraction
+
+Run R7: `.ci/run` on a clean clone with an empty HOME, on two cores (`taskset -c 0,1`),
+2026-12-20; its `signoff run signoff/ls18to33.toml` simulates the Magic R and C extraction
+of the layout (309.71 um^2, 54 fF and 1,067 resistors of wiring) at the 135 points, and the
+Monte Carlo on it. Verdict SIGNOFF OPEN: every binding row below is met; parser_agree is
+open on signoff/pending (its parser is not written yet).
+
+| row | limit | worst after extraction | at | schematic (section 5) |
+|---|---|---|---|---|
+| tplh | <= 5 ns | 1.551 ns | ss, 85 C, 1.62 V, 3.0 V | 1.196 ns |
+| tphl | <= 5 ns | 1.854 ns | ss, 85 C, 1.62 V, 3.0 V | 1.306 ns |
+| skew | <= 1 ns | 0.372 ns | fs, 85 C, 1.98 V, 3.0 V | 0.198 ns |
+| trise | <= 2 ns | 1.307 ns | ss, 85 C, 1.98 V, 3.0 V | 1.203 ns |
+| tfall | <= 2 ns | 1.017 ns | fs, 85 C, 1.8 V, 3.0 V | 0.947 ns |
+| idle_high | <= 1000 nA | 5.46 nA | sf, 85 C, 1.98 V, 3.6 V | 5.46 nA |
+| idle_low | <= 1000 nA | 2.62 nA | sf, 85 C, 1.98 V, 3.6 V | 2.62 nA |
+| iavg | <= 20 uA | 10.69 uA | fs, 85 C, 1.62 V, 3.6 V | 10.08 uA (two periods, before the bench was cut to one) |
+| functional (40 samples, ss, 1.62 V, 9 points) | 1 | 1 in 360 of 360 | - | 1 in 360 of 360 |
+| swing at 50 MHz, rise and fall (stretch) | >= 90 % | 100 % at all 135 points | - | not run |
+| area (stretch) | <= 600 um^2 | 309.71 um^2 | - | - |
+
+Extraction adds 0.35 to 0.55 ns to the delays: the wiring's capacitance and the resistance
+of the drain columns of the output PMOS (about 33 ohm for the four columns in parallel).
