@@ -146,5 +146,7 @@ open on signoff/pending (its parser is not written yet).
 | swing at 50 MHz, rise and fall (stretch) | >= 90 % | 100 % at all 135 points | - | not run |
 | area (stretch) | <= 600 um^2 | 309.71 um^2 | - | - |
 
-Extraction adds 0.35 to 0.55 ns to the delays: the wiring's capacitance and the resistance
-of the drain columns of the output PMOS (about 33 ohm for the four columns in parallel).
+At the worst point extraction adds 0.35 ns to tplh and 0.55 ns to tphl. Their causes were
+not separated by any run; the wiring's 54 fF and the resistance of the output PMOS's drain
+columns (about 33 ohm for the four in parallel, read off the extracted netlist) are the
+likely ones.
