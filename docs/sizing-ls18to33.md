@@ -148,5 +148,5 @@ open on signoff/pending (its parser is not written yet).
 
 At the worst point extraction adds 0.35 ns to tplh and 0.55 ns to tphl. Their causes were
 not separated by any run; the wiring's 54 fF and the resistance of the output PMOS's drain
-columns (about 33 ohm for the four in parallel, read off the extracted netlist) are the
+columns (an estimate of about 33 ohm for the four in parallel, from the contacts Magic extracts) are the
 likely ones.
