@@ -81,11 +81,11 @@ def test_failed_run_raises(monkeypatch):
 
 
 @pytest.mark.parametrize("printed, words", [
-    ("idn_ua = 6.42e+02\n", "printed no idp_ua"),
-    ("idn_ua = 6.42e+02\nidp_ua = nan\n", "not a positive current"),
+    ("idn_ua = 6.42e+02\n", "for idp_ua"),
+    ("idn_ua = 6.42e+02\nidp_ua = nan\n", "not a finite number"),
     ("idn_ua = 6.42e+02\nidp_ua = -3.37e+02\n", "not a positive current"),
     ("idn_ua = 6.42e+02\nidp_ua = 3.37e+02uA\n", "not a number"),
-    ("", "printed no idn_ua"),
+    ("", "for idn_ua"),
 ])
 def test_missing_or_garbled_value_raises(monkeypatch, printed, words):
     monkeypatch.setattr(ngspice, "run", lambda deck, folder=None: printed)

@@ -20,7 +20,7 @@ print vb
 
 def test_run_prints_figures_and_keeps_its_folder(tmp_path):
     output = ngspice.run(DIVIDER.format(extra=""), tmp_path / "run")
-    assert float(ngspice.figures(output)["vb"]) == pytest.approx(0.75)
+    assert ngspice.figures(output, ["vb"])["vb"] == pytest.approx(0.75)
     assert "set num_threads=1" in (tmp_path / "run/.spiceinit").read_text().splitlines()
     assert (tmp_path / "run/deck.sp").is_file()
 
@@ -46,5 +46,7 @@ def test_allowed_error_is_tolerated():
 
 
 def test_figures_reads_name_equals_value_lines():
-    text = "Note: a\nvb = 7.500000e-01\n  tplh_ns = 1.25\nnot a figure = 1 2\nx=nan\n"
-    assert ngspice.figures(text) == {"vb": "7.500000e-01", "tplh_ns": "1.25", "x": "nan"}
+    text = "Note: a\nvb = 7.500000e-01\n  tplh_ns = 1.25\nnot a figure = 1 2\nm = 1 from= 2 to= 3\n"
+    assert ngspice.figures(text) == {"vb": 0.75, "tplh_ns": 1.25}
+    with pytest.raises(ngspice.NgspiceError, match="not a finite number"):
+        ngspice.figures(text + "x=nan\n")

@@ -13,7 +13,6 @@ the signoff configuration); a wanted figure that is missing, printed twice or no
 number fails it too.
 """
 
-import math
 import re
 from pathlib import Path
 
@@ -22,7 +21,6 @@ from . import kit, ngspice
 # ngspice.SPICEINIT (the kit's init, one thread) and ten digits in printed figures, as signoff prints them
 SPICEINIT = (*ngspice.SPICEINIT, "set numdgt=10")
 HD_PREFIX = "sky130_fd_sc_hd__"
-_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class BenchError(RuntimeError):
@@ -30,32 +28,11 @@ class BenchError(RuntimeError):
 
 
 def parse_figures(text, wanted=()):
-    """{name: value} of every 'name = value' line (one token after '='), and each wanted name checked.
-
-    A figure line whose value is no finite number raises, as does a wanted name that is missing or
-    printed more than once. Lines with more after the value (a .meas with from= and to=) are not figures.
-    """
-    found, counts = {}, {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = _FIGURE.match(line)
-        if not match:
-            continue
-        name, value = match[1], match[2]
-        try:
-            figure = float(value)
-        except ValueError:
-            raise BenchError(f"line {number}: {name} = {value!r} is not a number") from None
-        if not math.isfinite(figure):
-            raise BenchError(f"line {number}: {name} = {value} is not a finite number")
-        found[name] = figure
-        counts[name] = counts.get(name, 0) + 1
-    missing = [name for name in wanted if name not in found]
-    if missing:
-        raise BenchError(f"no line 'NAME = number' for {', '.join(missing)}")
-    twice = [name for name in wanted if counts[name] > 1]
-    if twice:
-        raise BenchError(f"printed more than once: {', '.join(twice)}")
-    return {name: found[name] for name in wanted} if wanted else found
+    """ngspice.figures, failing as a BenchError."""
+    try:
+        return ngspice.figures(text, wanted)
+    except ngspice.NgspiceError as error:
+        raise BenchError(str(error)) from None
 
 
 def hd_library():

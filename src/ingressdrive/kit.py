@@ -6,7 +6,6 @@ same files that signoff includes: parsing the whole .lib takes seconds a run, th
 includes well under one.
 """
 
-import math
 import os
 import re
 from pathlib import Path
@@ -94,14 +93,9 @@ def hv_probe_deck(process):
 
 
 def _current(values, name, process):
-    if name not in values:
-        raise KitError(f"the {process} probe printed no {name}")
-    try:
-        value = float(values[name])
-    except ValueError:
-        raise KitError(f"the {process} probe printed {name} = {values[name]!r}, not a number") from None
-    if not math.isfinite(value) or value <= 0:
-        raise KitError(f"the {process} probe printed {name} = {values[name]!r}, not a positive current")
+    value = values[name]
+    if value <= 0:
+        raise KitError(f"the {process} probe printed {name} = {value!r}, not a positive current")
     return value
 
 
@@ -112,7 +106,10 @@ def hv_currents(process, folder=None):
         output = ngspice.run(hv_probe_deck(process), folder)
     except ngspice.NgspiceError as error:
         raise KitError(f"the {process} probe failed: {error}") from None
-    values = ngspice.figures(output)
+    try:
+        values = ngspice.figures(output, ["idn_ua", "idp_ua"])
+    except ngspice.NgspiceError as error:
+        raise KitError(f"the {process} probe printed: {error}") from None
     return {"nfet": _current(values, "idn_ua", process), "pfet": _current(values, "idp_ua", process)}
 
 

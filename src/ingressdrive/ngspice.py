@@ -7,6 +7,7 @@ with "Error" (any case) or holds "fatal", unless the caller lists that line as a
 No time limit is set: a run's length is bounded by the deck (steps, samples), not by seconds.
 """
 
+import math
 import re
 import subprocess
 import tempfile
@@ -16,7 +17,7 @@ from pathlib import Path
 SPICEINIT = ("set ngbehavior=hsa", "set ng_nomodcheck", "set num_threads=1")
 
 _ERROR = re.compile(r"^\s*error\b|fatal", re.I)
-_FIGURE = re.compile(r"^\s*([A-Za-z_][\w.\[\]():#@-]*)\s*=\s*(\S+)\s*$")
+_FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
 
 
 class NgspiceError(RuntimeError):
@@ -52,11 +53,31 @@ def run(deck, folder=None, name="deck.sp", init=SPICEINIT, allow=()):
     return done.stdout
 
 
-def figures(text):
-    """{name: value} of every `name = value` line of text, the value as printed (a string)."""
-    found = {}
-    for line in text.splitlines():
+def figures(text, wanted=()):
+    """{name: value} of every 'name = value' line (one token after '='), and each wanted name checked.
+
+    A figure line whose value is no finite number raises, as does a wanted name that is missing or
+    printed more than once. Lines with more after the value (a .meas with from= and to=) are not figures.
+    Returns the wanted figures when some are named, else all.
+    """
+    found, counts = {}, {}
+    for number, line in enumerate(text.splitlines(), 1):
         match = _FIGURE.match(line)
-        if match:
-            found[match[1]] = match[2]
-    return found
+        if not match:
+            continue
+        name, value = match[1], match[2]
+        try:
+            figure = float(value)
+        except ValueError:
+            raise NgspiceError(f"line {number}: {name} = {value!r} is not a number") from None
+        if not math.isfinite(figure):
+            raise NgspiceError(f"line {number}: {name} = {value} is not a finite number")
+        found[name] = figure
+        counts[name] = counts.get(name, 0) + 1
+    missing = [name for name in wanted if name not in found]
+    if missing:
+        raise NgspiceError(f"no line 'NAME = number' for {', '.join(missing)}")
+    twice = [name for name in wanted if counts[name] > 1]
+    if twice:
+        raise NgspiceError(f"printed more than once: {', '.join(twice)}")
+    return {name: found[name] for name in wanted} if wanted else found

@@ -16,8 +16,9 @@ import re
 import tomllib
 from pathlib import Path
 
+from .kit import PROCESSES
+
 KITS = ("sky130",)
-PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 
 
 class SpecError(ValueError):

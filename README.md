@@ -32,7 +32,8 @@ CI runs `.ci/run`, which installs what it uses and calls `make test`.
 
 ## Layout of the repository
 
-    src/ingressdrive/   the library: spec, kit, circuit, netlist, layout/ (tech, primitives, cells, lef)
+    src/ingressdrive/   the library: spec, kit, circuit, netlist, ngspice and bench (runs of the benches),
+                        layout/ (tech, primitives, cells, lef)
     designs/NAME/       sizes.json of each design
     benches/NAME/       ngspice decks
     views/CELL/         generated schematic and LEF (committed; do not edit)
