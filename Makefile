@@ -1,46 +1,83 @@
-# ingressdrive: `make` builds every view of every cell from source into build/;
-# `make test` runs the tests and the sign-off; `make views` refreshes the committed
-# views (views/CELL/) from the built ones after a change of sizes or layout code.
+# ingressdrive: `make` sets up the project's Python (build/venv, from requirements.lock)
+# and builds every view of every cell from source into build/; `make test` runs its
+# stages in turn (build, pytest, sign-off), each one even when an earlier one failed,
+# prints each stage's duration and the pending list, and exits non-zero when any stage
+# failed. `make views` refreshes the committed views (views/CELL/) from the built ones
+# after a change of sizes or layout code.
+#
+# Each stage of `make test` is a command in a variable, so that one can be replaced on
+# the command line (tests/test_make.py does, with stand-ins that pass or fail):
+#   BUILD    the build stage           (default: make all)
+#   PYTEST   the test suite            (default: the venv's pytest; its exit 5, no tests
+#                                        collected, fails the stage like any non-zero exit)
+#   SIGNOFF  the sign-off command      (default: signoff, from the machine's PATH)
 
-PYTHON ?= python3
-SIGNOFF ?= signoff
+SYSTEM_PYTHON ?= python3
+VENV := build/venv
+VENV_STAMP := $(VENV)/installed.stamp
+PYTHON = $(VENV)/bin/python
+SIGNOFF = signoff
+BUILD = $(MAKE) --no-print-directory all
+PYTEST = $(PYTHON) -m pytest -q
 export PYTHONPATH := $(CURDIR)/src
 
 TOP := ls18to33_c1p2
 SIZES := designs/ls18to33/sizes.json
 SOURCES := $(wildcard src/ingressdrive/*.py src/ingressdrive/layout/*.py)
 BUILT := build/views/$(TOP)/$(TOP).spice build/gds/$(TOP).gds build/views/$(TOP)/$(TOP).lef
+SIGNOFF_CONFIGS := signoff/ls18to33.toml
 
-.PHONY: all views test pytest signoff clean
+.PHONY: all venv views test pytest signoff clean
 .DELETE_ON_ERROR:
 
 all: $(BUILT)
 
-build/views/$(TOP)/$(TOP).spice: $(SIZES) $(SOURCES)
+# The venv is made, or brought up to date, when it is missing or older than the lock.
+venv: $(VENV_STAMP)
+$(VENV_STAMP): requirements.lock pyproject.toml
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check -r requirements.lock
+	$(VENV)/bin/pip install --quiet --disable-pip-version-check --no-deps -e .
+	touch $@
+
+build/views/$(TOP)/$(TOP).spice: $(VENV_STAMP) $(SIZES) $(SOURCES)
 	$(PYTHON) -m ingressdrive netlist ls18to33 --out build/views
 
-build/gds/$(TOP).gds: $(SIZES) $(SOURCES)
+build/gds/$(TOP).gds: $(VENV_STAMP) $(SIZES) $(SOURCES)
 	$(PYTHON) -m ingressdrive layout ls18to33 --out build/gds
 
-build/views/$(TOP)/$(TOP).lef: build/gds/$(TOP).gds $(SOURCES)
+build/views/$(TOP)/$(TOP).lef: build/gds/$(TOP).gds $(VENV_STAMP) $(SOURCES)
 	$(PYTHON) -m ingressdrive lef ls18to33 --gds $< --out build/views
 
 views: all
 	cp build/views/$(TOP)/$(TOP).spice build/views/$(TOP)/$(TOP).lef views/$(TOP)/
 
-pytest:
-	$(PYTHON) -m pytest -q
+pytest: $(VENV_STAMP)
+	$(PYTEST)
+
+# Every configuration is run whole; the pending list is printed whatever the verdict.
+define run_signoff
+status=0; for config in $(SIGNOFF_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
+endef
 
 signoff: all
-	$(SIGNOFF) run signoff/ls18to33.toml; status=$$?; \
-	echo "--- signoff/pending: what is not met or not built yet ---"; cat signoff/pending; exit $$status
+	@$(run_signoff)
 
-# The stages run in turn, each with its duration printed.
-test: all
-	@start=$$(date +%s); $(MAKE) --no-print-directory pytest; \
-	echo "=== make test: pytest took $$(( $$(date +%s) - start )) s"
-	@start=$$(date +%s); status=0; $(MAKE) --no-print-directory signoff || status=$$?; \
-	echo "=== make test: signoff took $$(( $$(date +%s) - start )) s"; exit $$status
+# The stages of `make test` call their commands directly (no prerequisites), so that a
+# stage replaced by a stand-in builds nothing.
+define stage
+start=$$(date +%s); if ( $(2) ); then verdict=passed; else verdict=FAILED; status=1; fi; \
+echo "=== make test: stage $(1) $$verdict in $$(( $$(date +%s) - start )) s"
+endef
+
+test:
+	@status=0; \
+	$(call stage,build,$(BUILD)); \
+	$(call stage,pytest,$(PYTEST)); \
+	$(call stage,signoff,$(run_signoff)); \
+	if [ $$status -ne 0 ]; then echo "=== make test: FAILED (a stage above failed)"; fi; \
+	exit $$status
 
 clean:
 	rm -rf build

@@ -7,13 +7,26 @@ schematic from its sizes, draws its layout with its own klayout.db primitives, a
 its LEF; the project's benches are plain ngspice decks.
 
 Cells now: `ls18to33_c1p2`, the 1.8-to-3.3 V level shifter with a tapered output driver
-into 1.2 pF. Its specification is the locked `signoff/ls18to33.limits.toml`.
+into 1.2 pF. Its specification is the locked `signoff/ls18to33.limits.toml`; the locked
+files of the 0.5 pF and 5 pF cells (`signoff/ls18to33_c0p5.limits.toml`,
+`signoff/ls18to33_c5p0.limits.toml`) have no configuration yet, since those cells are not built.
 
 ## Two commands
 
-    make          # builds every view of every cell from source into build/
-    make test     # pytest, the views, then `signoff run signoff/ls18to33.toml` whole,
-                  # then prints signoff/pending (what is not met or not built yet)
+    make          # sets up the project's Python, then builds every view of every cell into build/
+    make test     # stages in turn: build, pytest, `signoff run` of every configuration whole;
+                  # prints signoff/pending (what is not met or not built yet)
+
+On a fresh machine the first `make` makes a venv of its own, `build/venv`, with the
+system's `python3` (3.11 or newer) and installs into it the pinned packages of
+`requirements.lock` (from PyPI) and this package, editable; nothing is installed outside
+`build/`. It does so again whenever `requirements.lock` or `pyproject.toml` is newer than
+the venv's stamp (`build/venv/installed.stamp`). Every target uses that venv's Python.
+
+`make test` runs each stage even when an earlier one failed, prints each stage's verdict
+and duration, and exits non-zero when any stage failed (pytest's exit 5, no tests
+collected, is a failure). The stages are commands in the variables `BUILD`, `PYTEST` and
+`SIGNOFF`, which `tests/test_make.py` replaces with stand-ins that pass or fail.
 
 `make views` copies the built schematic and LEF into `views/CELL/`, where they are
 committed; sign-off compares the committed views with the ones just built.
@@ -26,9 +39,10 @@ committed; sign-off compares the committed views with the ones just built.
   mismatch). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
   means that every failing item stands on `signoff/pending`.
 - ngspice, Magic, Netgen and KLayout on PATH, and the sky130A kit under `$PDK_ROOT`.
-- Python 3.11 with the packages of `requirements.lock` (`.ci/run` makes a venv of them).
+- Python 3.11 or newer as `python3`, and PyPI reachable for the first `make`.
 
-CI runs `.ci/run`, which installs what it uses and calls `make test`.
+CI runs `.ci/run`, which checks that the machine has these tools and then runs the two
+commands above, `make` and `make test`.
 
 ## Layout of the repository
 
