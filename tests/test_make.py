@@ -83,3 +83,9 @@ def test_venv_made_when_missing_or_older_than_the_lock(tmp_path):
     os.utime(stamp, (lock - 10, lock - 10))
     status, _ = make("-q", "venv", f"VENV={venv}")
     assert status == 1, "a stamp older than the lock must be remade"
+
+
+def test_missing_signoff_command_fails():
+    status, out = make_test(signoff="ingressdrive-no-such-command")
+    assert status != 0, out
+    assert "stage signoff FAILED" in out
