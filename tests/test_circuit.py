@@ -13,13 +13,35 @@ SIZES = circuit.read_sizes("designs/ls18to33/sizes.json")
 def test_ports_groups_and_chain_parity():
     cell = circuit.ls18to33(SIZES)
     assert cell.ports == ["IN", "OUT", "VDDL", "VDDH", "VSS"]
-    assert set(cell.groups()) == {"input_n", "input_p", "latch_n", "latch_p", "chain_n", "chain_p"}
+    assert set(cell.groups()) == {"input_n", "input_p", "detect_n", "detect_p", "latch_n", "latch_p", "chain_n",
+                                  "chain_p"}
     # the chain hangs on X with three inverting stages: OUT = not X, and X falls when IN rises
     assert cell.device("MN1").g == "IN" and cell.device("MN1").d == "X"
     assert [cell.device(f"MNC{k}").g for k in (1, 2, 3)] == ["X", "S1", "S2"]
     assert cell.device("MPC3").d == "OUT" and cell.device("MPC3").total_w == 32
-    assert all(d.thick for d in cell.devices if d.group.startswith(("latch", "chain")))
+    assert all(d.thick for d in cell.devices if d.group.startswith(("detect", "latch", "chain")))
     assert not any(d.thick for d in cell.devices if d.group.startswith("input"))
+
+
+def test_the_detector_pulls_y_low_while_neither_in_nor_inb_is_high():
+    cell = circuit.ls18to33(SIZES)
+    pull_downs = {d.g for d in cell.devices if d.d == "ABS" and d.polarity == "n"}
+    assert pull_downs == {"IN", "INB"}  # one of them is high whenever VDDL is up
+    keeper, inverter_p = cell.device("MDK"), cell.device("MDP")
+    assert (keeper.d, keeper.g, keeper.s) == ("ABS", "ABSB", "VDDH")
+    assert (inverter_p.d, inverter_p.g) == ("ABSB", "ABS") and cell.device("MDN").d == "ABSB"
+    reset = cell.device("MDR")
+    assert (reset.d, reset.g, reset.s, reset.polarity) == ("Y", "ABS", "VSS", "n")  # Y low: X high, OUT low
+    cap = cell.device("MDC")
+    assert (cap.d, cap.g, cap.s, cap.b, cap.polarity) == ("VDDH", "ABS", "VDDH", "VDDH", "p")
+    assert {d.group for d in cell.devices if d.name.startswith("MD")} == {"detect_n", "detect_p"}
+
+
+def test_a_cell_without_the_detector_is_refused():
+    sizes = copy.deepcopy(SIZES)
+    del sizes["detect"]["keep"]
+    with pytest.raises(circuit.SizesError, match="detect.keep is missing"):
+        circuit.ls18to33(sizes)
 
 
 def test_netlist_writes_finger_width_and_count():

@@ -48,6 +48,9 @@ GROUPS = {
     "chain, P half (N-tap)": ("n", lambda ly: P.inverter_chain_half(ly, "g", [
         _device("MPC1", HV_P, "S1", "X", "VDDH", 2.0, 0.5, 1), _device("MPC2", HV_P, "OUT", "S1", "VDDH", 4.0, 0.6, 8)],
         flip=True)),
+    "detector, P half with a MOS capacitor (N-tap)": ("n", lambda ly: P.device_group(ly, "g", [
+        _device("MDK", HV_P, "ABS", "ABSB", "VDDH", 0.42, 4.0, 1), _device("MDC", HV_P, "VDDH", "ABS", "VDDH", 4.0, 1.0, 2)],
+        True, flip=True)),
     "thin nmos (P-tap)": ("p", lambda ly: P.device_group(ly, "g", [_device("MNI", LV_N, "INB", "IN", "VSS", 1.0, 0.15, 1)], False)),
     "thin pmos (N-tap)": ("n", lambda ly: P.device_group(ly, "g", [_device("MPI", LV_P, "INB", "IN", "VDDL", 2.0, 0.15, 2)],
                                                           False, flip=True)),
@@ -100,6 +103,30 @@ def test_finger_arrays_give_the_w_and_l_asked(polarity, thick, w, l, nf, tmp_pat
         assert gate.is_box() and (gate.bbox().width(), gate.bbox().height()) == (tech.nm(l), tech.nm(w))
     marker = (_region(layout, cell, tech.HVI) & _region(layout, cell, tech.DIFF)).area()
     assert marker == (_region(layout, cell, tech.DIFF).area() if thick else 0)
+
+
+def test_a_mos_capacitor_has_every_column_in_its_ring_and_only_a_gate_exit(tmp_path):
+    # a device whose drain is its source (MDC: drain, source and body on VDDH) is drawn with each column strapped
+    # like a source into the ring; its gate alone leaves for the channel
+    devices = [_device("MDK", HV_P, "ABS", "ABSB", "VDDH", 0.42, 4.0, 1),
+               _device("MDC", HV_P, "VDDH", "ABS", "VDDH", 4.0, 1.0, 2)]
+    layout = _new()
+    group = P.device_group(layout, "g", devices, True, flip=True)
+    assert sorted((label, key) for label, key, _x, _pad in group.info["exits"]) == [
+        ("MDC", "g"), ("MDK", "d"), ("MDK", "g")]
+    assert group.boxes("MDC.d") == [] and len(group.boxes("MDC.s", tech.MET1)) == 3  # three columns, nf 2
+    ring = db.Region(group.info["outer"]) - db.Region(group.info["inner"])
+    rail = _region(layout, group.cell, tech.MET1).interacting(ring)  # the ring's met1 and all that touches it
+    assert rail.count() == 1
+    for box in group.boxes("MDC.s", tech.MET1) + group.boxes("MDK.s", tech.MET1):
+        assert not (db.Region(box) & rail).is_empty()
+    for box in group.boxes("MDK.d", tech.MET1):
+        assert (db.Region(box) & rail).is_empty()
+
+
+def test_a_capacitor_off_its_rings_net_is_refused():
+    with pytest.raises(P.LayoutError, match="not on its ring's net"):
+        P.device_group(_new(), "g", [circuit.Device("MC", HV_N, "VDDH", "ABS", "VDDH", "VSS", 1.0, 1.0, 1, "t")], True)
 
 
 def test_an_array_below_the_kits_minimum_is_refused():

@@ -102,8 +102,8 @@ def _size(sizes, where, thick):
 
 
 def ls18to33(sizes, name=None):
-    """The central cell: a thin-oxide input inverter on VDDL, a thick-oxide cross-coupled latch and a tapered
-    chain of thick-oxide inverters to OUT, which is in phase with IN.
+    """The central cell: a thin-oxide input inverter on VDDL, a thick-oxide VDDL-absent detector, a thick-oxide
+    cross-coupled latch and a tapered chain of thick-oxide inverters to OUT, which is in phase with IN.
 
     IN drives MN1 (pulls X down), INB drives MN2 (pulls Y down); Y is high when IN is high. The chain hangs on
     X with an odd number of stages, or on Y with an even number.
@@ -119,6 +119,7 @@ def ls18to33(sizes, name=None):
         devices.append(Device(f"MP{stem}", pmodel, out, inp, supply, supply, wp, lp, nfp, group_p))
 
     pair("I", "input_n", "input_p", "INB", "IN", "VDDL", ["input"], False)
+    devices.extend(_detector(sizes))
     wn, ln, nfn = _size(sizes, ["latch", "n"], True)
     wp, lp, nfp = _size(sizes, ["latch", "p"], True)
     devices += [Device("MN1", kit.NFET_HV, "X", "IN", "VSS", "VSS", wn, ln, nfn, "latch_n"),
@@ -137,6 +138,32 @@ def ls18to33(sizes, name=None):
         pair(f"C{index + 1}", "chain_n", "chain_p", out, node, "VDDH", ["chain", "stages", index], True)
         node = out
     return Circuit(name, ["IN", "OUT", "VDDL", "VDDH", "VSS"], devices, sizes.get("about", ""))
+
+
+def _detector(sizes):
+    """The VDDL-absent detector (the note "Power-up of ls18to33", sections 2 and 3), all thick oxide on VDDH.
+
+    ABS is high while VDDL is absent. MDA (gate IN) and MDB (gate INB) pull it low whenever VDDL is up, since
+    one of IN and INB is then high. MDN and MDP invert it to ABSB, which turns the weak, long keeper MDK on
+    while ABS is high: a half latch that holds ABS at VDDH, with no static current in either state. MDC, a PMOS
+    whose drain, source and body are VDDH, couples ABS to VDDH so that ABS follows VDDH while it ramps with
+    VDDL absent, whatever the devices' balance. MDR pulls Y low while ABS is high, which sets the latch with X
+    high and OUT low."""
+    def size(key):
+        return _size(sizes, ["detect", key], True)
+
+    devices = []
+    for name, key, d, g, s, group, model in (
+            ("MDA", "sense", "ABS", "IN", "VSS", "detect_n", kit.NFET_HV),
+            ("MDB", "sense", "ABS", "INB", "VSS", "detect_n", kit.NFET_HV),
+            ("MDN", "inv_n", "ABSB", "ABS", "VSS", "detect_n", kit.NFET_HV),
+            ("MDR", "reset", "Y", "ABS", "VSS", "detect_n", kit.NFET_HV),
+            ("MDP", "inv_p", "ABSB", "ABS", "VDDH", "detect_p", kit.PFET_HV),
+            ("MDK", "keep", "ABS", "ABSB", "VDDH", "detect_p", kit.PFET_HV),
+            ("MDC", "cap", "VDDH", "ABS", "VDDH", "detect_p", kit.PFET_HV)):
+        w, l, nf = size(key)
+        devices.append(Device(name, model, d, g, s, s, w, l, nf, group))
+    return devices
 
 
 BUILDERS = {"ls18to33": ls18to33}

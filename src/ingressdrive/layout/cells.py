@@ -2,10 +2,11 @@
 
 Floorplan (architecture, section 5). Guard groups stand in two rows: NMOS groups in P-tap rings along the
 bottom (sources down, onto the VSS rail), PMOS groups in N-tap rings along the top (mirrored: sources up, onto
-their supply rail). Groups are paired in columns by the stem of their name (input_n under input_p, latch_n under
-latch_p, chain_n under chain_p), and within a column each NMOS sits under its PMOS partner, so that their met2
-exits line up. The thin-oxide column (the VDDL input stage, with its PMOS in its own n-well) comes first, at the
-left end, then the thick-oxide columns under one HVI, their PMOS rings sharing one HV n-well.
+their supply rail). Groups are paired in columns by the stem of their name (input_n under input_p, detect_n
+under detect_p, latch_n under latch_p, chain_n under chain_p), and within a column each NMOS sits under its PMOS
+partner, so that their met2 exits line up. The thin-oxide column (the VDDL input stage, with its PMOS in its own
+n-well) comes first, at the left end, then the thick-oxide columns in the order their groups first appear in
+the circuit, under one HVI, their PMOS rings sharing one HV n-well.
 
 Every gate and drain leaves its ring on met2 (vertical) into the channel between the rows, where each net runs
 on its own met1 track (horizontal). Tracks are assigned left-edge first under the constraint that where an NMOS
@@ -178,7 +179,8 @@ def build(circuit):
             p_exits.append((getattr(devices[label], key), x + plan["dx"], "p", pad.moved(plan["dx"], 0)))
 
     # 4. The channel.
-    wide = {device.d: OUTPUT_TRACK for device in circuit.devices if device.d in ports}  # the output
+    wide = {device.d: OUTPUT_TRACK for device in circuit.devices
+            if device.d in ports and device.d != device.s}  # the output (not a capacitor's supply)
     track, heights, span = _route([(net, x, side) for net, x, side, _p in exits + p_exits], ports, wide)
     y = n_outer_top + CHANNEL_MARGIN
     centres = []

@@ -187,8 +187,9 @@ def via_stack(layout, bottom, top, width, height, name=None):
 
 # ---- finger arrays --------------------------------------------------------------------------------------------
 
-def mos_array(layout, polarity, thick, w, l, nf, name=None, standalone=True):
+def mos_array(layout, polarity, thick, w, l, nf, name=None, standalone=True, tied=False):
     """nf fingers of width w and length l (um) sharing source/drain columns: source, drain, source, ...
+    tied draws every column as a source (a MOS capacitor whose drain is its source): no drain terminal.
 
     polarity "n" or "p"; thick draws a g5v0d10v5 device (under HVI, with HVNTM on the NMOS), else an 01v8
     device. standalone adds what a guard group draws for the whole group otherwise: HVI around a thick device
@@ -230,7 +231,7 @@ def mos_array(layout, polarity, thick, w, l, nf, name=None, standalone=True):
         for top in mcon_tops:
             draw(cell, tech.MCON, db.Box(x - MCON // 2, top - MCON, x + MCON // 2, top))
         li = draw(cell, tech.LI, db.Box(x - LICON // 2, li_bottom, x + LICON // 2, li_top))
-        if index % 2 == 0:  # source
+        if index % 2 == 0 or tied:  # source
             top = mcon_tops[0] + M1_MCON_1D
             bottom = _snap(min(mcon_low - M1_MCON_1D, top - -(-M1_AREA // (MCON + 2 * M1_MCON))))
             m1 = draw(cell, tech.MET1, db.Box(x - MCON // 2 - M1_MCON, bottom, x + MCON // 2 + M1_MCON, top))
@@ -300,7 +301,7 @@ def mos_array(layout, polarity, thick, w, l, nf, name=None, standalone=True):
                        (npc, NM(tech.LICON_NPC_SPACE)), (pc_box, NM(tech.PC_PDIFF_SPACE))):
         keepout += grown(box, space)
     info = {"length": length, "W": W, "L": L, "nf": nf, "polarity": polarity, "thick": thick,
-            "exits": {"g": [x_g], "d": columns[1::2]}, "keepout": keepout, "diff": diff}
+            "exits": {"g": [x_g], "d": [] if tied else columns[1::2]}, "keepout": keepout, "diff": diff}
     return Prim(cell, terminals, info)
 
 
@@ -434,9 +435,14 @@ def inverter_chain_half(layout, name, devices, thick=True, flip=False, xs=None, 
 
 
 def device_group(layout, name, devices, thick, flip=False, xs=None, inner=None):
-    """Any devices of one polarity in one ring (the input stage's halves, a latch's pull-downs)."""
+    """Any devices of one polarity in one ring (the input stage's halves, a latch's pull-downs). A device whose
+    drain is its source (a MOS capacitor) has every column strapped into the ring, which must be that net."""
+    for device in devices:
+        if device.d == device.s and device.s != device.b:
+            raise LayoutError(f"{device.name}: drain and source on {device.s}, not on its ring's net {device.b}")
     arrays = [(device.name, mos_array(layout, device.polarity, thick, device.w, device.l, device.nf,
-                                      name=f"{name}_{device.name}", standalone=False)) for device in devices]
+                                      name=f"{name}_{device.name}", standalone=False, tied=device.d == device.s))
+              for device in devices]
     xs = xs or slots([prim.info["length"] for _n, prim in arrays], thick)
     return guarded_group(layout, name, [(label, prim, x) for (label, prim), x in zip(arrays, xs)], thick, flip, inner)
 

@@ -7,7 +7,8 @@ schematic from its sizes, draws its layout with its own klayout.db primitives, a
 its LEF; the project's benches are plain ngspice decks.
 
 Cells now: `ls18to33_c1p2`, the 1.8-to-3.3 V level shifter with a tapered output driver
-into 1.2 pF. Its specification is the locked `signoff/ls18to33.limits.toml`; the locked
+into 1.2 pF, with a VDDL-absent detector that holds OUT low while VDDL is absent (note
+"Power-up of ls18to33" in docs). Its specification is the locked `signoff/ls18to33.limits.toml`; the locked
 files of the 0.5 pF and 5 pF cells (`signoff/ls18to33_c0p5.limits.toml`,
 `signoff/ls18to33_c5p0.limits.toml`) have no configuration yet, since those cells are not built.
 
@@ -49,7 +50,8 @@ commands above, `make` and `make test`.
     src/ingressdrive/   the library: spec, kit, circuit, netlist, ngspice and bench (runs of the benches),
                         layout/ (tech, primitives, cells, lef)
     designs/NAME/       sizes.json of each design
-    benches/NAME/       ngspice decks
+    benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
+                        print figures for the power-up note (`signoff sim signoff/ls18to33.toml BENCH`)
     views/CELL/         generated schematic and LEF (committed; do not edit)
     signoff/            configurations, the locked limits files, pending
     tests/              pytest; tests/cases (inputs written here), tests/fixtures, tests/faults, tests/misses

@@ -17,6 +17,9 @@ from extraction.
 | chain stage 2 N / P | 2.0 um / 4.0 um | 2 / 2 | 4.0 um / 8.0 um | 0.5 um |
 | chain stage 3 N / P, drives OUT | 4.0 um / 4.0 um | 4 / 8 | 16.0 um / 32.0 um | 0.5 um |
 
+The VDDL-absent detector added since (devices MDA to MDR) is sized in the note "Power-up of
+ls18to33"; nothing in this note covers it.
+
 ## Runs
 
 | run | what was run |
