@@ -3,7 +3,9 @@
 # stages in turn (build, pytest, sign-off), each one even when an earlier one failed,
 # prints each stage's duration and the pending list, and exits non-zero when any stage
 # failed. `make views` refreshes the committed views (views/CELL/) from the built ones
-# after a change of sizes or layout code.
+# after a change of sizes or layout code. `make size` runs the sizing step (search, full
+# sweep by signoff sim, rounds) and writes designs/ls18to33/sizes.json, then the views;
+# `make` replays its search into build/sizes/ (no sweep), and signoff compares the two.
 #
 # Each stage of `make test` is a command in a variable, so that one can be replaced on
 # the command line (tests/test_make.py does, with stand-ins that pass or fail):
@@ -11,6 +13,7 @@
 #   PYTEST   the test suite            (default: the venv's pytest; its exit 5, no tests
 #                                        collected, fails the stage like any non-zero exit)
 #   SIGNOFF  the sign-off command      (default: signoff, from the machine's PATH)
+# SIZE_JOBS sets the sizing's workers (ngspice runs and extractions at once; default 2).
 
 SYSTEM_PYTHON ?= python3
 VENV := build/venv
@@ -26,11 +29,14 @@ SIZES := designs/ls18to33/sizes.json
 SOURCES := $(wildcard src/ingressdrive/*.py src/ingressdrive/layout/*.py)
 BUILT := build/views/$(TOP)/$(TOP).spice build/gds/$(TOP).gds build/views/$(TOP)/$(TOP).lef
 SIGNOFF_CONFIGS := signoff/ls18to33.toml
+SIZE_JOBS ?= 2
+SIZED := build/sizes/ls18to33.json
+SIZING_INPUTS := $(wildcard benches/ls18to33/*.sp) src/ingressdrive/data/kit_figures.json signoff/ls18to33.limits.toml
 
-.PHONY: all venv views test pytest signoff clean
+.PHONY: all venv views size test pytest signoff clean
 .DELETE_ON_ERROR:
 
-all: $(BUILT)
+all: $(BUILT) $(SIZED)
 
 # The venv is made, or brought up to date, when it is missing or older than the lock.
 venv: $(VENV_STAMP)
@@ -49,8 +55,16 @@ build/gds/$(TOP).gds: $(VENV_STAMP) $(SIZES) $(SOURCES)
 build/views/$(TOP)/$(TOP).lef: build/gds/$(TOP).gds $(VENV_STAMP) $(SOURCES)
 	$(PYTHON) -m ingressdrive lef ls18to33 --gds $< --out build/views
 
-views: all
+views: $(BUILT)
 	cp build/views/$(TOP)/$(TOP).spice build/views/$(TOP)/$(TOP).lef views/$(TOP)/
+
+# The replay of the committed search: its time on SIZE_JOBS workers is printed as it goes.
+$(SIZED): $(VENV_STAMP) $(SIZES) $(SOURCES) $(SIZING_INPUTS)
+	$(PYTHON) -m ingressdrive size ls18to33 --replay --out $@ -j $(SIZE_JOBS)
+
+size: $(VENV_STAMP)
+	$(PYTHON) -m ingressdrive size ls18to33 --search --out $(SIZES) -j $(SIZE_JOBS)
+	$(MAKE) --no-print-directory views
 
 pytest: $(VENV_STAMP)
 	$(PYTEST)

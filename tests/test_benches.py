@@ -47,7 +47,7 @@ def test_missed_edge_is_a_figure_not_an_error(tmp_path):
     # at the contention point (fs, -40 C, VDDL 1.62 V, VDDH 3.6 V) a latch pull-down of 2 x 0.7 um cannot flip
     # the latch: the delay bench prints the half period as a lower bound and functional = 0, and its failed
     # measures are allowed
-    sizes = circuit.read_sizes(ROOT / "designs/ls18to33/sizes.json")
+    sizes = circuit.read_sizes(ROOT / "tests/cases/sizes/ls18to33_hand.json")  # MP1 1.0 um
     sizes["latch"]["n"].update(w=0.7, nf=2)
     weak = netlist.write(circuit.ls18to33(sizes), tmp_path / "weak.spice")
     point = {"vdd": 1.62, "vddh": 3.6, "cload": "1.2p"}
@@ -87,11 +87,13 @@ FAST = ROOT / "benches/ls18to33/fast.sp"
 
 
 def test_fast_bench_full_swing_and_a_slow_output(tmp_path):
-    # at 1.2 pF OUT reaches both rails within each 10 ns half period (rise and fall about 1 ns);
-    # at 30 pF it cannot: the figures drop well below 90% and the rise (the weaker PMOS per um) lower
+    # the hand sizes (a case of the project, output stage N 16 um, P 32 um): at 1.2 pF OUT reaches both rails
+    # within each 10 ns half period (rise and fall about 1 ns); at 30 pF it cannot: the figures drop below 90%
+    schematic = netlist.write(circuit.ls18to33(circuit.read_sizes(ROOT / "tests/cases/sizes/ls18to33_hand.json")),
+                              tmp_path / "hand.spice")
     point = {"vdd": 1.8, "vddh": 3.3, "cload": "1.2p"}
-    full = bench.run(FAST, [SCHEMATIC], "tt", 27, point, tmp_path / "full", wanted=["rise_reach_pct", "fall_reach_pct"])
+    full = bench.run(FAST, [schematic], "tt", 27, point, tmp_path / "full", wanted=["rise_reach_pct", "fall_reach_pct"])
     assert full["rise_reach_pct"] > 99 and full["fall_reach_pct"] > 99
-    slow = bench.run(FAST, [SCHEMATIC], "tt", 27, point | {"cload": "30p"}, tmp_path / "slow",
+    slow = bench.run(FAST, [schematic], "tt", 27, point | {"cload": "30p"}, tmp_path / "slow",
                      wanted=["rise_reach_pct", "fall_reach_pct"])
     assert slow["rise_reach_pct"] < 90 and slow["fall_reach_pct"] < 90

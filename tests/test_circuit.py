@@ -7,7 +7,8 @@ import pytest
 
 from ingressdrive import circuit, kit, netlist
 
-SIZES = circuit.read_sizes("designs/ls18to33/sizes.json")
+# the hand sizes of the cell before the sizing step (a case of the project, kept fixed for these tests)
+SIZES = circuit.read_sizes("tests/cases/sizes/ls18to33_hand.json")
 
 
 def test_ports_groups_and_chain_parity():

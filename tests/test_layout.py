@@ -166,3 +166,22 @@ def test_the_top_cell_holds_every_gate_of_the_schematic(central):
     gates = list((_region(layout, top, tech.POLY) & _region(layout, top, tech.DIFF)).each())
     assert len(gates) == sum(device.nf for device in cell.devices)
     assert sum(gate.area() for gate in gates) == sum(device.nf * tech.nm(device.w) * tech.nm(device.l) for device in cell.devices)
+
+
+@pytest.mark.parametrize("w, nf", [(1.0, 1), (2.0, 2), (4.0, 8), (0.42, 3)])
+def test_the_netlists_junction_areas_are_the_drawn_ones(w, nf, tmp_path):
+    # ad + as of one finger, times the fingers, is the drawn diffusion less its gates; the drain's share is the
+    # odd columns: one inner column a finger pair, or the far outer column for an odd count
+    layout = _new()
+    name = P.mos_array(layout, "n", True, w, 0.5, nf).cell.name
+    layout = _written(layout, tmp_path)
+    cell = layout.cell(name)
+    diff, poly = _region(layout, cell, tech.DIFF), _region(layout, cell, tech.POLY)
+    drawn_um2 = (diff - poly).area() * tech.DBU ** 2
+    ad, as_, pd, ps = P.junctions(w, nf)
+    assert (ad + as_) * nf == pytest.approx(drawn_um2, rel=1e-9)
+    columns = sorted((diff - poly).each(), key=lambda polygon: polygon.bbox().left)
+    assert len(columns) == nf + 1
+    drain_um2 = sum(polygon.area() for polygon in columns[1::2]) * tech.DBU ** 2
+    assert ad * nf == pytest.approx(drain_um2, rel=1e-9)
+    assert pd * nf == pytest.approx(sum(polygon.perimeter() for polygon in columns[1::2]) * tech.DBU, rel=1e-9)

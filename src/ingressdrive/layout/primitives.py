@@ -447,6 +447,24 @@ def device_group(layout, name, devices, thick, flip=False, xs=None, inner=None):
     return guarded_group(layout, name, [(label, prim, x) for (label, prim), x in zip(arrays, xs)], thick, flip, inner)
 
 
+def junctions(w, nf):
+    """(ad, as, pd, ps) of one finger of an nf-finger array of width w um, in um^2 and um, as mos_array draws it:
+    the outer columns reach END beyond their gates, the inner ones COLUMN between two gates; sources in the
+    even columns. Each column's area and its whole perimeter (gate edges included, as Magic's extraction counts
+    them) are shared out evenly over the fingers, since the netlist writes one instance with m = nf."""
+    nf = int(nf)
+    widths = [END if index in (0, nf) else COLUMN for index in range(nf + 1)]
+    W = NM(w)
+    area = {"s": 0, "d": 0}
+    perimeter = {"s": 0, "d": 0}
+    for index, width in enumerate(widths):
+        side = "s" if index % 2 == 0 else "d"
+        area[side] += width * W
+        perimeter[side] += 2 * (width + W)
+    um2, um = 1e-6, 1e-3  # nm^2 and nm in um^2 and um
+    return (area["d"] * um2 / nf, area["s"] * um2 / nf, perimeter["d"] * um / nf, perimeter["s"] * um / nf)
+
+
 def array_length(w, l, nf):
     """Diffusion length (nm) of an nf-finger array of gate length l um: what mos_array draws."""
     return 2 * END + int(nf) * NM(l) + (int(nf) - 1) * COLUMN

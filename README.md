@@ -32,6 +32,23 @@ collected, is a failure). The stages are commands in the variables `BUILD`, `PYT
 `make views` copies the built schematic and LEF into `views/CELL/`, where they are
 committed; sign-off compares the committed views with the ones just built.
 
+## Sizing
+
+`make size` runs the sizing step of ls18to33 (note "Sizing of ls18to33_c1p2", section 8):
+a full sweep of the starting sizes by `signoff sim` chooses the inner points by behaviour
+(each row's worst point and mismatch sample); a seeded Optuna search (`optuna`) draws and
+extracts each candidate (the project's primitives, `signoff extract`) and simulates it at
+those points through spicelib (`spicelib`, ngspice, one thread a run); the chosen sizes are
+swept again at every point and mismatch sample, and any failing one joins the inner set for
+another round. Only a clean sweep writes `designs/ls18to33/sizes.json`, which records the
+inner set, the seed, the batch size and the trial count; then `make views`. SIZE_JOBS sets
+the workers (default 2); `make size SIZE_JOBS=8` took 14 min for its one round (two sweeps
+and a search of 32 trials; note "Sizing of ls18to33_c1p2", section 8, run S1).
+
+`make` replays that search from the committed record into `build/sizes/ls18to33.json` (no
+sweep: the sign-off run is the sweep), printing each batch and the loop's time on
+SIZE_JOBS workers, and `signoff run` compares the two files byte for byte.
+
 ## Tools this project needs
 
 - `signoff`, the sign-off command of this machine: it judges what the project builds
@@ -40,7 +57,10 @@ committed; sign-off compares the committed views with the ones just built.
   mismatch). Only a run whose last line is `SIGNOFF PASS` is signed off; `SIGNOFF OPEN`
   means that every failing item stands on `signoff/pending`.
 - ngspice, Magic, Netgen and KLayout on PATH, and the sky130A kit under `$PDK_ROOT`.
-- Python 3.11 or newer as `python3`, and PyPI reachable for the first `make`.
+- Python 3.11 or newer as `python3`, and PyPI reachable for the first `make` (klayout,
+  optuna, spicelib and pytest, pinned with what they install in `requirements.lock`).
+- `signoff` is also used by the build: `make` and `make size` call `signoff extract` on
+  each sizing candidate, and `make size` calls `signoff sim` for its sweeps.
 
 CI runs `.ci/run`, which checks that the machine has these tools and then runs the two
 commands above, `make` and `make test`.
@@ -48,7 +68,8 @@ commands above, `make` and `make test`.
 ## Layout of the repository
 
     src/ingressdrive/   the library: spec, kit, circuit, netlist, ngspice and bench (runs of the benches),
-                        layout/ (tech, primitives, cells, lef)
+                        kitfigures (the kit's per-um figures, data/kit_figures.json), estimate (hand CV/I),
+                        optimise (the sizing step), layout/ (tech, primitives, cells, lef)
     designs/NAME/       sizes.json of each design
     benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
                         print figures for the power-up note (`signoff sim signoff/ls18to33.toml BENCH`)

@@ -6,7 +6,9 @@ up to 31 uA after the hold. A detector in the VDDH domain now senses that neithe
 is high, pulls the latch node Y low and keeps it there while VDDL is absent, with no static
 current. After extraction the three power-up rows are met at all their points; every earlier
 row is still met, at a cost of 0.11 ns of tphl, 0.04 ns of skew, about 1 nA of idle current
-and 176.5 um^2 of area.
+and 176.5 um^2 of area. The figures here are of the hand-sized cell of commit 0a5585c; the
+sizing step has since resized the latch, the chain, MDR and the sense devices, and the sized
+cell's power-up figures are in the note "Sizing of ls18to33_c1p2", section 8.
 
 ## Specification rows (signoff/ls18to33.limits.toml) and figures
 
@@ -56,11 +58,14 @@ The P4 figures of A and A2 leave out the wiring their devices would add, and use
 schematic of the driving buffer; B's figures are after extraction of its own layout.
 
 B was chosen over A2 for three reasons. Its margin does not sit in the signal path: A2
-slows tphl by 0.25 ns and raises the skew by 0.18 ns, B by 0.11 and 0.04 ns. Its margin does
-not depend on the latch's sizes, which the sizing step will change: the detector arms by
-its own capacitor against its own small node (section 3), so a search that resizes the latch
-and the chain cannot erode it (design review of the plan, turn 2, finding T2-3). And the
-electrode drive needs a VDDL-absent detector of its own (architecture, section 3.2). Its cost
+slows tphl by 0.25 ns and raises the skew by 0.18 ns, B by 0.11 and 0.04 ns. Its arming does
+not depend on the latch's sizes, which the sizing step changes: the detector arms by its own
+capacitor against its own small node (section 3). Its hold does: MDR must pull Y down
+against the latch PMOS MP2 while VDDH ramps, and the sizing step's first round chose MDR
+0.46 um against MP2 0.86 um, which failed one mismatch sample (note "Sizing of
+ls18to33_c1p2", section 8); the power-up rows therefore stay in the sizing's loop with fixed
+mismatch seeds (design review of the plan, turn 2, finding T2-3). And the electrode drive
+needs a VDDL-absent detector of its own (architecture, section 3.2). Its cost
 is area: the detector's column adds 176 um^2 to the 309.7 um^2 cell, within the 600 um^2 row.
 
 ## 2. The circuit

@@ -12,13 +12,13 @@ C) at the 135 points of the specification.
 
 | # | finding | shown by | status |
 |---|---|---|---|
-| 1 | contention corner named by label, not behaviour | `tests/test_kit.py::test_slow_n_fast_p_is_fs`: a DC run of the kit's five sections finds `fs` as the one with the g5v0d10v5 NMOS below tt (642.6 against 684.9 uA) and the PMOS above (337.8 against 313.2 uA); the latch pull-down (4.0 um) is 2.1 times the width at which the latch stops flipping at fs, -40 C, 1.62 V, 3.6 V (note "Sizing of ls18to33_c1p2", section 2, run R2) | fixed for the hand-sized cell; the optimiser's inner points are not built yet (sizing: optimiser) |
+| 1 | contention corner named by label, not behaviour | `tests/test_kit.py::test_slow_n_fast_p_is_fs`: a DC run of the kit's five sections finds `fs` as the one with the g5v0d10v5 NMOS below tt (642.6 against 684.9 uA) and the PMOS above (337.8 against 313.2 uA); the latch pull-down (4.0 um) is 2.1 times the width at which the latch stops flipping at fs, -40 C, 1.62 V, 3.6 V (note "Sizing of ls18to33_c1p2", section 2, run R2); the sizing step takes its flip check at the slow-N/fast-P point found by `kit.slow_n_fast_p()` and its inner points by behaviour, each row's worst point and sample in a sweep (`tests/test_optimise.py::test_the_inner_set_takes_each_rows_worst_point_in_either_order`; note "Sizing of ls18to33_c1p2", section 8, run S1: flip check at fs, -40 C, 1.62 V / 3.6 V) | fixed |
 | 2 | halved pull-down fault not caught, or voided | `tests/test_benches.py::test_missed_edge_is_a_figure_not_an_error`: a latch that cannot flip gives tplh, tphl and skew of 10 ns (the half period) and functional = 0, with the failed measures allowed as the configuration's `may_fail` lists them, and voids the run without them. The halved design (2.0 um) still meets tplh and tphl on the schematic at the nine ss, 1.62 V points (same note, section 5, run R6) | the bench part is fixed; the fault itself is not entered yet (fault: halve_latch_pulldown) and will be a listed miss |
 | 3 | electrode-drive Monte Carlo row on counts alone | the locked edrive4 limits put the row `dead_time_mismatch` on `seq.dead_ns`; `tests/test_spec.py::test_edrive4_gives_40_points` reads it | the block is not built yet (edrive4) |
 | 4 | interlock releases while the old channel is above 10% | - | not built yet (edrive4); the added dead time after the sense is budgeted in "ingressdrive: architecture", section 3.2 |
 | 5 | VDDH before VDDL raises all electrodes | for the central cell: the bench `benches/ls18to33/powerup.sp` and the rows `powerup_out`, `powerup_out_mismatch` and `powerup_ivddh` in CI's sign-off run: OUT at most 0.90% of VDDH (fs, 85 C) at 60 points and 1.04% over 240 mismatch samples after extraction, where the cell without the VDDL-absent detector reached 100.6% at 8 points and in 79 samples (note "Power-up of ls18to33", runs P1 and P2); `tests/test_powerup.py` holds the bench's measurements and numerics. The electrode drive's case is written in the note "edrive4: the rules its build must keep" | fixed for the central cell; the electrode drive's hold-low is not built yet (edrive4), nor the datasheet that states the cell's power-up and dropout behaviour (views: datasheet) |
-| 6 | optimiser's supply settings overridden by the bench | `tests/test_benches.py::test_power_average_follows_vddh`: the project's run builder writes the point's `.param` lines after the bench, and `power.iavg_ua` grows more than 1.1 times from VDDH 3.0 to 3.6 V | fixed in the run builder; the optimiser that will use it is not built yet (sizing: optimiser) |
-| 7 | determinism never checked | - | not built yet (sizing: determinism) |
+| 6 | optimiser's supply settings overridden by the bench | `tests/test_benches.py::test_power_average_follows_vddh`: the project's run builder writes the point's `.param` lines after the bench, and `power.iavg_ua` grows more than 1.1 times from VDDH 3.0 to 3.6 V; the optimiser's own decks put the point's `.param` lines after the bench the same way (`tests/test_optimise.py::test_the_optimisers_deck_puts_the_points_params_after_the_bench`) | fixed |
+| 7 | determinism never checked | `make` replays the committed search (inner set, seed, batch, trial count) into build/sizes/ls18to33.json and CI's sign-off run compares it byte for byte with designs/ls18to33/sizes.json (`[[rebuilt]]`); `tests/test_optimise.py::test_same_bytes_with_one_worker_and_two`; the replay on 2 workers matched the 8-worker result of `make size` (note "Sizing of ls18to33_c1p2", section 8, runs S1 and S3) | fixed |
 | 8 | electrode drive missing from the CI budget | - | not built yet (edrive4); CI's duration with the central cell alone is printed by `.ci/run` stage by stage |
 | 9 | benches too slow for CI | one run of each bench on the extracted netlist, ngspice alone on one core, timed with /usr/bin/time on the decks of a sign-off run (`signoff run` and `signoff sim`, 2026-12-20): delay 0.7 s and power 0.6 s at tt, 27 C, 1.8 V / 3.3 V; fast 0.92 s at ss, 85 C, 1.62 V / 3.0 V with a 30 pF load. Not timed at every point | met: each under 1 s |
 | 10 | raw files fill the disk | every bench saves only the vectors it measures (delay: v(in), v(out); power: i(vh); fast: v(out)) and writes no raw file; a delay run's folder of a sign-off run held 92 kB, of which 62 kB is the extracted netlist that signoff writes there | met |
@@ -30,8 +30,8 @@ C) at the 135 points of the specification.
 |---|---|---|---|
 | T2-1 | the power-up bench judged the solver, not the cell | `benches/ls18to33/powerup.sp`: trtol=1, each ramp written as 50 steps whose corners are breakpoints (a step of at most 200 ns, 1/50 of a ramp), the hold current averaged over its last 100 us. `tests/test_powerup.py::test_a_quarter_of_the_step_agrees_within_1_percent` (a 50 ns maximum step everywhere); `::test_figures_agree_with_a_reading_of_the_waveform` (peak and trapezoidal average read from the written waveform); `::test_ivddh_off_is_an_average_over_the_last_100_us_of_the_hold`. On the cell without the detector, all 300 power-up runs gave the same verdict as a deck with a 200 ns step throughout (note "Power-up of ls18to33", section 6) | fixed |
 | T2-2 | VDDL dropout with IN high keeps OUT at VDDH | `benches/ls18to33/dropout.sp`, run with `signoff sim signoff/ls18to33.toml dropout`: OUT stays at VDDH through the 1 ms dropout, with and without the detector (note "Power-up of ls18to33", section 5); not a row. The electrode drive's need is written in the note "edrive4: the rules its build must keep" | measured and stated; the datasheet that states it is not built yet (views: datasheet) |
-| T2-3 | the optimiser erodes the power-up margin | the power-up margin no longer sits in the latch: the detector arms by MDC's coupling, which the latch's and chain's sizes do not enter (note "Power-up of ls18to33", section 4); the locked mismatch row samples tt, sf and fs in CI's sign-off run | the optimiser with fixed power-up seeds in its inner loop is not built yet (sizing: optimiser, full_sweep) |
-| T2-4 | budgets | the power-up bench takes 4.2 s a run on the extracted netlist on one core, 2.5 s of it in its two transients (5.7 s with a 200 ns step throughout); the sign-off run on 8 cores took 324 s in its spec stage (note "Power-up of ls18to33", section 6, run P2) | not built yet: CI does not print each stage's ngspice core-seconds, nor the sizing replay's time (the issue on the sizing step) |
+| T2-3 | the optimiser erodes the power-up margin | seen in practice: a first `make size` chose a reset MDR of 0.46 um against the latch PMOS's 0.86 um, and its full sweep failed powerup_out_mismatch at fs, 85 C, sample 29 (30.8 %), which joined the inner set as the loop asks; the estimate now rejects a reset below 1.5 times the latch PMOS's pull at the contention point (`tests/test_optimise.py::test_the_estimate_rejects_a_reset_just_past_its_margin`), the power-up rows stay in the inner set with their worst mismatch seed, and the sized cell met all 240 samples (note "Sizing of ls18to33_c1p2", section 8, runs S0 and S1) | fixed |
+| T2-4 | budgets | the power-up bench takes 4.2 s a run on the extracted netlist on one core, 2.5 s of it in its two transients (5.7 s with a 200 ns step throughout; note "Power-up of ls18to33", section 6); CI replays the search without a sweep (264 s of trial loop on 2 workers, note "Sizing of ls18to33_c1p2", section 8) and `.ci/run` prints each stage's duration and the core-seconds of its processes (ngspice with Magic, Netgen, KLayout and Python; not ngspice alone) | fixed, with ngspice's share not separated |
 
 ## Second review (an issue of this project)
 

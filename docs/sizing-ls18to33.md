@@ -1,10 +1,12 @@
-# Sizing of ls18to33_c1p2: hand CV/I estimate and schematic check
+# Sizing of ls18to33_c1p2: hand CV/I estimate, schematic check and the sizing step
 
-The hand-chosen sizes of the central cell (1.2 pF load) are kept as they stand: on the
-schematic, every binding row holds at all 135 points with wide margins (table 5). The
-latch pull-down is 2.1 times the width below which the latch does not flip at the
-contention point (table 2). No optimiser has run yet. Nothing here comes from a layout or
-from extraction.
+Sections 1 to 7 are the hand sizing of the central cell (1.2 pF load): the estimate behind
+the hand-chosen sizes, their schematic check and their figures after layout and extraction.
+Those sizes are kept, as `tests/cases/sizes/ls18to33_hand.json`, and are the first trial of
+the sizing step. Section 8 is the sizing step, `make size`, whose result the cell now has
+(designs/ls18to33/sizes.json): a seeded search over the drawn and extracted candidate that
+brought the skew from 0.412 to 0.227 ns at the cost of a slower rise (1.311 to 1.761 ns),
+every row still met after extraction at every point.
 
 ## Sizes
 
@@ -17,8 +19,9 @@ from extraction.
 | chain stage 2 N / P | 2.0 um / 4.0 um | 2 / 2 | 4.0 um / 8.0 um | 0.5 um |
 | chain stage 3 N / P, drives OUT | 4.0 um / 4.0 um | 4 / 8 | 16.0 um / 32.0 um | 0.5 um |
 
-The VDDL-absent detector added since (devices MDA to MDR) is sized in the note "Power-up of
-ls18to33"; nothing in this note covers it.
+These are the hand sizes. The VDDL-absent detector added since (devices MDA to MDR) was sized
+by hand in the note "Power-up of ls18to33"; the sizing step of section 8 then chose the
+latch, the chain, MDR and the sense devices MDA/MDB.
 
 ## Runs
 
@@ -153,3 +156,148 @@ At the worst point extraction adds 0.35 ns to tplh and 0.55 ns to tphl. Their ca
 not separated by any run; the wiring's 54 fF and the resistance of the output PMOS's drain
 columns (an estimate of about 33 ohm for the four in parallel, from the contacts Magic extracts) are the
 likely ones.
+
+## 8. The sizing step (`make size`)
+
+### What it does
+
+The hand estimate of sections 1 to 4 is code (`ingressdrive.estimate`, on the kit's per-um
+figures of `src/ingressdrive/data/kit_figures.json`, written by `python -m
+ingressdrive.kitfigures`). At tt, 27 C, 1.8 V / 3.3 V, 1.2 pF it gives tplh 0.732, tphl
+0.847, trise 0.658, tfall 0.602 ns and iavg 9.28 uA against 0.910, 1.041, 0.918, 0.730 ns
+and 9.26 uA simulated on the hand sizes' schematic (ratios 1.24, 1.23, 1.39, 1.21 and 1.00;
+`tests/test_estimate.py`); its contention bound is 1.896 um for MP1 1 um (section 2: 1.9 um).
+The schematic now carries each device's junction areas (ad, as, pd, ps of one finger, from
+the primitives' finger geometry, the values Magic extracts).
+
+`make size` (run S1, `make size SIZE_JOBS=8`, 14 min 21 s on 8 cores):
+
+1. sweeps the starting sizes (the hand sizes) with `signoff sim` at every point of the
+   delay, power, powerup and fast benches and the Monte Carlo, after extraction;
+2. takes as the inner set, by behaviour, each binding row's worst point and mismatch sample
+   in that sweep (10 points: delay at ss, 85 C, 1.62 V / 3.0 V, at fs, 85 C, 1.62 and
+   1.98 V / 3.0 V, and at ss, 85 C, 1.62 V / 3.6 V sample 40; power at fs, 85 C, 1.62 V /
+   3.6 V and sf, 85 C, 1.62 and 1.98 V / 3.6 V; powerup at fs, 85 C, 1.98 V / 3.0 V, at sf,
+   85 C, 1.98 V / 3.6 V, and at fs, 85 C, 1.8 V / 3.3 V sample 16), plus the flip check at
+   the contention point (fs, -40 C, 1.62 V / 3.6 V, the slow-N/fast-P section found by
+   current);
+3. runs a TPE search (Optuna, seed 1, 32 trials asked and told in batches of 4). The first
+   trial is the hand sizes. A candidate that the estimate says cannot flip the latch with a
+   margin of 2, or whose reset MDR cannot out-pull the latch PMOS MP2 by 1.5 at the
+   contention point, is rejected unsimulated (17 of 32). Each other candidate is written as
+   a schematic and drawn by the primitives, extracted by `signoff extract`, and simulated at
+   the inner points through spicelib (SimRunner, ngspice, one runner and folder a worker,
+   one thread a run), with the driving buffer extracted as signoff extracts it; the flip
+   check runs the candidate's schematic with its latch pull-downs halved, which must still
+   switch. Layout parasitics are thus inside the loop by extraction, not by an estimate;
+4. sweeps the best candidate as in step 1; a failing point or sample would join the inner
+   set for another round (at most 3), and only a clean sweep writes sizes.json.
+
+Searched, on a grid: the latch pull-downs (total width 2 to 8 um, two fingers), the latch
+PMOS (0.42 to 2 um), the last chain stage's N and P (8 to 24 um in 4 fingers, 16 to 48 um in
+8 fingers), the taper (3 to 6, each earlier stage smaller by it), MDR (0.42 to 2 um) and the
+sense devices MDA/MDB (0.5 to 2 um at L 1 um). Kept as they are: the input inverter, the
+detector's inverter, keeper and capacitor (their margins are the note "Power-up of
+ls18to33", section 3), and every gate length of the signal path (0.5 um).
+
+Constraints: every binding row with a figure at the inner points (a delay row at 90 % of its
+limit), the flip check, and the estimate's two rules. parser_agree is not weighed: no bench
+prints its figure yet (it stands on signoff/pending). Objective: the largest ratio of a
+figure to its target, worst over the inner points: delay 1.2 ns, skew 0.15 ns, 10-90 %
+transition 0.8 ns, average VDDH current 1.10 x cload x VDDH x f, area 300 um^2 with the
+guard rings. Figures are rounded (1 ps, 0.01 nA, 0.001 uA) and sizes kept on a 10 nm grid
+before Optuna sees them; the best is the feasible trial of least objective, the earlier on
+a tie.
+
+### Rounds
+
+| run | round | inner points | best trial | objective | sweep of its result |
+|---|---|---|---|---|---|
+| S0 (a first `make size`, before the reset rule; stopped in its second round) | 1 | 10 | 30 | 1.853 | powerup_out_mismatch failed: 30.8 % at fs, 85 C, 1.8 V / 3.3 V, sample 29 (MDR 0.46 um against MP2 0.86 um) |
+| S0 | 2 | 11 (with that sample) | 20 | 2.103 | not run: S0 was stopped, since its best had MDR 0.5 um against MP2 1.0 um |
+| S1 | 1 | 10 | 30 | 2.200 | every row met at every point and sample |
+
+S0 is the finding of the design review of the plan, turn 2, finding T2-3, met in practice:
+the search shrank the detector's reset, which loads Y, until a mismatch sample failed.
+S1 added the estimate's reset rule (1.5; the hand sizes give 1.84, S0's choice 0.99).
+
+### Hand-sized and sized cell after extraction
+
+Worst of the 135 points (and of the mismatch samples) after extraction: the hand sizes in
+S1's first sweep, the sized cell in S1's last sweep (both `signoff sim` of the four benches,
+the same decks as the sign-off run).
+
+| row or target | limit or target | hand sizes | sized (S1) |
+|---|---|---|---|
+| tplh | at most 5 ns | 1.604 ns (ss, 85 C, 1.62 / 3.0 V) | 1.793 ns (same point) |
+| tphl | at most 5 ns | 1.964 ns (same) | 1.945 ns (same) |
+| skew | at most 1 ns | 0.412 ns (fs, 85 C, 1.98 / 3.0 V) | 0.227 ns (same) |
+| trise | at most 2 ns | 1.311 ns (ss, 85 C, 1.62 / 3.0 V) | 1.761 ns (ss, 85 C, 1.98 / 3.0 V) |
+| tfall | at most 2 ns | 1.021 ns (fs, 85 C, 1.62 / 3.0 V) | 1.083 ns (fs, 85 C, 1.98 / 3.0 V) |
+| idle_high | at most 1000 nA | 6.69 nA | 6.55 nA |
+| idle_low | at most 1000 nA | 3.24 nA | 3.24 nA |
+| iavg | at most 20 uA | 10.71 uA | 10.51 uA |
+| functional, 360 samples | 1 | 1 in every sample | 1 in every sample |
+| powerup_out | at most 10 % | 0.90 % | 0.87 % |
+| powerup_out_mismatch | at most 10 % | 1.04 % | 1.01 % |
+| powerup_ivddh | at most 1000 nA | 2.69 nA | 2.69 nA |
+| swing at 50 MHz, rise and fall (stretch) | at least 90 % | 100 % | 100 % |
+| area (stretch) | at most 600 um^2 | 486.2 um^2 | 477.6 um^2 |
+| target: delay, max(tplh, tphl) | 1.2 ns | 1.964 ns | 1.945 ns |
+| target: skew | 0.15 ns | 0.412 ns | 0.227 ns |
+| target: transitions, max(trise, tfall) | 0.8 ns | 1.311 ns | 1.761 ns |
+| target: iavg / (cload x VDDH x f), worst point | 1.10 | 1.239 | 1.217 |
+| target: area | 300 um^2 | 486.2 um^2 | 477.6 um^2 |
+
+The sign-off run on the sized cell (run S4, `signoff run signoff/ls18to33.toml -j 8`, 5 min
+58 s on 8 cores) gave the same worst figures, the planted fault caught, and the verdict
+SIGNOFF OPEN (7 passed; open: spec, for parser_agree alone, which stands on signoff/pending).
+
+None of the five targets is reached. The area is bound by the detector's column (176 um^2,
+note "Power-up of ls18to33", section 4) and by rings matched across each column (section 7's
+floorplan remark); the delay by the extraction's wiring on X and Y (section 7).
+
+### The trade-off the trials found (S1, feasible trials not bettered in all five figures)
+
+| trial | objective | delay | skew | transition | iavg / CVf | area | last stage N / P | taper |
+|---|---|---|---|---|---|---|---|---|
+| 30 (chosen) | 2.200 | 1.945 ns | 0.227 ns | 1.760 ns | 1.209 | 477.6 um^2 | 15 / 24 um | 3.75 |
+| 22 | 2.201 | 1.977 | 0.273 | 1.761 | 1.210 | 473.1 | 14.5 / 24 | 4.0 |
+| 29 | 2.273 | 2.016 | 0.341 | 1.360 | 1.234 | 494.9 | 17 / 31 | 5.0 |
+| 24 | 2.300 | 2.041 | 0.345 | 1.568 | 1.220 | 481.7 | 15.5 / 27 | 4.75 |
+| 0 (hand) | 2.747 | 1.964 | 0.412 | 1.311 | 1.240 | 486.2 | 16 / 32 | 4.0 |
+| 10 | 4.180 | 2.105 | 0.627 | 1.148 | 1.271 | 520.5 | 14.5 / 43 | 4.25 |
+
+(figures at the inner points, the worst of them; 15 of the 32 trials were feasible, and 8
+more not bettered in all five are in `build/size/search/round1/trials.csv` of the run.)
+Skew and transition pull against each other through the output PMOS: a wide one (43 um)
+gives a fast rise and a large skew, a narrow one (24 um) the reverse, since the rising edge
+of OUT is the one that waits for the latch's slower side. Trial 30 was chosen because the
+objective is the largest ratio to a target: it lowers the worst ratio (skew, 2.75) to 2.20
+(transitions), keeping trise 0.24 ns inside its 2 ns row at the slowest point. A different
+weighting would pick trial 29 (transitions 1.36 ns, skew 0.341 ns).
+
+### The planted fault `halve_latch_pulldown`
+
+The sized cell keeps the hand sizes' latch pull-downs (4.0 um in two fingers, flip margin
+2.11 by the estimate). Halved (2.0 um; `tests/faults/halve_latch_pulldown.patch`, applied to
+sizes.json, schematic and layout rebuilt, nothing re-optimised), it fails tplh (6.71 ns),
+tphl (5.62 ns) and skew (1.09 ns) at fs, -40 C, 1.62 V / 3.6 V, the contention point, and no
+other point of those rows (run S2: `signoff sim` of the delay bench at the 135 points on the
+halved cell, extracted). At the nine ss, 1.62 V points the rows hold: tplh 2.41 to 4.39 ns,
+tphl 2.23 to 3.55 ns. The `[[fault]]` entry therefore names `spec:tplh`, which it fails at
+the contention point, not at ss, 1.62 V as "ingressdrive: architecture", section 6 asks.
+
+### Same sizes on every run
+
+`make` replays the search from the record in sizes.json (base sizes, inner set, seed 1,
+batch 4, 32 trials) into build/sizes/ls18to33.json without a sweep, and the sign-off run's
+`[[rebuilt]]` compares the two byte for byte. The replay on 2 workers (run S3, `make
+SIZE_JOBS=2`, alone on the machine) wrote a file identical to S1's, found on 8 workers, in
+264 s of trial loop; CI prints this time on each run.
+`tests/test_optimise.py::test_same_bytes_with_one_worker_and_two` repeats a 4-trial search
+with one worker and with two and compares the written text.
+
+Not run: more trials or seeds (the trial count is set by the aim of 5 minutes on 2 cores);
+a search over the input inverter, the detector's inverter, keeper and capacitor, or the gate
+lengths; an estimate of the wiring capacitance (the loop extracts instead).
