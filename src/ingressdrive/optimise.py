@@ -307,9 +307,10 @@ class Runner:
             place = self.folder / f"worker{index}"
             place.mkdir(parents=True, exist_ok=True)
             (place / ".spiceinit").write_text("".join(line + "\n" for line in bench.SPICEINIT))
-            # no time limit: a run's length is bounded by its deck (steps), not by seconds
+            # no time limit (spicelib asks for a number; infinity is none): a run's length is bounded by its
+            # deck's steps, not by seconds
             self.workers.append(SimRunner(simulator=NGspiceSimulator, parallel_sims=1, output_folder=place,
-                                          cwd=place, timeout=1e9))
+                                          cwd=place, timeout=math.inf))
 
     def run(self, jobs):
         tasks = []
@@ -501,7 +502,7 @@ def search(base, inner, seed, trials, batch_size, folder, workers, progress=prin
             handles.append(trial)
             asked.append((trial.number, params))
             batch.append((trial.number, sizes))
-        # a candidate the estimate says cannot flip with the margin is not simulated
+        # a candidate the estimate rejects (its flip or its reset margin) is not simulated
         to_run = [(number, sizes) for number, sizes in batch if flip_ok_by_estimate(sizes, figures)]
         results = dict(zip([n for n, _s in to_run],
                            evaluate(to_run, inner, flip_point, folder, runner, workers, limits))) if to_run else {}
