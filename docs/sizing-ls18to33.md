@@ -66,6 +66,10 @@ library), -40 C, VDDL 1.62 V, VDDH 3.6 V.
 | chosen, 40 mismatch samples at this point | tplh 0.83 to 0.85 ns, tphl 0.92 to 0.95 ns, skew 0.08 to 0.12 ns, functional 1 in 40 of 40 | R5 |
 
 The hand bound (1.9 um) agrees with the simulated cliff (between 1.85 um and 1.9 um).
+Run R2 predates the junction areas that the schematic now carries (section 8). A scratch
+re-run with them (not committed), made while the estimate was written as code, kept the
+cliff between 1.85 and 1.9 um but read tplh 9.01 / 4.91 ns and tphl 7.42 / 4.29 ns at 1.9 /
+2.0 um, and both edges missed at 1.85 um; the table above is R2's, without them.
 
 ## 3. Taper and node capacitances (tt, 27 C, from R4's 1.66 fF/um of gate and 1.31 fF/um of drain)
 
