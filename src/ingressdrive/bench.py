@@ -60,16 +60,25 @@ def hd_cells(text, library_text=None):
     return "\n".join(blocks[name] for name in wanted)
 
 
-def deck(bench_text, process, temp, params, title="run"):
+def deck(bench_text, process, temp, params, title="run", cells="cells.spice", seed=None):
     """The text of one run: models and temperature, cells, the bench (its title line and .end dropped),
-    then the point's .param lines."""
+    then the point's .param lines. seed: a mismatch sample (the kit's mismatch section and that seed), as
+    signoff runs one; None for none. cells: the path the run includes its cells from."""
     lines = bench_text.splitlines()
     if not lines:
         raise BenchError("the bench is empty")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
+    models = kit.model_lines(process, mismatch=seed is not None)
+    if seed is not None:
+        models.append(f".option seed={seed}")
     return "\n".join([f"* {title}: {process}, {temp} C, " + ", ".join(f"{k}={v}" for k, v in params.items()),
-                      *kit.model_lines(process), f".temp {temp}", ".include cells.spice", *body,
+                      *models, f".temp {temp}", f".include {cells}", *body,
                       *(f".param {name}={value}" for name, value in params.items()), ".end", ""])
+
+
+def allowed(may_fail):
+    """The error patterns that a failed measure of one of the names may_fail matches (a bench's may_fail)."""
+    return [rf"^\s*Error: measure\s+{re.escape(name)}\s" for name in may_fail]
 
 
 def run(bench_path, netlists, process, temp, params, folder, wanted=(), may_fail=()):
@@ -81,7 +90,7 @@ def run(bench_path, netlists, process, temp, params, folder, wanted=(), may_fail
     bench_text = bench_path.read_text()
     cells = [Path(path).read_text() for path in netlists]
     (folder / "cells.spice").write_text("\n".join([*cells, hd_cells(bench_text)]) + "\n")
-    allow = [rf"^\s*Error: measure\s+{re.escape(name)}\s" for name in may_fail]
+    allow = allowed(may_fail)
     try:
         output = ngspice.run(deck(bench_text, process, temp, params, title=bench_path.name), folder, "run.sp",
                              init=SPICEINIT, allow=allow)

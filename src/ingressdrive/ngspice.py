@@ -45,12 +45,18 @@ def run(deck, folder=None, name="deck.sp", init=SPICEINIT, allow=()):
     except OSError as error:
         raise NgspiceError(f"ngspice could not be started: {error}") from None
     output = done.stdout + "\n" + done.stderr
-    errors = [line.strip() for line in output.splitlines()
-              if _ERROR.search(line) and not any(re.search(pattern, line) for pattern in allow)]
+    errors = error_lines(output, allow)
     if done.returncode != 0 or errors:
         shown = "\n  ".join(errors[:8]) or output.strip()[-2000:]
         raise NgspiceError(f"ngspice run of {folder / name} exited {done.returncode}:\n  {shown}")
     return done.stdout
+
+
+def error_lines(output, allow=()):
+    """The lines of a run's output that say it failed (start with "Error", any case, or hold "fatal"), less
+    those that match one of the allow patterns (re.search)."""
+    return [line.strip() for line in output.splitlines()
+            if _ERROR.search(line) and not any(re.search(pattern, line) for pattern in allow)]
 
 
 def figures(text, wanted=()):

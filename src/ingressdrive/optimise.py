@@ -281,14 +281,10 @@ def cload_of(sizes):
 
 
 def _deck(bench_text, point, cells_path, title, cload_pf):
-    lines = bench_text.splitlines()
-    body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    head = [f"* {title}: {point.key}", *kit.model_lines(point.process, mismatch=point.seed is not None)]
-    if point.seed is not None:
-        head.append(f".option seed={point.seed}")
+    """One run of a bench at point on the cells in cells_path, built by ingressdrive.bench as signoff builds it."""
     params = {"vdd": point.vdd, "vddh": point.vddh, "cload": f"{cload_pf:g}p"}
-    return "\n".join([*head, f".temp {point.temp:g}", f".include {cells_path}", *body,
-                      *(f".param {name}={value}" for name, value in params.items()), ".end", ""])
+    return bench.deck(bench_text, point.process, f"{point.temp:g}", params, title=f"{title} {point.key}",
+                      cells=cells_path, seed=point.seed)
 
 
 class Runner:
@@ -330,12 +326,9 @@ class Runner:
             except OSError:
                 raise SizingError(f"run {name}: ngspice wrote no log ({log})") from None
             extra = exe_log.read_text() if exe_log.exists() else ""
-            allow = [rf"^\s*Error: measure\s+{re.escape(m)}\s" for m in may_fail]
-            errors = [line for line in (text + "\n" + extra).splitlines()
-                      if re.search(r"^\s*error\b|fatal", line, re.I)
-                      and not any(re.search(pattern, line) for pattern in allow)]
+            errors = ngspice.error_lines(text + "\n" + extra, bench.allowed(may_fail))
             if errors:
-                raise SizingError(f"run {name} failed: {errors[0].strip()}; see {log}")
+                raise SizingError(f"run {name} failed: {errors[0]}; see {log}")
             try:
                 found = ngspice.figures(text)
             except ngspice.NgspiceError as error:
