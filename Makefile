@@ -6,12 +6,15 @@
 # after a change of sizes or layout code. `make size` runs the sizing step (search, full
 # sweep by signoff sim, rounds) and writes designs/ls18to33/sizes.json, then the views;
 # `make` replays its search into build/sizes/ (no sweep), and signoff compares the two.
+# `make rings` runs the project's guard-ring check on every cell's GDS; `make pictures`
+# renders each cell's layout to docs/pictures/CELL.png (committed).
 #
 # Each stage of `make test` is a command in a variable, so that one can be replaced on
 # the command line (tests/test_make.py does, with stand-ins that pass or fail):
 #   BUILD    the build stage           (default: make all)
 #   PYTEST   the test suite            (default: the venv's pytest; its exit 5, no tests
 #                                        collected, fails the stage like any non-zero exit)
+#   RINGS    the guard-ring check      (default: make rings)
 #   SIGNOFF  the sign-off command      (default: signoff, from the machine's PATH)
 # SIZE_JOBS sets the sizing's workers (ngspice runs and extractions at once; default 2).
 
@@ -22,6 +25,7 @@ PYTHON = $(VENV)/bin/python
 SIGNOFF = signoff
 BUILD = $(MAKE) --no-print-directory all
 PYTEST = $(PYTHON) -m pytest -q
+RINGS = $(MAKE) --no-print-directory rings
 export PYTHONPATH := $(CURDIR)/src
 
 TOP := ls18to33_c1p2
@@ -33,7 +37,9 @@ SIZE_JOBS ?= 2
 SIZED := build/sizes/ls18to33.json
 SIZING_INPUTS := $(wildcard benches/ls18to33/*.sp) src/ingressdrive/data/kit_figures.json signoff/ls18to33.limits.toml
 
-.PHONY: all venv views size test pytest signoff clean
+GDS := build/gds/$(TOP).gds
+
+.PHONY: all venv views size test pytest rings pictures signoff clean
 .DELETE_ON_ERROR:
 
 all: $(BUILT) $(SIZED)
@@ -69,6 +75,12 @@ size: $(VENV_STAMP)
 pytest: $(VENV_STAMP)
 	$(PYTEST)
 
+rings: $(GDS)
+	$(PYTHON) -m ingressdrive.checks.guard_ring $(GDS)
+
+pictures: $(GDS)
+	$(PYTHON) -m ingressdrive.layout.picture $(GDS) docs/pictures/$(TOP).png
+
 # Every configuration is run whole; the pending list is printed whatever the verdict.
 define run_signoff
 status=0; for config in $(SIGNOFF_CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
@@ -89,6 +101,7 @@ test:
 	@status=0; \
 	$(call stage,build,$(BUILD)); \
 	$(call stage,pytest,$(PYTEST)); \
+	$(call stage,rings,$(RINGS)); \
 	$(call stage,signoff,$(run_signoff)); \
 	if [ $$status -ne 0 ]; then echo "=== make test: FAILED (a stage above failed)"; fi; \
 	exit $$status

@@ -6,6 +6,7 @@ import json
 import pytest
 
 from ingressdrive import circuit, kit, netlist
+from ingressdrive.layout import floorplan
 
 # the hand sizes of the cell before the sizing step (a case of the project, kept fixed for these tests)
 SIZES = circuit.read_sizes("tests/cases/sizes/ls18to33_hand.json")
@@ -45,11 +46,19 @@ def test_a_cell_without_the_detector_is_refused():
         circuit.ls18to33(sizes)
 
 
-def test_netlist_writes_finger_width_and_count():
-    text = netlist.subckt(circuit.ls18to33(SIZES))
+def test_netlist_writes_each_device_as_the_floorplan_folds_it():
+    cell = circuit.ls18to33(SIZES)
+    text = netlist.subckt(cell)
     assert ".subckt ls18to33_c1p2 IN OUT VDDL VDDH VSS" in text
-    assert "XMN1 X IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 w=2 l=0.5 m=2" in text
-    assert "XMPC3 OUT S2 VDDH VDDH sky130_fd_pr__pfet_g5v0d10v5 w=4 l=0.5 m=8" in text
+    drawn = {device.name: device for device in floorplan.folded(cell).devices}
+    lines = {line.split()[0][1:]: line for line in text.splitlines() if line.startswith("X")}
+    assert set(lines) == {device.name for device in cell.devices}
+    for device in cell.devices:
+        fields = dict(item.split("=") for item in lines[device.name].split()[6:])
+        w, m = float(fields["w"]), int(fields["m"])
+        assert (w, m) == (drawn[device.name].w, drawn[device.name].nf)
+        assert abs(w * m - device.total_w) <= m * 0.0025 + 1e-9, device.name  # each finger on the 5 nm grid
+    assert lines["MN1"].startswith("XMN1 X IN VSS VSS sky130_fd_pr__nfet_g5v0d10v5 ")
 
 
 def test_a_chain_out_of_phase_is_refused():

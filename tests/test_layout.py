@@ -8,7 +8,7 @@ import klayout.db as db
 import pytest
 
 from ingressdrive import circuit
-from ingressdrive.layout import cells, primitives as P, tech
+from ingressdrive.layout import cells, floorplan, primitives as P, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 HV_N, HV_P = "sky130_fd_pr__nfet_g5v0d10v5", "sky130_fd_pr__pfet_g5v0d10v5"
@@ -115,7 +115,7 @@ def test_a_mos_capacitor_has_every_column_in_its_ring_and_only_a_gate_exit(tmp_p
     assert sorted((label, key) for label, key, _x, _pad in group.info["exits"]) == [
         ("MDC", "g"), ("MDK", "d"), ("MDK", "g")]
     assert group.boxes("MDC.d") == [] and len(group.boxes("MDC.s", tech.MET1)) == 3  # three columns, nf 2
-    ring = db.Region(group.info["outer"]) - db.Region(group.info["inner"])
+    ring = group.info["outer"] - group.info["inner"]
     rail = _region(layout, group.cell, tech.MET1).interacting(ring)  # the ring's met1 and all that touches it
     assert rail.count() == 1
     for box in group.boxes("MDC.s", tech.MET1) + group.boxes("MDK.s", tech.MET1):
@@ -163,9 +163,10 @@ def test_the_top_cell_labels_its_five_ports_on_metal(central):
 def test_the_top_cell_holds_every_gate_of_the_schematic(central):
     cell, layout = central
     top = layout.cell(cell.name)
+    drawn = floorplan.folded(cell).devices
     gates = list((_region(layout, top, tech.POLY) & _region(layout, top, tech.DIFF)).each())
-    assert len(gates) == sum(device.nf for device in cell.devices)
-    assert sum(gate.area() for gate in gates) == sum(device.nf * tech.nm(device.w) * tech.nm(device.l) for device in cell.devices)
+    assert len(gates) == sum(device.nf for device in drawn)
+    assert sum(gate.area() for gate in gates) == sum(device.nf * tech.nm(device.w) * tech.nm(device.l) for device in drawn)
 
 
 @pytest.mark.parametrize("w, nf", [(1.0, 1), (2.0, 2), (4.0, 8), (0.42, 3)])

@@ -1,7 +1,7 @@
 """The build itself: `make test` fails when any of its stages fails, still runs the later
 stages (sign-off and the pending list are printed after a failed pytest), and passes
 only when every stage passes. Each stage is replaced on the command line by a stand-in
-that passes or fails (the Makefile's BUILD, PYTEST and SIGNOFF), so nothing is built.
+that passes or fails (the Makefile's BUILD, PYTEST, RINGS and SIGNOFF), so nothing is built.
 The venv rule is queried with `make -q`, which runs nothing.
 """
 
@@ -23,14 +23,14 @@ def make(*args):
     return done.returncode, done.stdout + done.stderr
 
 
-def make_test(build=PASS, pytest=PASS, signoff=SIGNOFF_PASS):
-    return make("test", f"BUILD={build}", f"PYTEST={pytest}", f"SIGNOFF={signoff}")
+def make_test(build=PASS, pytest=PASS, signoff=SIGNOFF_PASS, rings=PASS):
+    return make("test", f"BUILD={build}", f"PYTEST={pytest}", f"SIGNOFF={signoff}", f"RINGS={rings}")
 
 
 def test_every_stage_passes_gives_zero():
     status, out = make_test()
     assert status == 0, out
-    for stage in ("build", "pytest", "signoff"):
+    for stage in ("build", "pytest", "rings", "signoff"):
         assert f"stage {stage} passed" in out
     assert "signoff-stand-in run signoff/ls18to33.toml" in out
     assert "FAILED" not in out
@@ -42,6 +42,13 @@ def test_failed_pytest_fails_and_signoff_still_runs():
     assert "stage pytest FAILED" in out
     assert "signoff-stand-in run signoff/ls18to33.toml" in out
     assert "--- signoff/pending" in out and "stage signoff passed" in out
+
+
+def test_failed_guard_ring_check_fails_and_signoff_still_runs():
+    status, out = make_test(rings=FAIL)
+    assert status != 0, out
+    assert "stage rings FAILED" in out
+    assert "signoff-stand-in run signoff/ls18to33.toml" in out and "stage signoff passed" in out
 
 
 def test_failed_signoff_fails():

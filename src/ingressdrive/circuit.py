@@ -1,9 +1,10 @@
 """Device lists of the project's cells, built from a sizes file.
 
 A Device is one transistor of the schematic: its kit model, its four terminals, the width
-of one finger, the gate length, the number of fingers and the guard group whose ring it
-sits in. The netlist writes each device as one instance with m = fingers, so the width
-that LVS compares is w x fingers, the sum of the extracted fingers.
+of one finger, the gate length, the number of fingers and its group (block and polarity,
+such as latch_n), by which the floorplan orders and pairs the devices. The floorplan refolds
+each device to its row (the total width kept), and the netlist writes it as drawn, one
+instance with m = fingers, so the width that LVS compares is w x fingers.
 """
 
 import dataclasses
@@ -28,7 +29,7 @@ class Device:
     w: float  # one finger, um
     l: float  # um
     nf: int  # fingers
-    group: str  # guard group: the devices that share one ring
+    group: str  # block and polarity, such as latch_n
 
     @property
     def total_w(self):
@@ -122,13 +123,15 @@ def ls18to33(sizes, name=None):
     devices.extend(_detector(sizes))
     wn, ln, nfn = _size(sizes, ["latch", "n"], True)
     wp, lp, nfp = _size(sizes, ["latch", "p"], True)
-    devices += [Device("MN1", kit.NFET_HV, "X", "IN", "VSS", "VSS", wn, ln, nfn, "latch_n"),
-                Device("MN2", kit.NFET_HV, "Y", "INB", "VSS", "VSS", wn, ln, nfn, "latch_n"),
-                Device("MP1", kit.PFET_HV, "X", "Y", "VDDH", "VDDH", wp, lp, nfp, "latch_p"),
-                Device("MP2", kit.PFET_HV, "Y", "X", "VDDH", "VDDH", wp, lp, nfp, "latch_p")]
     chain = sizes.get("chain")
     if not isinstance(chain, dict) or chain.get("from") not in ("X", "Y") or not chain.get("stages"):
         raise SizesError("sizes: chain needs from (X or Y) and a list of stages")
+    latch = [Device("MN1", kit.NFET_HV, "X", "IN", "VSS", "VSS", wn, ln, nfn, "latch_n"),
+             Device("MN2", kit.NFET_HV, "Y", "INB", "VSS", "VSS", wn, ln, nfn, "latch_n"),
+             Device("MP1", kit.PFET_HV, "X", "Y", "VDDH", "VDDH", wp, lp, nfp, "latch_p"),
+             Device("MP2", kit.PFET_HV, "Y", "X", "VDDH", "VDDH", wp, lp, nfp, "latch_p")]
+    # the latch side that drives the chain is listed last, so that the floorplan puts it beside the chain
+    devices += sorted(latch, key=lambda device: device.d == chain["from"])
     stages = chain["stages"]
     if (len(stages) % 2 == 1) != (chain["from"] == "X"):
         raise SizesError(f"sizes: {len(stages)} stages from {chain['from']} would put OUT out of phase with IN")

@@ -307,42 +307,68 @@ def mos_array(layout, polarity, thick, w, l, nf, name=None, standalone=True, tie
 
 # ---- guard rings ------------------------------------------------------------------------------------------------
 
+def _region(shape):
+    region = shape.dup() if isinstance(shape, db.Region) else db.Region(shape)
+    return region.merged()
+
+
+def _ring_cuts(cell, layer, ring, inner, size, space, along):
+    """Cuts of one layer all round a ring of width RING around inner (regions), centred across the ring, with
+    the ring reaching at least along beyond each cut in the ring's direction (licon.7, li.5, m1.5). Each side
+    of inner gets a row of cuts that runs on into the corners where the ring turns outward; a cut is kept
+    only where the ring holds it with that margin, clear of every cut already placed (the horizontal rows
+    first)."""
+    across = (RING - size) // 2
+    rows, columns = [], []
+    for polygon in inner.each():
+        for edge in polygon.each_edge():
+            x0, x1 = sorted((edge.p1.x, edge.p2.x))
+            y0, y1 = sorted((edge.p1.y, edge.p2.y))
+            if y0 == y1:
+                sides = [db.Box(x0, y0, x1, y0 + RING), db.Box(x0, y0 - RING, x1, y0)]
+                strip = next(box for box in sides if (db.Region(box) & inner).is_empty())
+                for x in spread(x0 - RING + along, x1 + RING - along, size, space):
+                    rows.append(db.Box(x, strip.bottom + across, x + size, strip.bottom + across + size))
+            else:
+                sides = [db.Box(x0, y0, x0 + RING, y1), db.Box(x0 - RING, y0, x0, y1)]
+                strip = next(box for box in sides if (db.Region(box) & inner).is_empty())
+                for y in spread(y0 - RING + along, y1 + RING - along, size, space):
+                    columns.append(db.Box(strip.left + across, y, strip.left + across + size, y + size))
+    placed = db.Region()
+    cuts = []
+    for cut, margin in [(cut, (along, across)) for cut in rows] + [(cut, (across, along)) for cut in columns]:
+        if not (db.Region(grown(cut, *margin)) - ring).is_empty():
+            continue
+        if not placed.interacting(db.Region(grown(cut, space - 1))).is_empty():
+            continue
+        placed.insert(cut)
+        cuts.append(draw(cell, layer, cut))
+    return cuts
+
+
 def guard_ring(layout, kind, inner, thick, name=None, nwell=True):
-    """A closed tap ring around inner (a db.Box, nm): kind "p" (P-tap under psdm, on VSS) or "n" (N-tap under
-    nsdm, drawn inside its own n-well unless nwell is False). The ring carries licon, li1, mcon and met1 all
-    round. Terminals: tap, li, met1 (the ring's polygons) and nwell."""
+    """A closed tap ring of width RING around inner (a box or a rectilinear region, nm): kind "p" (P-tap under
+    psdm, on VSS) or "n" (N-tap under nsdm, drawn inside its own n-well unless nwell is False). The ring
+    carries licon, li1, mcon and met1 all round. Terminals: tap, li, met1 (the ring's polygons) and nwell."""
     if kind not in ("n", "p"):
         raise LayoutError(f"ring kind {kind!r}: n or p")
-    cell = layout.create_cell(name or f"{kind}tap_ring_{inner.width()}x{inner.height()}")
-    outer = grown(inner, RING)
-    ring = db.Region(outer) - db.Region(inner)
+    inner = _region(inner)
+    box = inner.bbox()
+    cell = layout.create_cell(name or f"{kind}tap_ring_{box.width()}x{box.height()}")
+    outer = inner.sized(RING)
+    ring = outer - inner
     terminals = {}
     for layer, key in ((tech.TAP, "tap"), (tech.LI, "li"), (tech.MET1, "met1")):
         draw(cell, layer, ring)
         terminals[key] = [(layer, polygon) for polygon in ring.each()]
-    implant = db.Region(grown(outer, SDM_ENCL)) - db.Region(grown(inner, -SDM_ENCL))
-    draw(cell, tech.PSDM if kind == "p" else tech.NSDM, implant)
-    ox0, oy0, ox1, oy1 = outer.left, outer.bottom, outer.right, outer.top
-    across = (RING - LICON) // 2  # 60
-    # licon: the bottom and top rows run into the corners (0.12 of tap beyond the end ones, licon.7); the
-    # side columns stop a licon space short of them.
-    for x in spread(ox0 + LICON_TAP_1D, ox1 - LICON_TAP_1D, LICON, LICON_SPACE):
-        for y in (oy0 + across, oy1 - across - LICON):
-            draw(cell, tech.LICON, db.Box(x, y, x + LICON, y + LICON))
-    for y in spread(oy0 + RING + LICON_SPACE, oy1 - RING - LICON_SPACE, LICON, LICON_SPACE):
-        for x in (ox0 + across, ox1 - across - LICON):
-            draw(cell, tech.LICON, db.Box(x, y, x + LICON, y + LICON))
-    across = (RING - MCON) // 2
-    for x in spread(ox0 + M1_MCON_1D, ox1 - M1_MCON_1D, MCON, MCON_SPACE):
-        for y in (oy0 + across, oy1 - across - MCON):
-            draw(cell, tech.MCON, db.Box(x, y, x + MCON, y + MCON))
-    for y in spread(oy0 + across + MCON + MCON_SPACE, oy1 - across - MCON - MCON_SPACE, MCON, MCON_SPACE):
-        for x in (ox0 + across, ox1 - across - MCON):
-            draw(cell, tech.MCON, db.Box(x, y, x + MCON, y + MCON))
+    draw(cell, tech.PSDM if kind == "p" else tech.NSDM, outer.sized(SDM_ENCL) - inner.sized(-SDM_ENCL))
+    _ring_cuts(cell, tech.LICON, ring, inner, LICON, LICON_SPACE, max(LICON_TAP_1D, LI_1D))
+    _ring_cuts(cell, tech.MCON, ring, inner, MCON, MCON_SPACE, M1_MCON_1D)
     terminals["nwell"] = []
     if kind == "n" and nwell:
-        well = grown(outer, NM(tech.NWELL_MV_ENCL if thick else tech.NWELL_LV_ENCL))
-        terminals["nwell"] = [(tech.NWELL, draw(cell, tech.NWELL, well))]
+        well = outer.sized(NM(tech.NWELL_MV_ENCL if thick else tech.NWELL_LV_ENCL))
+        draw(cell, tech.NWELL, well)
+        terminals["nwell"] = [(tech.NWELL, polygon) for polygon in well.each()]
     return Prim(cell, terminals, {"inner": inner, "outer": outer, "kind": kind, "thick": thick})
 
 
@@ -352,7 +378,9 @@ def guarded_group(layout, name, arrays, thick, flip=False, inner=None):
     """Finger arrays side by side in one tap ring: arrays is a list of (label, Prim, x) with the arrays all of
     one polarity; the ring is a P-tap for NMOS and an N-tap (in its n-well) for PMOS. flip mirrors the arrays
     about y = 0 (sources up, gates down). Every source strap is extended into the ring, so the ring is the
-    source rail. inner (a box, nm) asks for a larger ring than the contents need.
+    source rail. inner (a box or a rectilinear region, nm) is the ring's inner edge, which must hold every
+    array's keepout; without it the ring is the keepouts' bounding box. The device implant, the thick NMOS's
+    tip implant and the thick-oxide marker follow the ring's outline.
 
     Terminals: LABEL.g, LABEL.d, LABEL.s, LABEL.gate and the ring's tap, li, met1, nwell. info["exits"] lists
     (label, terminal, x, met2 pad) of each met2 exit."""
@@ -363,25 +391,29 @@ def guarded_group(layout, name, arrays, thick, flip=False, inner=None):
         raise LayoutError(f"{name}: NMOS and PMOS in one ring")
     polarity = polarities.pop()
     cell = layout.create_cell(name)
-    need = db.Box()
+    keepouts = db.Region()
     placed = []
     for label, prim, x in arrays:
         trans = db.Trans(db.Trans.M0, x, 0) if flip else db.Trans(x, 0)
         cell.insert(db.CellInstArray(prim.cell.cell_index(), trans))
-        need += prim.info["keepout"].transformed(trans)
+        keepouts.insert(prim.info["keepout"].transformed(trans))
         placed.append((label, prim, trans))
     for (_a, first, t1), (_b, second, t2) in zip(placed, placed[1:]):
         gap = second.info["diff"].transformed(t2).left - first.info["diff"].transformed(t1).right
         if gap < NM(tech.DIFF_MV_SPACE if thick else tech.DIFFTAP_SPACE):
             raise LayoutError(f"{name}: arrays {gap} nm apart")
-    if inner is not None:
-        need += inner
+    if inner is None:
+        need = db.Region(keepouts.bbox())
+    else:
+        need = _region(inner)
+        if not (keepouts - need).is_empty():
+            raise LayoutError(f"{name}: the ring's inner edge cuts into an array's keepout")
     ring = guard_ring(layout, "p" if polarity == "n" else "n", need, thick, name=f"{name}_ring")
     cell.insert(db.CellInstArray(ring.cell.cell_index(), db.Trans()))
     terminals = {key: list(value) for key, value in ring.terminals.items()}
     exits = []
-    middle = need.top + RING // 2 if flip else need.bottom - RING // 2
-    diffs = db.Box()
+    baseline = need.bbox()
+    middle = baseline.top + RING // 2 if flip else baseline.bottom - RING // 2
     for label, prim, trans in placed:
         for key in ("g", "d", "s", "gate"):
             terminals[f"{label}.{key}"] = [(layer, box.transformed(trans)) for layer, box in prim.terminals[key]]
@@ -390,13 +422,11 @@ def guarded_group(layout, name, arrays, thick, flip=False, inner=None):
         for key in ("g", "d"):
             pads = [box for layer, box in terminals[f"{label}.{key}"] if layer == tech.MET2]
             exits += [(label, key, pad.center().x, pad) for pad in pads]
-        diffs += prim.info["diff"].transformed(trans)
-    draw(cell, tech.NSDM if polarity == "n" else tech.PSDM, grown(diffs, SDM_ENCL))
+    draw(cell, tech.NSDM if polarity == "n" else tech.PSDM, need.sized(SDM_ENCL - RING_SPACE))
     if thick:
         if polarity == "n":
-            draw(cell, tech.HVNTM, grown(diffs, HVNTM_ENCL))
-        hvi = ring.terminals["nwell"][0][1] if ring.terminals["nwell"] else grown(ring.info["outer"], HVI_ENCL)
-        draw(cell, tech.HVI, hvi)
+            draw(cell, tech.HVNTM, need.sized(HVNTM_ENCL - RING_SPACE))
+        draw(cell, tech.HVI, ring.info["outer"].sized(NM(tech.NWELL_MV_ENCL) if polarity == "p" else HVI_ENCL))
     xs = sorted(x for _l, _k, x, _p in exits)
     for a, b in zip(xs, xs[1:]):
         if b - a < PAD + NM(tech.M2_SPACE):

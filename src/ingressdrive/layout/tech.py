@@ -54,6 +54,7 @@ TAP_AREA = 0.07011  # nsd.10b, psd.10b [M]
 
 # ---- thick-oxide marker and tip implant -------------------------------------------------------------------
 HVI_WIDTH = 0.6  # hvi.1 [K]
+HVI_SPACE = 0.7  # hvi.2a [K]
 HVI_NWELL_SPACE = 0.7  # hvi.5 [M]: HVI to a thin-oxide n-well
 HVI_DIFF_ENCL = 0.185  # diff/tap.22 [Mo]: Magic grows HVI 0.185 around MV diffusion and tap
 HVI_LVDIFF_SPACE = 0.185  # diff/tap.23 [M] (0.36 = 22 + 23 between LV and MV diffusion)

@@ -8,15 +8,16 @@ its LEF; the project's benches are plain ngspice decks.
 
 Cells now: `ls18to33_c1p2`, the 1.8-to-3.3 V level shifter with a tapered output driver
 into 1.2 pF, with a VDDL-absent detector that holds OUT low while VDDL is absent (note
-"Power-up of ls18to33" in docs). Its specification is the locked `signoff/ls18to33.limits.toml`; the locked
+"Power-up of ls18to33" in docs), drawn in the compact floorplan of the note "Floorplan of
+ls18to33_c1p2". Its specification is the locked `signoff/ls18to33.limits.toml`; the locked
 files of the 0.5 pF and 5 pF cells (`signoff/ls18to33_c0p5.limits.toml`,
 `signoff/ls18to33_c5p0.limits.toml`) have no configuration yet, since those cells are not built.
 
 ## Two commands
 
     make          # sets up the project's Python, then builds every view of every cell into build/
-    make test     # stages in turn: build, pytest, `signoff run` of every configuration whole;
-                  # prints signoff/pending (what is not met or not built yet)
+    make test     # stages in turn: build, pytest, the guard-ring check, `signoff run` of every
+                  # configuration whole; prints signoff/pending (what is not met or not built yet)
 
 On a fresh machine the first `make` makes a venv of its own, `build/venv`, with the
 system's `python3` (3.11 or newer) and installs into it the pinned packages of
@@ -26,11 +27,18 @@ the venv's stamp (`build/venv/installed.stamp`). Every target uses that venv's P
 
 `make test` runs each stage even when an earlier one failed, prints each stage's verdict
 and duration, and exits non-zero when any stage failed (pytest's exit 5, no tests
-collected, is a failure). The stages are commands in the variables `BUILD`, `PYTEST` and
-`SIGNOFF`, which `tests/test_make.py` replaces with stand-ins that pass or fail.
+collected, is a failure). The stages are commands in the variables `BUILD`, `PYTEST`,
+`RINGS` and `SIGNOFF`, which `tests/test_make.py` replaces with stand-ins that pass or fail.
 
 `make views` copies the built schematic and LEF into `views/CELL/`, where they are
 committed; sign-off compares the committed views with the ones just built.
+
+`make rings` runs the project's guard-ring check (`ingressdrive.checks.guard_ring`) on each
+cell's GDS: every thick-oxide device must sit in a closed tap ring of the right type, with
+contacts and metal all round, on VSS (P-tap) or VDDH (N-tap) by the labels. Extraction cannot
+see a missing ring, so `signoff` does not judge this; the planted fault `delete_guard_ring`
+runs it as its command. `make pictures` renders each cell's layout to
+`docs/pictures/CELL.png` (`ingressdrive.layout.picture`, at most 150 kB), which is committed.
 
 ## Sizing
 
@@ -42,8 +50,9 @@ those points through spicelib (`spicelib`, ngspice, one thread a run); the chose
 swept again at every point and mismatch sample, and any failing one joins the inner set for
 another round. Only a clean sweep writes `designs/ls18to33/sizes.json`, which records the
 inner set, the seed, the batch size and the trial count; then `make views`. SIZE_JOBS sets
-the workers (default 2); `make size SIZE_JOBS=8` took 14 min for its one round (two sweeps
-and a search of 32 trials; note "Sizing of ls18to33_c1p2", section 8, run S1).
+the workers (default 2); `make size SIZE_JOBS=8` took 26 min for its one round on the
+compact floorplan (two sweeps and a search of 32 trials; note "Sizing of ls18to33_c1p2",
+section 8, run S5).
 
 `make` replays that search from the committed record into `build/sizes/ls18to33.json` (no
 sweep: the sign-off run is the sweep), printing each batch and the loop's time on
@@ -69,11 +78,12 @@ commands above, `make` and `make test`.
 
     src/ingressdrive/   the library: spec, kit, circuit, netlist, ngspice and bench (runs of the benches),
                         kitfigures (the kit's per-um figures, data/kit_figures.json), estimate (hand CV/I),
-                        optimise (the sizing step), layout/ (tech, primitives, cells, lef)
+                        optimise (the sizing step), wiring (per-net wiring capacitance of an extraction),
+                        layout/ (tech, primitives, floorplan, cells, lef, picture), checks/ (guard rings)
     designs/NAME/       sizes.json of each design
     benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
                         print figures for the power-up note (`signoff sim signoff/ls18to33.toml BENCH`)
     views/CELL/         generated schematic and LEF (committed; do not edit)
     signoff/            configurations, the locked limits files, pending
     tests/              pytest; tests/cases (inputs written here), tests/fixtures, tests/faults, tests/misses
-    docs/               review table and design notes
+    docs/               review table, design notes, and the layout pictures (docs/pictures)

@@ -292,6 +292,18 @@ halved cell, extracted). At the nine ss, 1.62 V points the rows hold: tplh 2.41 
 tphl 2.23 to 3.55 ns. The `[[fault]]` entry therefore names `spec:tplh`, which it fails at
 the contention point, not at ss, 1.62 V as "ingressdrive: architecture", section 6 asks.
 
+### On the compact floorplan (run S5)
+
+The floorplan of the note "Floorplan of ls18to33_c1p2" changes every trial's drawing, so the
+record in sizes.json (the drawn area, the figures of the chosen trial, the inner set) no
+longer matched what the replay finds, and `make size` was run again (run S5, `make size
+SIZE_JOBS=8`, 26 min on 8 cores, starting from the S1 sizes). Its first sweep took 11 inner
+points; the search's best was trial 0, the S1 sizes themselves, at objective 2.175
+(transitions 1.740 ns, delay 1.861 ns, skew 0.212 ns, iavg 1.216 x cload x VDDH x f, area
+272.9 um^2), and its last sweep met every row at every point and sample. The cell's sizes are
+unchanged; only the record is new. On this floorplan the halved latch pull-down is no longer
+caught (same note, section 6).
+
 ### Same sizes on every run
 
 `make` replays the search from the record in sizes.json (base sizes, inner set, seed 1,
