@@ -36,9 +36,11 @@ them guards each as its own ring would. What sharing must not do is put an NMOS 
 in one ring, or a thin device beside a thick one, and it does neither: every NMOS is still
 parted from every PMOS by a P-tap ring and an N-tap ring, and the two thin devices keep
 rings of their own (MPI also its own VDDL n-well). The project's guard-ring check reads the
-rings from the GDS alone (`make rings`; "Guard rings" below).
+rings from the GDS alone (`make rings`, section 7).
 
-Within a ring the devices stand in block order (detector, latch, chain). The latch and the
+Within a ring the devices stand in block order (detector, latch, chain). Every source column
+carries a met1 strap over its whole length into the ring, which is the supply rail, so the
+output stage's supply current runs on met1 from each finger to the rail. The latch and the
 chain are paired: each NMOS stands under its PMOS partner, so the nets they share leave the
 rows in line. The latch half that drives the chain (MN1, MP1 on X) stands next to the
 chain, and the detector's reset MDR next to MN2, so that X and Y are short.
@@ -51,11 +53,12 @@ wider than its row's height, each finger on the 5 nm grid, so a total can move b
 folding, with the junction areas of the fingers drawn, so LVS compares like with like.
 
 The heights are chosen for the least area. The floorplan estimates every pair of heights of
-the two thick rows from their lengths alone, plans the best 8 in full, and then moves the
-two heights and that of the thin rings a few choices at a time while the area falls.
-`tests/test_floorplan.py` checks that this search finds the least area of every pair from
-1 to 6 um for the sized cell. For the sized cell the NMOS row is 2.143 um high and the PMOS
-row 3.429 um; MNC3 and MPC3 take 7 fingers each (2.145 and 3.43 um), MDC 3 (2.665 um).
+the two thick rows from their lengths and heights before placement, plans the best 8 in
+full, and then moves the two heights and that of the thin rings a few choices at a time
+while the area falls. `tests/test_floorplan.py` checks that this search finds the least
+area of every pair from 1 to 6 um for the sized cell. For the sized cell the NMOS row is
+2.143 um high and the PMOS row 3.429 um. MNC3 and MPC3 take 7 fingers each (2.145 and
+3.43 um), MDC 3 (2.665 um).
 
 ## 3. Ring outlines and the channel
 
@@ -68,10 +71,10 @@ with the enclosures of licon.7, li.5 and m1.5.
 
 Each gate and drain leaves its ring on met2, and each net has a met1 track of its own. The
 nets are dealt to tracks left-edge first, a net whose exit from below shares a met2 column
-with another net's exit from above going first; then each net is placed as low as the rings
+with another net's exit from above going first. Then each net is placed as low as the rings
 beneath it and the nets already placed allow, and the top row comes down as far as the
 tracks and the spacing rules between the rows let it. Under the chain, where both rows are
-tall, S1, S2 and OUT run side by side at one height; over the detector, where both rows are
+tall, S1, S2 and OUT run side by side at one height. Over the detector, where both rows are
 short, the four tracks of IN, INB, ABS and ABSB fit in the room the low rings leave. Where the rows come
 closer than the marker's spacing rule (hvi.2a), the thick-oxide marker is closed across the
 channel.
@@ -95,7 +98,7 @@ The detector now costs 71 um^2, against 176 um^2 in the previous floorplan. The 
 1.34 um wide) but stand side by side, each taking a column of the cell: MDK alone, 0.42 um
 wide with a 4 um gate, takes 4.6 um of the PMOS row. Over the detector both rings are low,
 and the room between them is more than the four tracks there need, so stacking the small
-devices two high within their rings would shorten both rows; that was not tried.
+devices two high within their rings would shorten both rows. That was not tried.
 
 ## 5. Figures after extraction
 
@@ -119,8 +122,8 @@ sizes are the same in both columns.
 | swing at 50 MHz, rise and fall (stretch) | at least 90 % | 100 % at every point | 100 % at every point |
 | area (stretch) | at most 600 um^2 | 477.6 um^2 | 272.9 um^2 |
 
-Every row that was met is still met. tplh, tphl, skew and trise fell by 0.015 to 0.084 ns;
-tfall rose by 0.016 ns and idle_high by 1.2 nA (0.1 % of its limit), and neither change was
+Every row that was met is still met. tplh, tphl, skew and trise fell by 0.015 to 0.084 ns,
+while tfall rose by 0.016 ns and idle_high by 1.2 nA (0.1 % of its limit), and neither change was
 traced to its cause.
 
 Wiring capacitance of each net after extraction, the sum of every capacitor that touches
@@ -137,18 +140,20 @@ extract` writes):
 | all wiring | 81.03 fF | 68.88 fF |
 
 The total of W1 agrees with the `wiring_fF` figure of signoff's pex check in F1 (68.88 fF),
-a second reading of the same extraction. S2 and OUT grew: MNC3 and MPC3 now take 7 fingers
-each at 3.43 um against 4 and 8 before, and the gate bar of the last stage is S2.
+a second reading of the same extraction. S2 and OUT grew. The last stage, whose gates are S2
+and drains OUT, now has 7 fingers in each half (2.145 and 3.43 um) against 4 and 8 before,
+and the growth was not traced further.
 
 ## 6. Faults
 
-The three planted layout faults land with the floorplan that changes the rings, each a patch
-to the layout code under `tests/faults/`, and CI's sign-off run catches each (F1):
-`open_buffer_output` leaves the output NMOS drains off OUT and fails LVS;
-`cut_hv_well_spacing` draws the HV n-well down to 1.0 um of the thin n-well and fails DRC
-(nwell.8 in Magic's rules, nwell.2a in both decks); `delete_guard_ring` leaves out the PMOS
-ring, which extraction cannot see, and fails the guard-ring check, run as the fault's
-command.
+The three planted layout faults land with the floorplan that changes the rings. Each is a
+patch to the layout code under `tests/faults/`, and CI's sign-off run catches each (F1).
+
+| fault | what the patch draws | caught by |
+|---|---|---|
+| `open_buffer_output` | the output NMOS drains left off OUT | LVS |
+| `cut_hv_well_spacing` | the HV n-well drawn down to 1.0 um of the thin n-well | DRC (nwell.8 in Magic's rules, nwell.2a in both decks) |
+| `delete_guard_ring` | the PMOS ring left out, which extraction cannot see | the guard-ring check, run as the fault's command |
 
 In this floorplan no HV well spacing is set by its rule alone: the channel's tracks keep
 each one with room to spare (the thin n-well stands 2.6 to 3.0 um from the HV n-well, where
@@ -175,13 +180,33 @@ of it may lie farther than 0.5 um from a licon or an mcon, its inner edge must k
 diff/tap.15b from the device and its n-well diff/tap.19, and its metal must be on VSS or
 VDDH by the labels. On the cell it reports 17 thick-oxide devices in 2 rings, all passed.
 
+## 8. Cost in CI
+
+Each simulation of the extracted cell takes longer than before. Run one by one on an
+otherwise idle machine, the decks of the two sign-off runs at tt, 27 C, 1.8 V / 3.3 V took
+2.49 against 1.80 s (delay), 1.55 against 1.26 s (power), 4.43 against 2.98 s (powerup) and
+3.83 against 3.02 s (fast) (run T1). The delay run takes the same number of time points (855
+against 856), but factoring its matrix takes 0.84 against 0.50 s: the supply nets that Magic
+extracts are denser networks, 838 resistors on VSS and 762 on VDDH against 521 and 595.
+Neither the ring outlines nor the shared rings account for it alone: the same cell with flat
+rings, or with a ring for each block, extracted as densely. With the devices left unfolded it
+was 8 % faster than as drawn, so the extra source columns of the folded devices take part.
+
+CI on two cores (run C2) took 47 min 5 s and 4,988 core-seconds, of which the sign-off run's
+spec check took 1,908 s and its faults 317 s, and the sizing replay 436 s (320 s in the CI run
+of commit 7531d90, over the 5 min aim then too). That keeps the central cell within the bar
+of 50 minutes, with 3 minutes to spare, but leaves no room for the cells at 0.5 pF and 5 pF
+as their runs stand.
+
 ## Runs
 
 | run | what was run |
 |---|---|
 | F0 | `signoff run signoff/ls18to33.toml --only drc,lvs,pex,spec` in a work tree of commit 7531d90 after `make views` there (8 min 54 s on 8 cores); its figures are those of that commit's CI run |
-| F1 | `signoff run signoff/ls18to33.toml -j 8` on this landing's work tree after `make` (the sign-off run as CI makes it, 13 min 45 s on 8 cores); the pictures by `make pictures` on its build |
-| F2 | `ingressdrive.layout.floorplan.plan` on the circuit of the sizes named, the detector's devices left out for the third row (arithmetic only; the plan is the drawing's, as `tests/test_floorplan.py` checks) |
+| F1 | CI's sign-off run: `.ci/run` on a clean clone of commit aa56a1d with an empty HOME, on 8 cores (23 min 3 s in all); run C2 and a `signoff run signoff/ls18to33.toml -j 8` on the work tree before that commit gave the same figures. The pictures by `make pictures` on the same build |
+| C2 | as F1 under `taskset -c 0,1` (two cores) |
+| T1 | ngspice alone, one run of each bench's deck at tt, 27 C, 1.8 V / 3.3 V from the run folders of F0 and F1, timed by the shell, and the delay deck once more with `rusage all`. The variants (flat rings, a ring for each block, unfolded devices) drawn by scratch changes to the floorplan (not committed), extracted by `signoff extract` and run with the same deck |
+| F2 | `ingressdrive.layout.floorplan.plan` on the circuit of the sizes named, the detector's devices left out for the third row (arithmetic only, and the plan is the drawing's, as `tests/test_floorplan.py` checks) |
 | F3 | `signoff run CONFIG --only drc,lvs` on scratch configurations naming the two trial cells, drawn and written by the project's code from the test's scaled sizes (not committed) |
 | W0 | `signoff extract signoff/ls18to33.toml` on the build of commit 7531d90, read by `python -m ingressdrive.wiring` |
 | W1 | the same on this landing's build |

@@ -1,8 +1,8 @@
 # Design review: each finding and what shows its fix
 
 The findings are those of "Design review of the plan, round 1" (eleven), of its "Review of
-the plan changes, turn 2" (four) and of the second review of the plan (an issue of this
-project, one case so far). For each, the test or run
+the plan changes, turn 2" (four) and "Review of the plan changes, turn 3" (five), and of the
+second review of the plan (an issue of this project, one case so far). For each, the test or run
 that shows the fix, or "not built yet" with the part of the work that will build it (each
 such part stands on signoff/pending). "CI's sign-off run" is `signoff run
 signoff/ls18to33.toml`, whole, as `make test` runs it on the extracted netlist (Magic R and
@@ -32,6 +32,16 @@ C) at the 135 points of the specification.
 | T2-2 | VDDL dropout with IN high keeps OUT at VDDH | `benches/ls18to33/dropout.sp`, run with `signoff sim signoff/ls18to33.toml dropout`: OUT stays at VDDH through the 1 ms dropout, with and without the detector (note "Power-up of ls18to33", section 5); not a row. The electrode drive's need is written in the note "edrive4: the rules its build must keep" | measured and stated; the datasheet that states it is not built yet (views: datasheet) |
 | T2-3 | the optimiser erodes the power-up margin | seen in practice: a first `make size` chose a reset MDR of 0.46 um against the latch PMOS's 0.86 um, and its full sweep failed powerup_out_mismatch at fs, 85 C, sample 29 (30.8 %), which joined the inner set as the loop asks; the estimate now rejects a reset below 1.5 times the latch PMOS's pull at the contention point (`tests/test_optimise.py::test_the_estimate_rejects_a_reset_just_past_its_margin`), the power-up rows stay in the inner set with their worst mismatch seed, and the sized cell met all 240 samples (note "Sizing of ls18to33_c1p2", section 8, runs S0 and S1) | fixed |
 | T2-4 | budgets | the power-up bench takes 4.2 s a run on the extracted netlist on one core, 2.5 s of it in its two transients (5.7 s with a 200 ns step throughout; note "Power-up of ls18to33", section 6); CI replays the search without a sweep (264 s of trial loop on 2 workers, note "Sizing of ls18to33_c1p2", section 8) and `.ci/run` prints each stage's duration and the core-seconds of its processes (ngspice with Magic, Netgen, KLayout and Python; not ngspice alone) | fixed, with ngspice's share not separated |
+
+## Turn 3 (floorplan, margin-first sizing, loads, budgets, views)
+
+| # | finding | shown by | status |
+|---|---|---|---|
+| T3-1 | the CI budget allowed twice the specification's 60 min | `.ci/run` on a clean clone of commit aa56a1d with an empty HOME under `taskset -c 0,1`: 47 min 5 s and 4,988 core-seconds (make 498 s with 436 s of sizing replay, pytest 99 s, sign-off 2,227 s of which spec 1,908 s and faults 317 s, note "Floorplan of ls18to33_c1p2", section 8) | within the 50 min bar for the central cell, with 3 min to spare. The load cells are not built yet (sizing: load), and they will not fit as the runs stand |
+| T3-2 | a load from the command line had no specification | - | not built yet (sizing: load) |
+| T3-3 | the halved-pull-down fault sits on an edge | seen in this project: on the compact floorplan the same sizes, halved, keep tplh at 4.467 ns at the contention point, and CI's sign-off run does not catch the fault (note "Floorplan of ls18to33_c1p2", section 6). The row `ls18to33:faults:halve_latch_pulldown` went back on signoff/pending with the figures in the same landing, and the design was not weakened. The sizing step does not record the halved cell's tplh yet | open on signoff/pending, and the record in sizes.json is not built yet (margin-first sizing) |
+| T3-4 | the Verilog model promised a level the cell does not keep | - | not built yet (views: verilog) |
+| T3-5 | rings that change were first checked long after | the guard-ring check lands with the compact floorplan that changes the rings: `make rings` (`ingressdrive.checks.guard_ring`) passes on the cell in `make test`, and `tests/test_guard_ring.py` fails a ring cut by one 5 nm gap, a ring with a side removed, a ring of the wrong tap type, a device outside every ring, a bad ring beside a good one in both orders, a ring on another supply, a ring without contacts along one side, a GDS without the layers, a missing file and a file of garbage. The three layout faults land with it and are caught in CI's sign-off run: `open_buffer_output` by LVS, `cut_hv_well_spacing` by DRC (nwell.8), `delete_guard_ring` by the guard-ring check as the fault's command | fixed |
 
 ## Second review (an issue of this project)
 
