@@ -113,6 +113,13 @@ def test_crossed_columns_are_a_floorplan_error():
 
 # plans
 
+def test_a_second_thick_nmos_body_net_is_refused():
+    cell = circuit.ls18to33(SIZED)
+    odd = dataclasses.replace(cell.devices[2], name="MX", b="VDDL", s="VDDL")  # a thick NMOS off VSS
+    with pytest.raises(F.FloorplanError, match="one thick-oxide ring"):
+        F.plan(dataclasses.replace(cell, devices=cell.devices + [odd]))
+
+
 CELLS = {"hand sizes": HAND, "sized": SIZED, "0.5 pF trial": _at_load(SIZED, 0.5), "5 pF trial": _at_load(SIZED, 5.0)}
 
 

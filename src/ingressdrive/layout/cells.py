@@ -131,7 +131,8 @@ def build(circuit):
     if top.bbox() != plan.box.moved(-corner.x, -corner.y):
         raise FloorplanError(f"the drawn cell {top.bbox()} is not the planned {plan.box}")
     facts = {"width_um": bbox.width(), "height_um": bbox.height(), "area_um2": bbox.width() * bbox.height(),
-             "tracks": {net: box.center().y * tech.DBU for net, box in plan.tracks.items()}, "row_heights_um": tuple(h * tech.DBU for h in plan.row_heights),
+             "tracks": {net: (box.center().y - corner.y) * tech.DBU for net, box in plan.tracks.items()},
+             "row_heights_um": tuple(height * tech.DBU for height in plan.row_heights),
              "rings": {ring.name: [device.name for device in ring.devices] for ring in plan.rings}}
     return layout, top, facts
 
