@@ -73,21 +73,21 @@ def capacitors(path):
     return found
 
 
-def capacitance(path):
-    """{net: fF} of every net that some capacitor touches.
+def capacitance(path, found=None):
+    """{net: fF} of every net that some capacitor touches (found: capacitors() of path, read when not given).
 
     A capacitor between two nets counts in full for each of them, one between two pieces of the
     same net counts once.
     """
     nets = {}
-    for capacitor in capacitors(path):
+    for capacitor in found if found is not None else capacitors(path):
         for name in {capacitor.first, capacitor.second}:
             nets[name] = nets.get(name, 0.0) + capacitor.femtofarads
     return nets
 
 
-def total(path):
-    return sum(capacitor.femtofarads for capacitor in capacitors(path))
+def total(path, found=None):
+    return sum(capacitor.femtofarads for capacitor in (found if found is not None else capacitors(path)))
 
 
 def main(argv=None):
@@ -96,11 +96,11 @@ def main(argv=None):
     parser.add_argument("nets", nargs="*", help="nets to print (default every net)")
     args = parser.parse_args(argv)
     try:
-        nets = capacitance(args.netlist)
-        whole = total(args.netlist)
+        found = capacitors(args.netlist)
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
+    nets, whole = capacitance(args.netlist, found), total(args.netlist, found)
     wanted = [name.upper() for name in args.nets] or sorted(nets)
     if missing := [name for name in wanted if name not in nets]:
         print(f"wiring: {args.netlist}: no capacitor on {', '.join(missing)}", file=sys.stderr)

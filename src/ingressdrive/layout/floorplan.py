@@ -194,7 +194,7 @@ def _place(rows):
     paired blocks in line."""
     bottom = [ring for ring in rows if ring.row == "bottom"]
     top = [ring for ring in rows if ring.row == "top"]
-    space = {True: NM(tech.DIFF_MV_SPACE), False: NM(tech.DIFFTAP_SPACE)}
+    space = {thick: P.array_space(thick) for thick in (True, False)}
     start = P.RING + P.RING_SPACE  # a ring's outer edge to its first diffusion
 
     def pack(ring, x):
@@ -416,7 +416,7 @@ def _margin(polarity, thick):
 
 def _quick_row(rings_of_row, height):
     """(length, height) of one row (nm) with its devices folded to height, before placement."""
-    space = {True: NM(tech.DIFF_MV_SPACE), False: NM(tech.DIFFTAP_SPACE)}
+    space = {thick: P.array_space(thick) for thick in (True, False)}
     length, tall = 0, 0
     for ring in rings_of_row:
         devices = [fold(device, height) for device in ring.devices]

@@ -400,7 +400,7 @@ def guarded_group(layout, name, arrays, thick, flip=False, inner=None):
         placed.append((label, prim, trans))
     for (_a, first, t1), (_b, second, t2) in zip(placed, placed[1:]):
         gap = second.info["diff"].transformed(t2).left - first.info["diff"].transformed(t1).right
-        if gap < NM(tech.DIFF_MV_SPACE if thick else tech.DIFFTAP_SPACE):
+        if gap < array_space(thick):
             raise LayoutError(f"{name}: arrays {gap} nm apart")
     if inner is None:
         need = db.Region(keepouts.bbox())
@@ -436,9 +436,14 @@ def guarded_group(layout, name, arrays, thick, flip=False, inner=None):
     return Prim(cell, terminals, info)
 
 
+def array_space(thick):
+    """Least space between two finger arrays side by side in one ring (diff/tap.15a thick, difftap.3 thin), nm."""
+    return NM(tech.DIFF_MV_SPACE if thick else tech.DIFFTAP_SPACE)
+
+
 def slots(widths, thick):
     """x of each array placed side by side at the least spacing (diff/tap.15a thick, diff/tap.3 thin), nm."""
-    space = NM(tech.DIFF_MV_SPACE if thick else tech.DIFFTAP_SPACE)
+    space = array_space(thick)
     xs, x = [], 0
     for width in widths:
         xs.append(x)
