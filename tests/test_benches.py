@@ -97,3 +97,51 @@ def test_fast_bench_full_swing_and_a_slow_output(tmp_path):
     slow = bench.run(FAST, [schematic], "tt", 27, point | {"cload": "30p"}, tmp_path / "slow",
                      wanted=["rise_reach_pct", "fall_reach_pct"])
     assert slow["rise_reach_pct"] < 90 and slow["fall_reach_pct"] < 90
+
+
+def quartered(deck, folder, old, new):
+    """A copy of deck with its one maximum-step line old replaced by new (a quarter of the step)."""
+    text = deck.read_text()
+    assert text.count(old) == 1, f"{deck.name} no longer holds {old!r}"
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / f"{deck.stem}_quarter.sp"
+    path.write_text(text.replace(old, new))
+    return path
+
+
+# ss, 85 C, 1.62 V / 3.0 V: the worst delays and rise time of the sign-off run
+SLOW_POINT = ("ss", 85, {"vdd": 1.62, "vddh": 3.0, "cload": "1.2p"})
+DELAY_FIGURES = ["tplh_ns", "tphl_ns", "skew_ns", "trise_ns", "tfall_ns", "functional"]
+
+
+def test_delay_bench_at_a_quarter_of_its_step(tmp_path):
+    process, temp, point = SLOW_POINT
+    coarse = bench.run(DELAY, [SCHEMATIC], process, temp, point, tmp_path / "100ps", wanted=DELAY_FIGURES)
+    deck = quartered(DELAY, tmp_path, "tran 50p 22n 0 100p", "tran 50p 22n 0 25p")
+    fine = bench.run(deck, [SCHEMATIC], process, temp, point, tmp_path / "25ps", wanted=DELAY_FIGURES)
+    for name in ("tplh_ns", "tphl_ns"):
+        assert abs(coarse[name] - fine[name]) <= 1.5e-3, name
+    for name in ("tplh_ns", "tphl_ns", "trise_ns", "tfall_ns"):
+        assert coarse[name] == pytest.approx(fine[name], rel=0.01), name
+    assert coarse["functional"] == fine["functional"] == 1
+
+
+def test_power_bench_at_a_quarter_of_its_step(tmp_path):
+    process, temp, point = SLOW_POINT
+    coarse = bench.run(POWER, [SCHEMATIC], process, temp, point, tmp_path / "20ns", wanted=POWER_FIGURES)
+    deck = quartered(POWER, tmp_path, "tran 100p 550n 0 20n", "tran 100p 550n 0 5n")
+    fine = bench.run(deck, [SCHEMATIC], process, temp, point, tmp_path / "5ns", wanted=POWER_FIGURES)
+    assert coarse["iavg_ua"] == pytest.approx(fine["iavg_ua"], rel=0.01)
+
+
+def test_fast_bench_at_a_quarter_of_its_step(tmp_path):
+    # 30 pF, so that OUT does not reach its rails and the figures depend on the waveform
+    process, temp, point = SLOW_POINT
+    point = point | {"cload": "30p"}
+    wanted = ["rise_reach_pct", "fall_reach_pct"]
+    coarse = bench.run(FAST, [SCHEMATIC], process, temp, point, tmp_path / "200ps", wanted=wanted)
+    deck = quartered(FAST, tmp_path, "tran 50p 62n 0 200p", "tran 50p 62n 0 50p")
+    fine = bench.run(deck, [SCHEMATIC], process, temp, point, tmp_path / "50ps", wanted=wanted)
+    assert coarse["rise_reach_pct"] < 90
+    for name in wanted:
+        assert coarse[name] == pytest.approx(fine[name], rel=0.01), name

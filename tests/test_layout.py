@@ -124,6 +124,32 @@ def test_a_mos_capacitor_has_every_column_in_its_ring_and_only_a_gate_exit(tmp_p
         assert (db.Region(box) & rail).is_empty()
 
 
+@pytest.mark.parametrize("flip", [False, True])
+def test_with_a_source_rail_the_sources_leave_on_met2_and_the_ring_keeps_to_itself(flip, tmp_path):
+    # every source column (MDC's every column) meets a met2 stub over the ring, and no source or drain metal
+    # touches the ring's li1 or met1
+    devices = [_device("MDK", HV_P, "ABS", "ABSB", "VDDH", 0.42, 4.0, 1),
+               _device("MDC", HV_P, "VDDH", "ABS", "VDDH", 4.0, 1.0, 2),
+               _device("MPC", HV_P, "OUT", "S2", "VDDH", 3.0, 0.5, 3)]
+    layout = _new()
+    group = P.device_group(layout, "g", devices, True, flip=flip, source_rail=True)
+    layout = _written(layout, tmp_path)
+    cell = layout.cell("g")
+    ring = group.info["outer"] - group.info["inner"]
+    met2 = _region(layout, cell, tech.MET2)
+    stubs = met2.interacting(ring)
+    vias = _region(layout, cell, tech.VIA)
+    sources = [box for name in ("MDK", "MDC", "MPC") for box in group.boxes(f"{name}.s", tech.MET1)]
+    assert len(sources) == 1 + 3 + 2
+    assert stubs.count() == len(sources)
+    for box in sources:
+        via = vias.interacting(db.Region(box))
+        assert via.count() == 1 and stubs.interacting(via).count() == 1
+    for layer in (tech.LI, tech.MET1):
+        touching = _region(layout, cell, layer).interacting(ring)
+        assert (touching - (group.info["outer"] - group.info["inner"])).is_empty(), layer
+
+
 def test_a_capacitor_off_its_rings_net_is_refused():
     with pytest.raises(P.LayoutError, match="not on its ring's net"):
         P.device_group(_new(), "g", [circuit.Device("MC", HV_N, "VDDH", "ABS", "VDDH", "VSS", 1.0, 1.0, 1, "t")], True)
@@ -158,6 +184,25 @@ def test_the_top_cell_labels_its_five_ports_on_metal(central):
             assert metal.interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))).count() == 1, shape.text.string
             found[shape.text.string] = label
     assert set(found) == {"IN", "OUT", "VDDL", "VDDH", "VSS"} == set(cell.ports)
+
+
+@pytest.mark.parametrize("net", ["VSS", "VDDH"])
+def test_each_supply_joins_its_rings_at_one_via_under_its_label(net, central):
+    # the met2 source rail of a thick-oxide row meets the met1 of its rings through exactly one via, and that
+    # via lies under the port's label on the rail
+    cell, layout = central
+    top = layout.cell(cell.name)
+    texts = {shape.text.string: shape.text.trans.disp for shape in
+             top.shapes(layout.layer(*tech.MET2_LABEL)).each(db.Shapes.STexts)}
+    spot = texts[net]
+    rail = _region(layout, top, tech.MET2).interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1)))
+    assert rail.count() == 1
+    dot = db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))
+    rings = _region(layout, top, tech.MET1).interacting(dot)  # the met1 rail and the rings' met1 it touches
+    assert rings.count() == 1
+    joins = [via for via in _region(layout, top, tech.VIA).each()
+             if not rail.interacting(db.Region(via)).is_empty() and not rings.interacting(db.Region(via)).is_empty()]
+    assert len(joins) == 1 and joins[0].bbox().contains(spot)
 
 
 def test_the_top_cell_holds_every_gate_of_the_schematic(central):

@@ -28,14 +28,14 @@ def standin(folder, hfirst, lfirst, leak_ohm=1e12, window_pulse_na=0.0):
     window of ivddh_off_na)."""
     folder.mkdir(parents=True, exist_ok=True)
     path = folder / "standin.spice"
-    # flat for 2 us, so that the solver's points land on the top; flat at 0 after d up to 1 s, since a
-    # B-source's pwl() carries its last slope on beyond its last point
-    bump = "pwl(time, 0, 0, {a}, 0, {b}, 1, {c}, 1, {d}, 0, 1, 0)"
-    run1 = bump.format(a="499u", b="500u", c="502u", d="503u")
-    run2 = bump.format(a="33u", b="34u", c="36u", d="37u")
+    # The bumps are shaped by PWL sources, whose corners are breakpoints, so that the solver lands on their tops
+    # however long its steps in the hold.
+    bump = "pwl(0 0 {a} 0 {b} 1 {c} 1 {d} 0)"
     path.write_text(
         ".subckt ls18to33_c1p2 IN OUT VDDL VDDH VSS\n"
-        f"BOUT OUT VSS V = v(VDDH)*({hfirst}*{run1} + {lfirst}*v(VDDL)/1.8*{run2})\n"
+        f"VRUN1 run1 VSS {bump.format(a='499u', b='500u', c='502u', d='503u')}\n"
+        f"VRUN2 run2 VSS {bump.format(a='33u', b='34u', c='36u', d='37u')}\n"
+        f"BOUT OUT VSS V = v(VDDH)*({hfirst}*v(run1) + {lfirst}*v(VDDL)/1.8*v(run2))\n"
         f"RLEAK VDDH VSS {leak_ohm}\n"
         f"IPULSE VDDH VSS pwl(0 0 0.95m 0 0.9501m {window_pulse_na}n 0.96m {window_pulse_na}n 0.9601m 0)\n"
         "RIN IN VSS 1e9\n.ends\n")
@@ -77,6 +77,23 @@ def test_ivddh_off_is_an_average_over_the_last_100_us_of_the_hold(tmp_path):
     assert got["ivddh_off_na"] == pytest.approx(600, rel=2e-3)
 
 
+def held_only_standin(folder, vddh):
+    """VDDH feeds 1000 nA only while VDDL is absent and VDDH is within 1% of its full value, that is in the hold."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / "held.spice"
+    path.write_text(".subckt ls18to33_c1p2 IN OUT VDDL VDDH VSS\n"
+                    f"BHELD VDDH VSS I = 1u * (v(VDDH) > {0.99 * vddh}) * (v(VDDL) < 0.01)\n"
+                    "ROUT OUT VSS 1e9\nRIN IN VSS 1e9\n.ends\n")
+    return path
+
+
+@pytest.mark.parametrize("tramp, thold", [("1m", "1.01m"), ("10u", "2m")])
+def test_the_hold_window_follows_the_ramp_and_the_hold(tramp, thold, tmp_path):
+    # with a 1 ms ramp the window of a fixed 0.915 to 1.015 ms would lie mostly in the ramp and read about 250 nA
+    got = powerup(tmp_path, held_only_standin(tmp_path, 3.3), point=POINT | {"tramp": tramp, "thold": thold})
+    assert got["ivddh_off_na"] == pytest.approx(1000, rel=2e-3)
+
+
 def test_a_run_that_prints_no_peak_or_has_no_cell_fails(tmp_path):
     # the bench with its closing print removed: out_peak_pct is missing, and the run fails rather than reading 0
     text = POWERUP.read_text()
@@ -104,15 +121,16 @@ def quarter_step_deck(folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "powerup_50ns.sp"
     text = POWERUP.read_text()
-    assert text.count(".param tstep=1u") == 1
-    deck.write_text(text.replace(".param tstep=1u", ".param tstep=50n"))
+    assert text.count(".param tstep=20u") == 1
+    deck.write_text(text.replace(".param tstep=20u", ".param tstep=50n"))
     return deck
 
 
 def test_a_quarter_of_the_step_agrees_within_1_percent(tmp_path):
-    # design review, turn 2, finding T2-1: the figures are the cell's, not the solver's. The point, fs, 85 C,
-    # 1.98 V, 3.0 V, here on the schematic, is where the sign-off run of the note "Power-up of ls18to33" found the
-    # highest powerup_out after extraction
+    # design review, turn 2, finding T2-1: the figures are the cell's, not the solver's. 50 ns everywhere is a
+    # quarter of the ramps' 200 ns and a 400th of the hold's 20 us. The point, fs, 85 C, 1.98 V, 3.0 V, here on
+    # the schematic, is where the sign-off run of the note "Power-up of ls18to33" found the highest powerup_out
+    # after extraction
     point = {"vdd": 1.98, "vddh": 3.0, "cload": "1.2p"}
     coarse = powerup(tmp_path / "200ns", SCHEMATIC, "fs", 85, point)
     fine = powerup(tmp_path / "50ns", SCHEMATIC, "fs", 85, point, deck=quarter_step_deck(tmp_path))

@@ -1,12 +1,7 @@
 ls18to33 fast bench: full swing of OUT with IN toggling at 50 MHz, 50% duty, into cload
-* IN is driven by a sky130_fd_sc_hd__buf_2 on VDDL, itself fed by a pulse on VDDL levels:
-* period 20 ns, first rising edge (50%) at 2 ns, six periods; the first two settle and the
-* last four (42 ns to 122 ns) are measured, one whole period at a time.
-*   rise_reach_pct  the lowest of the four per-period peaks of OUT, in % of VDDH
-*   fall_reach_pct  VDDH less the highest of the four per-period troughs, in % of VDDH
-* Both are taken from the saved samples with vector operations, so no measure can fail: a
-* stuck OUT gives a low figure, never a voided run. signoff supplies the models,
-* temperature, the cells and the corner's .param lines, which come after these defaults.
+* The first period settles and the next two (22 to 62 ns) are measured, one whole period at a
+* time. The figures come from vector operations on the saved samples, so no measure can fail
+* and a stuck OUT reads as a low figure.
 .param vdd=1.8 vddh=3.3 cload=1.2p
 
 VL vddl 0 {vdd}
@@ -18,15 +13,16 @@ CL out 0 {cload}
 
 .control
 save v(out)
-* KLU and tolerances as in the delay bench; the peaks are plateaus, so a 200 ps step suffices
+* the peaks are plateaus, so a 200 ps step suffices
 option reltol=1e-4 trtol=1 klu
-tran 50p 122n 0 200p
+tran 50p 62n 0 200p
+
 let vh = @vh[dc]
 let lowest_peak = vh
 let highest_trough = 0
 let k = 0
-while k lt 4
-  let t0 = 42e-9 + k*20e-9
+while k lt 2
+  let t0 = 22e-9 + k*20e-9
   let t1 = t0 + 20e-9
   let w = (time ge t0) * (time lt t1)
   let peak = vecmax(v(out) * w - (1 - w) * 100)

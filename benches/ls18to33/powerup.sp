@@ -1,31 +1,16 @@
 ls18to33 powerup bench: OUT through power-up in either order with IN low, and VDDH current with VDDL absent
-* IN is driven by a sky130_fd_sc_hd__buf_2 on VDDL whose input is held at 0 V through the
-* power-up, so IN is low whenever VDDL is up; while VDDL is absent (0 V) IN and the cell's INB
-* are both at 0 V. Two runs of one circuit (one mismatch sample keeps its draw across
-* alterparam and reset):
-*   run 1, VDDH first: VDDH ramps 0 -> vddh from 0 to 10 us; VDDL is absent for a hold of
-*          1.01 ms (10 us to 1.02 ms), then ramps 0 -> vdd from 1.02 to 1.03 ms.
-*   run 2, VDDL first: VDDL ramps from 0 to 10 us, VDDH from 20 to 30 us.
-*   Each run then raises IN 10 us after the last ramp ends (tw: 1.04 ms, 40 us) for 5 us and
-*   ends 10 us after that (1.06 ms, 60 us).
-* Figures:
-*   out_peak_pct  the highest v(out) from 0 to tw over both runs, as a share of the point's
-*                 VDDH (the highest v(vddh) of the run), in %; out_peak_hfirst_pct and
-*                 out_peak_lfirst_pct per run
-*   ivddh_off_na  -I(VDDH) averaged over 0.915 to 1.015 ms of run 1: the last 100 us of the
-*                 hold, ending 5 us before VDDL starts to rise (an average, not a lone sample:
-*                 a settled latch's single current samples read a few tenths of a nA of either
-*                 sign, the integrator's residue)
-*   out_on_hfirst_pct, out_on_lfirst_pct  v(out) 4 us after IN rises at tw, as a share of
-*                 VDDH: the cell switches once both supplies are up (no row; about 100)
-* Numerics (design review, turn 2, finding T2-1): trtol=1; within each ramp the solver steps
-* at most 200 ns, 1/50 of a 10 us ramp, since each ramp is written as 50 steps whose corners are
-* breakpoints; elsewhere the maximum step is tstep, 1 us. A test re-runs one point with a 50 ns
-* maximum step everywhere, a quarter of the ramps' step, and the figures agree within 1%.
-* signoff supplies the models, temperature, seed, the cells and the corner's .param lines,
-* which come after these defaults (for a run by hand).
+* Two runs of one circuit, the first with VDDH first and VDDL absent for a hold of thold, the
+* second with VDDL first; one mismatch sample keeps its draw across alterparam and reset. IN is
+* driven low whenever VDDL is up and is raised 10 us after the last ramp, to show that the cell
+* then switches (out_on_*, no row). ivddh_off_na averages -I(VDDH) over the last 100 us of the
+* hold, ending 5 us before VDDL starts to rise, since single samples of a settled latch read a
+* few tenths of a nA of either sign. The average is the charge of ngspice's trapezoidal integral
+* between the window's ends, since its avg measure takes them at the nearest points inside.
 .param vdd=1.8 vddh=3.3 cload=1.2p
-.param tstep=1u
+* The hold steps at most 20 us. Within a ramp the steps are at most tramp/50, because each ramp
+* is written as 50 steps whose corners are breakpoints (trtol=1 as well: with the default the
+* solver, not the cell, decided a latch's state).
+.param tstep=20u
 * lfirst = 0: VDDH first (run 1); 1: VDDL first (run 2)
 .param lfirst=0
 .param tramp=10u thold=1.01m
@@ -35,9 +20,10 @@ ls18to33 powerup bench: OUT through power-up in either order with IN low, and VD
 .csparam tstep={tstep}
 .csparam tw={tw}
 .csparam tend={tw + 15u}
+.csparam tramp={tramp}
+.csparam thold={thold}
 
-* Each ramp is written as 50 steps of tramp/50 (200 ns), each corner a breakpoint of the solver;
-* point k (1 to 50) is {k*tramp/50} {k*LEVEL/50}, the list written out once by a short loop.
+* point k of a ramp (1 to 50) is {k*tramp/50} {k*LEVEL/50}
 VL vddl 0 pwl(0 0 {1*tramp/50} {1*vdd/50} {2*tramp/50} {2*vdd/50} {3*tramp/50} {3*vdd/50}
 + {4*tramp/50} {4*vdd/50} {5*tramp/50} {5*vdd/50} {6*tramp/50} {6*vdd/50} {7*tramp/50} {7*vdd/50}
 + {8*tramp/50} {8*vdd/50} {9*tramp/50} {9*vdd/50} {10*tramp/50} {10*vdd/50}
@@ -72,6 +58,9 @@ VH vddh 0 pwl(0 0 {1*tramp/50} {1*vddh/50} {2*tramp/50} {2*vddh/50} {3*tramp/50}
 + {43*tramp/50} {43*vddh/50} {44*tramp/50} {44*vddh/50} {45*tramp/50} {45*vddh/50}
 + {46*tramp/50} {46*vddh/50} {47*tramp/50} {47*vddh/50} {48*tramp/50} {48*vddh/50}
 + {49*tramp/50} {49*vddh/50} {50*tramp/50} {50*vddh/50}) td={th0}
+* VWIN drives nothing: its corners are breakpoints, so that the window's ends are solved points
+VWIN win 0 pwl(0 0 {tramp + thold - 105u} 0 {tramp + thold - 5u} 0)
+RWIN win 0 1
 VP pin 0 pwl(0 0 {tw} 0 {tw + 0.1n} {vdd} {tw + 5u} {vdd} {tw + 5.0001u} 0)
 XDRV pin 0 0 vddl vddl in sky130_fd_sc_hd__buf_2
 XDUT in out vddl vddh 0 ls18to33_c1p2
@@ -79,17 +68,20 @@ CL out 0 {cload}
 
 .control
 save v(out) v(vddh) i(vh)
-* KLU: see the delay bench
 option reltol=1e-4 trtol=1 klu
 tran 10n $&tend 0 $&tstep
 let ton = tw + 4u
+let hold_from = tramp + thold - 105e-6
+let hold_to = tramp + thold - 5e-6
 meas tran peak_a max v(out) from=0 to=$&tw
 meas tran vh_a max v(vddh)
 meas tran on_a find v(out) at=$&ton
-meas tran iavg_a avg i(vh) from=0.915m to=1.015m
+let charge_a = integ(i(vh))
+meas tran q_from find charge_a at=$&hold_from
+meas tran q_to find charge_a at=$&hold_to
 let out_peak_hfirst_pct = 100*peak_a/vh_a
 let out_on_hfirst_pct = 100*on_a/vh_a
-let ivddh_off_na = -iavg_a*1e9
+let ivddh_off_na = -(q_to - q_from)/(hold_to - hold_from)*1e9
 print out_peak_hfirst_pct out_on_hfirst_pct ivddh_off_na
 alterparam lfirst=1
 reset

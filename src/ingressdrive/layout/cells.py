@@ -56,22 +56,34 @@ def _tracks(top, plan):
 
 def _rails(top, plan):
     """A met1 rail along each row's outer edge for each ring net, and implant bridges between close rings of
-    one tap type; returns {net: (layer, rail)}."""
+    one tap type; returns {net: (layer, box)}, where each port's label goes.
+
+    Where a net has thick-oxide rings in the row, their sources come out on met2 (guarded_group's
+    source_rail), and a met2 source rail lies over the met1 rail, joined to it by a single via under the
+    port's label. The supply current then runs from the label along met2 alone, and the rings reach the
+    supply at that one point, so that Magic's resistance network of the net stays two small pieces: with
+    the sources strapped into the rings, or with several vias at the join, it came out as one dense mesh
+    among every device terminal of the net (note "Cost of sign-off")."""
     labels = {}
     for row in ("bottom", "top"):
         members = sorted((ring for ring in plan.rings if ring.row == row), key=lambda ring: ring.outer().bbox().left)
         by_net = {}
         for ring in members:
-            by_net.setdefault(ring.body, []).append(ring.outer().bbox())
-        for net, outers in by_net.items():
-            left, right = min(box.left for box in outers), max(box.right for box in outers)
-            if row == "bottom":
-                bottom = min(box.bottom for box in outers)
-                rail = db.Box(left, bottom - F.RAIL_OUT, right, bottom + P.RING)
-            else:
-                upper = max(box.top for box in outers)
-                rail = db.Box(left, upper - P.RING, right, upper + F.RAIL_OUT)
-            labels.setdefault(net, (tech.MET1, P.draw(top, tech.MET1, rail)))
+            by_net.setdefault(ring.body, []).append(ring)
+        for net, rings in by_net.items():
+            outers = [ring.outer().bbox() for ring in rings]
+            rail = _rail(row, outers)
+            P.draw(top, tech.MET1, rail)
+            thick = [box for ring, box in zip(rings, outers) if ring.thick]
+            if not thick:
+                labels.setdefault(net, (tech.MET1, rail))
+                continue
+            source = _rail(row, thick)
+            P.draw(top, tech.MET2, source)
+            middle = source.center()
+            P.draw(top, tech.VIA, db.Box(middle.x - P.VIA // 2, middle.y - P.VIA // 2,
+                                         middle.x + P.VIA // 2, middle.y + P.VIA // 2))
+            labels.setdefault(net, (tech.MET2, source))
         for first, second in zip(members, members[1:]):
             a, b = first.outer().bbox(), second.outer().bbox()
             if first.tap == second.tap and b.left - a.right < NM(tech.SDM_SPACE) + 2 * P.SDM_ENCL:
@@ -84,6 +96,16 @@ def _rails(top, plan):
                           db.Box(a.right, reach - P.SDM_ENCL, b.left, min(a.top, b.top) + P.SDM_ENCL))
                 P.draw(top, tech.PSDM if first.tap == "p" else tech.NSDM, bridge)
     return labels
+
+
+def _rail(row, outers):
+    """The rail along the outer edges of rings (boxes) on a row's outside."""
+    left, right = min(box.left for box in outers), max(box.right for box in outers)
+    if row == "bottom":
+        bottom = min(box.bottom for box in outers)
+        return db.Box(left, bottom - F.RAIL_OUT, right, bottom + P.RING)
+    upper = max(box.top for box in outers)
+    return db.Box(left, upper - P.RING, right, upper + F.RAIL_OUT)
 
 
 def _marker(top, plan):
@@ -104,7 +126,8 @@ def build(circuit):
     layout.dbu = tech.DBU
     top = layout.create_cell(circuit.name)
     for ring in plan.rings:
-        group = P.device_group(layout, ring.name, ring.devices, ring.thick, ring.flip, ring.xs, ring.inner)
+        group = P.device_group(layout, ring.name, ring.devices, ring.thick, ring.flip, ring.xs, ring.inner,
+                               source_rail=ring.thick)
         if not (group.info["outer"] ^ ring.inner.sized(P.RING)).is_empty():
             raise FloorplanError(f"{ring.name}: the drawn ring is not the planned one")
         top.insert(db.CellInstArray(group.cell.cell_index(), db.Trans(0, ring.dy)))

@@ -374,13 +374,16 @@ def guard_ring(layout, kind, inner, thick, name=None, nwell=True):
 
 # ---- guarded groups: finger arrays in one ring ---------------------------------------------------------------
 
-def guarded_group(layout, name, arrays, thick, flip=False, inner=None):
+def guarded_group(layout, name, arrays, thick, flip=False, inner=None, source_rail=False):
     """Finger arrays side by side in one tap ring: arrays is a list of (label, Prim, x) with the arrays all of
     one polarity; the ring is a P-tap for NMOS and an N-tap (in its n-well) for PMOS. flip mirrors the arrays
-    about y = 0 (sources up, gates down). Every source strap is extended into the ring, so the ring is the
-    source rail. inner (a box or a rectilinear region, nm) is the ring's inner edge, which must hold every
-    array's keepout; without it the ring is the keepouts' bounding box. The device implant, the thick NMOS's
-    tip implant and the thick-oxide marker follow the ring's outline.
+    about y = 0 (sources up, gates down). inner (a box or a rectilinear region, nm) is the ring's inner edge,
+    which must hold every array's keepout; without it the ring is the keepouts' bounding box. The device
+    implant, the thick NMOS's tip implant and the thick-oxide marker follow the ring's outline.
+
+    Without source_rail every source strap is extended into the ring, which is then the source rail. With it
+    each source column ends in a via and a met2 stub over the ring's source side, where the cell draws a met2
+    source rail, and the ring carries only the bodies.
 
     Terminals: LABEL.g, LABEL.d, LABEL.s, LABEL.gate and the ring's tap, li, met1, nwell. info["exits"] lists
     (label, terminal, x, met2 pad) of each met2 exit."""
@@ -417,8 +420,13 @@ def guarded_group(layout, name, arrays, thick, flip=False, inner=None):
     for label, prim, trans in placed:
         for key in ("g", "d", "s", "gate"):
             terminals[f"{label}.{key}"] = [(layer, box.transformed(trans)) for layer, box in prim.terminals[key]]
-        for layer, box in terminals[f"{label}.s"]:  # source straps into the ring
-            draw(cell, layer, db.Box(box.left, min(box.bottom, middle), box.right, max(box.top, middle)))
+        if source_rail:
+            for layer, box in terminals[f"{label}.s"]:
+                if layer == tech.MET1:
+                    _source_via(cell, box, baseline, flip)
+        else:
+            for layer, box in terminals[f"{label}.s"]:  # source straps into the ring
+                draw(cell, layer, db.Box(box.left, min(box.bottom, middle), box.right, max(box.top, middle)))
         for key in ("g", "d"):
             pads = [box for layer, box in terminals[f"{label}.{key}"] if layer == tech.MET2]
             exits += [(label, key, pad.center().x, pad) for pad in pads]
@@ -434,6 +442,25 @@ def guarded_group(layout, name, arrays, thick, flip=False, inner=None):
     info = {"inner": need, "outer": ring.info["outer"], "polarity": polarity, "thick": thick, "flip": flip,
             "exits": exits, "ring": ring}
     return Prim(cell, terminals, info)
+
+
+def _source_via(cell, strap, inner, flip):
+    """A source column's way to the source rail: a via pad at the strap's ring end, kept M1_SPACE inside the
+    ring's inner edge, and a met2 stub from it to the ring's outer edge (inner is the ring's inner box)."""
+    height = VIA + 2 * M1_VIA_1D
+    x = strap.center().x
+    if flip:
+        top = min(strap.top, inner.top - NM(tech.M1_SPACE))
+        pad = db.Box(x - PAD // 2, top - height, x + PAD // 2, top)
+        stub = db.Box(pad.left, pad.bottom, pad.right, inner.top + RING)
+    else:
+        bottom = max(strap.bottom, inner.bottom + NM(tech.M1_SPACE))
+        pad = db.Box(x - PAD // 2, bottom, x + PAD // 2, bottom + height)
+        stub = db.Box(pad.left, inner.bottom - RING, pad.right, pad.top)
+    draw(cell, tech.MET1, pad)
+    middle = pad.center().y
+    draw(cell, tech.VIA, db.Box(x - VIA // 2, middle - VIA // 2, x + VIA // 2, middle + VIA // 2))
+    draw(cell, tech.MET2, stub)
 
 
 def array_space(thick):
@@ -469,9 +496,10 @@ def inverter_chain_half(layout, name, devices, thick=True, flip=False, xs=None, 
     return device_group(layout, name, devices, thick, flip, xs, inner)
 
 
-def device_group(layout, name, devices, thick, flip=False, xs=None, inner=None):
+def device_group(layout, name, devices, thick, flip=False, xs=None, inner=None, source_rail=False):
     """Any devices of one polarity in one ring (the input stage's halves, a latch's pull-downs). A device whose
-    drain is its source (a MOS capacitor) has every column strapped into the ring, which must be that net."""
+    drain is its source (a MOS capacitor) has every column on the source rail (or strapped into the ring),
+    which must be the ring's net."""
     for device in devices:
         if device.d == device.s and device.s != device.b:
             raise LayoutError(f"{device.name}: drain and source on {device.s}, not on its ring's net {device.b}")
@@ -479,7 +507,8 @@ def device_group(layout, name, devices, thick, flip=False, xs=None, inner=None):
                                       name=f"{name}_{device.name}", standalone=False, tied=device.d == device.s))
               for device in devices]
     xs = xs or slots([prim.info["length"] for _n, prim in arrays], thick)
-    return guarded_group(layout, name, [(label, prim, x) for (label, prim), x in zip(arrays, xs)], thick, flip, inner)
+    return guarded_group(layout, name, [(label, prim, x) for (label, prim), x in zip(arrays, xs)], thick, flip, inner,
+                         source_rail)
 
 
 def junctions(w, nf):

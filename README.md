@@ -50,9 +50,8 @@ those points through spicelib (`spicelib`, ngspice, one thread a run); the chose
 swept again at every point and mismatch sample, and any failing one joins the inner set for
 another round. Only a clean sweep writes `designs/ls18to33/sizes.json`, which records the
 inner set, the seed, the batch size and the trial count; then `make views`. SIZE_JOBS sets
-the workers (default 2); `make size SIZE_JOBS=8` took 26 min for its one round on the
-compact floorplan (two sweeps and a search of 32 trials; note "Sizing of ls18to33_c1p2",
-section 8, run S5).
+the workers (default 2). Its last run, on 6 workers, took 7.8 min for one round of two sweeps
+and a search of 32 trials (note "Sizing of ls18to33_c1p2", section 8, run S6).
 
 `make` replays that search from the committed record into `build/sizes/ls18to33.json` (no
 sweep: the sign-off run is the sweep), printing each batch and the loop's time on

@@ -11,8 +11,9 @@ capacitance of the latch nodes fell by a fifth.
 
 ![The cell in the compact floorplan](pictures/ls18to33_c1p2.png)
 
-*The cell as `make` draws it, rendered by `make pictures` (run F1's build). NMOS ring at the
-bottom, PMOS ring at the top, the input inverter at the bottom left, OUT at the right.*
+*The cell as `make` draws it since the met2 source rails (note "Cost of sign-off"), rendered by
+`make pictures`. NMOS ring at the bottom, PMOS ring at the top, the input inverter at the
+bottom left, OUT at the right.*
 
 ![The cell before](pictures/ls18to33_c1p2_7531d90.png)
 
@@ -39,8 +40,10 @@ rings of their own (MPI also its own VDDL n-well). The project's guard-ring chec
 rings from the GDS alone (`make rings`, section 7).
 
 Within a ring the devices stand in block order (detector, latch, chain). Every source column
-carries a met1 strap over its whole length into the ring, which is the supply rail, so the
-output stage's supply current runs on met1 from each finger to the rail. The latch and the
+of a thick device carries a met1 strap over its length, which ends in a via to a met2 stub over
+the ring's source side. The stubs meet a met2 source rail, which carries the supply current,
+and the ring reaches that rail through one via under the port's label (note "Cost of sign-off",
+section 3). Until that change each strap ran into the ring, which was then the supply rail. The latch and the
 chain are paired: each NMOS stands under its PMOS partner, so the nets they share leave the
 rows in line. The latch half that drives the chain (MN1, MP1 on X) stands next to the
 chain, and the detector's reset MDR next to MN2, so that X and Y are short.

@@ -1,8 +1,9 @@
 # Design review: each finding and what shows its fix
 
 The findings are those of "Design review of the plan, round 1" (eleven), of its "Review of
-the plan changes, turn 2" (four) and "Review of the plan changes, turn 3" (five), and of the
-second review of the plan (an issue of this project, one case so far). For each, the test or run
+the plan changes, turn 2" (four), "Review of the plan changes, turn 3" (five) and "Review of
+the plan changes, turn 4" (five), and of the second review of the plan (an issue of this
+project, one case so far). For each, the test or run
 that shows the fix, or "not built yet" with the part of the work that will build it (each
 such part stands on signoff/pending). "CI's sign-off run" is `signoff run
 signoff/ls18to33.toml`, whole, as `make test` runs it on the extracted netlist (Magic R and
@@ -42,6 +43,16 @@ C) at the 135 points of the specification.
 | T3-3 | the halved-pull-down fault sits on an edge | seen in this project: on the compact floorplan the same sizes, halved, keep tplh at 4.467 ns at the contention point, and CI's sign-off run does not catch the fault (note "Floorplan of ls18to33_c1p2", section 6). The row `ls18to33:faults:halve_latch_pulldown` went back on signoff/pending with the figures in the same landing, and the design was not weakened. The sizing step does not record the halved cell's tplh yet | open on signoff/pending, and the record in sizes.json is not built yet (margin-first sizing) |
 | T3-4 | the Verilog model promised a level the cell does not keep | - | not built yet (views: verilog) |
 | T3-5 | rings that change were first checked long after | the guard-ring check lands with the compact floorplan that changes the rings: `make rings` (`ingressdrive.checks.guard_ring`) passes on the cell in `make test`, and `tests/test_guard_ring.py` fails a ring cut by one 5 nm gap, a ring with a side removed, a ring of the wrong tap type, a device outside every ring, a bad ring beside a good one in both orders, a ring on another supply, a ring without contacts along one side, a GDS without the layers, a missing file and a file of garbage. The three layout faults land with it and are caught in CI's sign-off run: `open_buffer_output` by LVS, `cut_hv_well_spacing` by DRC (nwell.8), `delete_guard_ring` by the guard-ring check as the fault's command | fixed |
+
+## Turn 4 (electrode drive, budgets, order of work)
+
+| # | finding | shown by | status |
+|---|---|---|---|
+| T4-1 | the electrode drive cannot fit its budget: the sequence stand-in took 115 s a run as extracted | - | not built yet (edrive4): its first issue times a stand-in with its own drawn supply network. The central cell's supply network now reaches Magic's resistance extraction as two small pieces a net (note "Cost of sign-off", section 3), which is the pattern that stand-in will start from |
+| T4-2 | the budget's "fewer runs" lever removes no run, and the table added up to more than its total | note "Cost of sign-off": every row keeps its points and samples (1,065 runs, section 1), and the cuts come from the cost of each run: the supply network as drawn (section 3), shorter decks and their numerics (section 4). Runs K0 and K3 give the central cell's spec check before and after on two cores, and section 6 gives the plan's budget table with a measured column | fixed for the central cell |
+| T4-3 | the SEL sweep fails `missed_slots` on a correct block | - | not built yet (edrive4: the sequence writer marks the sweep's steps as hand-overs) |
+| T4-4 | a detector armed by VDDL would break the central cell's idle rows | - | not built yet (edrive4: its own detector, at most 600 nA); the central cell keeps its coupled detector |
+| T4-5 | the uncaught halved-pull-down fault blocks every release | the pending row `ls18to33:faults:halve_latch_pulldown` keeps the analysis and the attempts with their figures (6.71 ns on the first floorplan, 4.467 ns on the compact one, and the figure of this landing's sizes) | open: the third attempt, after margin-first sizing, is not made yet (issue on margin-first sizing) |
 
 ## Second review (an issue of this project)
 

@@ -304,6 +304,17 @@ points; the search's best was trial 0, the S1 sizes themselves, at objective 2.1
 unchanged; only the record is new. On this floorplan the halved latch pull-down is no longer
 caught (same note, section 6).
 
+### With the source rails and the shorter benches (run S6)
+
+The supply network and the shorter benches of the note "Cost of sign-off" change what every
+trial computes, so `make size` was run again (run S6, `taskset -c 2-7 make size
+SIZE_JOBS=6`, 7 min 46 s, starting from the S5 sizes). Its first sweep took 11 inner points,
+and the search's best was again trial 0, the same sizes, at objective 2.184 (transitions
+1.747 ns, delay 1.868 ns, skew 0.212 ns, iavg 1.212 x cload x VDDH x f, area 272.9 um^2). Its
+last sweep met every row at every point and sample. The cell's sizes are unchanged and only
+the record is new. The replay then took 134 s of trial loop on 2 workers, against 182 s
+before the change, both on this machine.
+
 ### Same sizes on every run
 
 `make` replays the search from the record in sizes.json (base sizes, inner set, seed 1,

@@ -1,0 +1,163 @@
+# Cost of sign-off
+
+The central cell's sign-off simulates 1,065 runs of four benches on the extracted cell, and
+every run now costs about half of what it did. Two changes make the cut. The thick-oxide
+sources reach the supply on a met2 rail of their own, and the guard rings join that rail
+through a single via under the port's label, so that Magic's resistance network of each
+supply comes out as two small pieces instead of one dense mesh. The benches run only the
+edges and periods that decide their figures, and the power figures are read as charges. No
+row lost a point, a sample or a limit. On two cores of this machine the spec check fell from
+1,556 to {K1_CORE} core-seconds (runs K0 and K1), and the whole of `.ci/run` from {C0_MIN} to
+{C1_MIN} minutes (runs C0 and C1).
+
+The issue that asked for this cut quoted 1,940 s of wall time for the spec check on two cores
+of the CI machine, where this machine took 794 s for the same commit (run K0), so this
+machine is about 2.4 times faster. Scaled by that ratio, the spec check after the cut would
+take about {K1_SCALED} core-seconds there, which is over the 1,300 core-seconds of the plan's
+budget. The figures below are all from this machine.
+
+## 1. Runs of each bench
+
+signoff runs a bench once at each point and mismatch sample that one of its rows asks for,
+and every row of that bench reads the same run.
+
+| bench | rows | points | mismatch samples | runs |
+|---|---|---|---|---|
+| delay | tplh, tphl, skew, trise, tfall, parser_agree; functional | 135 | 360 (ss, 1.62 V, 9 points x 40) | 495 |
+| power | idle_high, idle_low, iavg | 135 | none | 135 |
+| powerup | powerup_out, powerup_ivddh; powerup_out_mismatch | 60 | 240 (tt, sf, fs at -40 and 85 C, 40 each) | 300 |
+| fast | swing_rise_50mhz, swing_fall_50mhz (stretch rows) | 135 | none | 135 |
+| all | | | | 1,065 |
+
+## 2. Where a run's time goes
+
+Each figure is the mean over four points (tt, 27 C, 1.8 / 3.3 V; ss, 85 C, 1.62 / 3.0 V; fs,
+-40 C, 1.62 / 3.6 V; ff, -40 C, 1.98 / 3.6 V), the best of three runs each, on one core, read
+from ngspice's `rusage all` (runs P0 and P1). Reading the netlist and the kit's models takes
+0.14 s of it whatever the cell. The operating points take 0.01 to 0.03 s and are left out.
+
+| bench | CPU a run, before / after | reading netlist and models | transient | of which factoring | time points |
+|---|---|---|---|---|---|
+| delay | 0.985 / 0.545 s | 0.370 / 0.325 s | 0.632 / 0.241 s | 0.335 / 0.116 s | 870 / 449 |
+| power | 0.738 / 0.432 s | 0.367 / 0.325 s | 0.370 / 0.112 s | 0.203 / 0.059 s | 534 / 203 |
+| powerup | 2.040 / 1.240 s | 0.363 / 0.319 s | 1.639 / 0.890 s | 0.884 / 0.432 s | 2,831 / 1,851 |
+| fast | 1.930 / 0.863 s | 0.374 / 0.313 s | 1.573 / 0.570 s | 0.837 / 0.272 s | 2,116 / 1,069 |
+| all 1,065 runs, weighted | 1,460 / 817 core-s | | | | |
+
+Before the change, factoring the matrix took half of every transient: 0.38 ms a time point
+of the delay bench, against 0.05 ms with every supply resistor of the extraction shorted (run
+A0). The two
+changes each take a part (runs P2 and P3, the same four points): the new supply network
+under the old benches gives 1,140 core-seconds for the 1,065 runs, and the new benches on the
+old supply network 1,053.
+
+## 3. The supply network
+
+The thick-oxide devices of a polarity share one guard ring, which collects what they inject
+into the substrate or the well. Until this change each source column was strapped on li1 and
+met1 into that ring, and the ring, widened by a met1 rail along the row, was the supply. Now
+each source column of a thick device ends in a via to a met2 stub over the ring's source side,
+and the stubs meet a met2 rail over the met1 rail (`guarded_group(..., source_rail=True)` and
+`cells._rails`). The met2 rail carries the supply current and holds the port's label. The
+ring and its met1 rail reach it through one via under that label, so the ring carries only
+its own small current and is tied to the supply at the pin. The thin-oxide input devices keep
+their straps into their own rings, and VDDL, which has no thick device, keeps its met1 rail.
+The cell's outline and area are unchanged (272.9 um^2), DRC and LVS are clean, and the
+project's guard-ring check passes.
+
+Magic's resistance extraction writes a resistor for every piece of every tile, and signoff
+keeps the nodes that a device or a capacitor touches and folds the others away. Where all
+the terminals of a net hang on one connected stretch of metal and substrate, the folding
+leaves a near-complete mesh among them, so the number of resistors grows as the square of the
+net's device terminals (every finger's source and body). With the sources and the rings on
+two pieces of metal that meet at one via, each piece folds into a small mesh of its own, and
+the via stays as the node between them. Several vias at the join, or a join away from the
+label, merged the two pieces again (attempts A6 and A7).
+
+| net | before (E0): resistors, nodes | after (E1): resistors, nodes |
+|---|---|---|
+| VSS | 838, 67 | 296, 48 |
+| VDDH | 762, 65 | 349, 51 |
+| VDDL | 21, 7 | 21, 7 |
+| all other nets together | 164 | 164 |
+
+At tt, 85 C, 1.98 / 3.3 V the delays moved by less than 0.5 % (tplh 1.299 to 1.305 ns, tphl
+1.429 to 1.435 ns, from the benches of commit 8c0cc48, run A0), against a fall of 4 % with every
+supply resistor shorted. The output stage's current now runs along the met2 rail to the
+label where before it also had the ring beside the rail.
+
+The attempts, each drawn by a scratch change to the layout code (not committed), extracted by
+`signoff extract` and timed on the delay bench of commit 8c0cc48 at that point (run A0):
+
+| attempt | VSS resistors, nodes | VDDH resistors, nodes | delay run, one core | kept |
+|---|---|---|---|---|
+| as drawn before (E0) | 838, 67 | 762, 65 | 0.95 s | |
+| A1: ring contacts at a 1.0 um or 0.95 um pitch | 497, 49 or 662, 62 | 718, 58 or 640, 61 | 0.83 or 0.87 s | no: the ring check fails at the corners, and the ring loses contacts for little |
+| A2: sources strapped into the ring on met1 alone | 693, 57 | 778, 63 | 0.89 s | no |
+| A3: rows of 5.0 and 8.0 um, three fingers in the output stage | 412, 39 | 393, 38 | 0.61 s | no: 373.0 um^2, 37 % more area |
+| A4: the ring left open on its gate side (a probe only, no legal drawing) | 319, 47 | 464, 61 | 0.70 s | no |
+| A5: source rail joined by one via, label on the met1 rail | 287, 47 | 311, 52 | 0.69 s | no: the supply current crosses the join via |
+| A6: as A5, the join 1.2 um wide (three vias) | 617, 56 | 406, 54 | 0.83 s | no |
+| A7: as A5, the join 7 um to the right or left of the label | 509, 57 or 418, 54 | 624, 60 or 371, 52 | 0.84 or 0.75 s | no |
+| A8: as A5, label on the met2 rail over the join (the drawing) | 296, 48 | 349, 51 | 0.70 s | yes |
+| every supply resistor shorted (a probe only) | 0 | 0 | 0.45 s | |
+
+A8 carries the supply current from the label along met2 alone, where A5 sends it through the
+single join via. The remaining meshes are the rings' side (every finger's body, through
+Magic's substrate model) and the sources' side; the probe with shorted supplies shows what is
+left to win, about a third of a delay run.
+
+## 4. Shorter runs and their numerics
+
+Each bench keeps its figures' definitions, limits and maximum step, and each change of a step
+comes with a run at a quarter of it, kept as a test that asks for agreement within 1 %
+(delays within 1.5 ps): `tests/test_benches.py::test_delay_bench_at_a_quarter_of_its_step`,
+`::test_power_bench_at_a_quarter_of_its_step`, `::test_fast_bench_at_a_quarter_of_its_step`
+and `tests/test_powerup.py::test_a_quarter_of_the_step_agrees_within_1_percent`. The sizing's
+loop runs the same decks, so `make size` was run again (note "Sizing of ls18to33_c1p2",
+section 8, run S6): it kept the sizes, and the replay in CI is byte-equal to the new record.
+
+| bench | before | after | shown by |
+|---|---|---|---|
+| delay | two rising and two falling IN edges, 42 ns | one of each, 22 ns; of two edges of a kind the later was the worse by at most 0.8 ps | runs N1: every figure within 0.8 ps at six points |
+| power | two periods, the second averaged with ngspice's `avg`, 5 ns step | one period after the operating point, 550 ns; the average is the charge VDDH delivers over the period (ngspice's trapezoidal `integ`), 20 ns step | runs N2: the charge agrees within 0.002 % at a 20, 10, 5 and 1.25 ns step; `avg` read 0.6 % high at 5 ns and 0.2 % at 1.25 ns |
+| powerup | a 1 us step through the 1 ms hold; hold current averaged over 0.915 to 1.015 ms | a 20 us step in the hold; ramps still at most tramp/50 through their breakpoints; the window is the last 100 us of the hold ending 5 us before VDDL rises, whatever tramp and thold (both now reach the deck as `{tramp}` and `{thold}`, so `--at thold=2m` runs); a source with corners at the window's ends makes them solved points, and the current is read as a charge | runs N3: out_peak_pct and ivddh_off_na within 0.6 % of a 50 ns step at six points; `tests/test_powerup.py::test_the_hold_window_follows_the_ramp_and_the_hold` (a 1 ms ramp and a 2 ms hold) |
+| fast | two settling and four measured periods, 122 ns | one settling and two measured periods, 62 ns | the lowest peak and highest trough are still picked from two periods in either order (`tests/test_bench_measures.py`) |
+
+With a 20 us step in the hold, ngspice's `avg` took the window's ends at the nearest points
+inside it, and a 10 us pulse of 1,000 nA read 612 nA where 600 nA was true; the test
+`::test_ivddh_off_is_an_average_over_the_last_100_us_of_the_hold` caught it. The bench's
+stand-in for that test now shapes its bumps with PWL sources, whose corners the solver lands
+on however long its steps.
+
+The power-up ramps are the largest cost left: each of the four ramps is written as 50 steps
+whose corners are breakpoints, and after every breakpoint ngspice cuts its step to a tenth of
+the last, so a ramp takes about 400 time points where a maximum step of tramp/50 alone would
+take 50. A maximum step of 200 ns for the whole run would cost 5,000 points in the hold, so the
+breakpoints stay.
+
+## 5. The sign-off before and after
+
+{SIGNOFF_TABLE}
+
+## 6. The budget
+
+The plan's budget for two cores, with the measured core-seconds of `.ci/run` on two cores of
+this machine before (run C0, commit 8c0cc48) and after (run C1, this landing). `.ci/run`
+prints each stage's core-seconds; the spec check and the faults are parts of `make test` and
+were read from runs K0 and K1 and from signoff's log.
+
+{BUDGET_TABLE}
+
+## Runs
+
+| run | what was run |
+|---|---|
+| K0 | `taskset -c 0,1 signoff run signoff/ls18to33.toml --only spec` in a work tree of commit 8c0cc48 with the lock copied and that commit's build, timed by /usr/bin/time: 794 s wall, 1,556 core-seconds |
+| K1 | the same on this landing's build |
+| C0 | `.ci/run` on a clean clone of commit 8c0cc48 with the lock copied, HOME an empty folder, under `taskset -c 0,1`, timed by /usr/bin/time |
+| C1 | the same on a clean clone of this landing |
+| E0, E1 | `signoff extract signoff/ls18to33.toml` on the GDS of commit 8c0cc48 and of this landing, resistors and nodes of each net counted in the extracted netlist |
+| P0 to P3 | the benches of commit 8c0cc48 (P0, P2) and of this landing (P1, P3), each on E0 (P0, P3) or E1 (P1, P2), run by a scratch script (not committed) with `rusage all` after each analysis, built as `ingressdrive.bench` builds a run |
+| A0 | the delay bench of commit 8c0cc48 at tt, 85 C, 1.98 / 3.3 V on the netlist of each attempt, the best of three runs on one core; the attempts' GDS drawn by scratch changes to the layout code and extracted as E0 |
+| N1 to N3 | each bench before and after its change, and at a quarter of its step, on E0 at six points (ss, 85 C, 1.62 / 3.0 V; fs, -40 C, 1.62 / 3.6 V; ff, -40 C, 1.98 / 3.6 V; tt, 27 C, 1.8 / 3.3 V; sf, 85 C, 1.98 / 3.6 V; fs, 85 C, 1.98 / 3.0 V), by the same scratch script |
