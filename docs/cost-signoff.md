@@ -1,19 +1,19 @@
 # Cost of sign-off
 
 The central cell's sign-off simulates 1,065 runs of four benches on the extracted cell, and
-every run now costs about half of what it did. Two changes make the cut. The thick-oxide
+every run now costs a little over half of what it did. Two changes make the cut. The thick-oxide
 sources reach the supply on a met2 rail of their own, and the guard rings join that rail
 through a single via under the port's label, so that Magic's resistance network of each
 supply comes out as two small pieces instead of one dense mesh. The benches run only the
 edges and periods that decide their figures, and the power figures are read as charges. No
 row lost a point, a sample or a limit. On two cores of this machine the spec check fell from
-1,556 to {K1_CORE} core-seconds (runs K0 and K1), and the whole of `.ci/run` from {C0_MIN} to
-{C1_MIN} minutes (runs C0 and C1).
+1,556 to 950 core-seconds (runs K0 and K1), and the whole of `.ci/run` from 21.3 to 13.2
+minutes (runs C0 and C1).
 
 The issue that asked for this cut quoted 1,940 s of wall time for the spec check on two cores
 of the CI machine, where this machine took 794 s for the same commit (run K0), so this
-machine is about 2.4 times faster. Scaled by that ratio, the spec check after the cut would
-take about {K1_SCALED} core-seconds there, which is over the 1,300 core-seconds of the plan's
+machine is about 2.4 times faster at this work. Scaled by that ratio, the spec check after the cut would
+take about 2,300 core-seconds there, which is over the 1,300 core-seconds of the plan's
 budget. The figures below are all from this machine.
 
 ## 1. Runs of each bench
@@ -33,8 +33,8 @@ and every row of that bench reads the same run.
 
 Each figure is the mean over four points (tt, 27 C, 1.8 / 3.3 V; ss, 85 C, 1.62 / 3.0 V; fs,
 -40 C, 1.62 / 3.6 V; ff, -40 C, 1.98 / 3.6 V), the best of three runs each, on one core, read
-from ngspice's `rusage all` (runs P0 and P1). Reading the netlist and the kit's models takes
-0.14 s of it whatever the cell. The operating points take 0.01 to 0.03 s and are left out.
+from ngspice's `rusage all` (runs P0 and P1). Reading the kit's models alone takes 0.14 s of
+each run, whatever the cell. The operating points take 0.01 to 0.03 s and are left out.
 
 | bench | CPU a run, before / after | reading netlist and models | transient | of which factoring | time points |
 |---|---|---|---|---|---|
@@ -46,10 +46,9 @@ from ngspice's `rusage all` (runs P0 and P1). Reading the netlist and the kit's 
 
 Before the change, factoring the matrix took half of every transient: 0.38 ms a time point
 of the delay bench, against 0.05 ms with every supply resistor of the extraction shorted (run
-A0). The two
-changes each take a part (runs P2 and P3, the same four points): the new supply network
-under the old benches gives 1,140 core-seconds for the 1,065 runs, and the new benches on the
-old supply network 1,053.
+A0). The two changes each take a part (runs P2 and P3, the same four points). The new supply
+network under the old benches gives 1,140 core-seconds for the 1,065 runs, and the new benches
+on the old supply network 1,053.
 
 ## 3. The supply network
 
@@ -109,9 +108,8 @@ left to win, about a third of a delay run.
 
 ## 4. Shorter runs and their numerics
 
-Each bench keeps its figures' definitions, limits and maximum step, and each change of a step
-comes with a run at a quarter of it, kept as a test that asks for agreement within 1 %
-(delays within 1.5 ps): `tests/test_benches.py::test_delay_bench_at_a_quarter_of_its_step`,
+Each bench keeps its figures' definitions and limits. Each bench's step is checked by a run at
+a quarter of it, kept as a test that asks for agreement within 1 % (delays within 1.5 ps): `tests/test_benches.py::test_delay_bench_at_a_quarter_of_its_step`,
 `::test_power_bench_at_a_quarter_of_its_step`, `::test_fast_bench_at_a_quarter_of_its_step`
 and `tests/test_powerup.py::test_a_quarter_of_the_step_agrees_within_1_percent`. The sizing's
 loop runs the same decks, so `make size` was run again (note "Sizing of ls18to33_c1p2",
@@ -121,7 +119,7 @@ section 8, run S6): it kept the sizes, and the replay in CI is byte-equal to the
 |---|---|---|---|
 | delay | two rising and two falling IN edges, 42 ns | one of each, 22 ns; of two edges of a kind the later was the worse by at most 0.8 ps | runs N1: every figure within 0.8 ps at six points |
 | power | two periods, the second averaged with ngspice's `avg`, 5 ns step | one period after the operating point, 550 ns; the average is the charge VDDH delivers over the period (ngspice's trapezoidal `integ`), 20 ns step | runs N2: the charge agrees within 0.002 % at a 20, 10, 5 and 1.25 ns step; `avg` read 0.6 % high at 5 ns and 0.2 % at 1.25 ns |
-| powerup | a 1 us step through the 1 ms hold; hold current averaged over 0.915 to 1.015 ms | a 20 us step in the hold; ramps still at most tramp/50 through their breakpoints; the window is the last 100 us of the hold ending 5 us before VDDL rises, whatever tramp and thold (both now reach the deck as `{tramp}` and `{thold}`, so `--at thold=2m` runs); a source with corners at the window's ends makes them solved points, and the current is read as a charge | runs N3: out_peak_pct and ivddh_off_na within 0.6 % of a 50 ns step at six points; `tests/test_powerup.py::test_the_hold_window_follows_the_ramp_and_the_hold` (a 1 ms ramp and a 2 ms hold) |
+| powerup | a 1 us step through the 1 ms hold, the hold current averaged over 0.915 to 1.015 ms | a 20 us step in the hold, with the ramps still stepped at most tramp/50 by their breakpoints. The window is the last 100 us of the hold, ending 5 us before VDDL rises, whatever tramp and thold are, and both reach the deck as `{tramp}` and `{thold}` (so `--at thold=2m` runs). A source with corners at the window's ends makes them solved points, and the current is read as a charge | runs N3: out_peak_pct and ivddh_off_na within 0.6 % of a 50 ns step at six points; `tests/test_powerup.py::test_the_hold_window_follows_the_ramp_and_the_hold` (a 1 ms ramp and a 2 ms hold) |
 | fast | two settling and four measured periods, 122 ns | one settling and two measured periods, 62 ns | the lowest peak and highest trough are still picked from two periods in either order (`tests/test_bench_measures.py`) |
 
 With a 20 us step in the hold, ngspice's `avg` took the window's ends at the nearest points
@@ -138,7 +136,32 @@ breakpoints stay.
 
 ## 5. The sign-off before and after
 
-{SIGNOFF_TABLE}
+Every row kept its points, samples and limits, and the verdict is the same: SIGNOFF OPEN, with
+`parser_agree` and the fault `halve_latch_pulldown` open on signoff/pending (run C1). No worst
+figure moved by more than 0.5 %, so none needs more than this line: the delays and transitions
+are up to 7 ps slower, since the output stage's current now reaches the label on met2 alone,
+and iavg is 0.4 % lower, since it is now the charge of the period (section 4).
+
+| row | limit | before (K0) | after (K1) |
+|---|---|---|---|
+| tplh | at most 5 ns | 1.724 ns (ss, 85 C, 1.62 / 3.0 V) | 1.731 ns (ss, 85 C, 1.62 / 3.0 V) |
+| tphl | at most 5 ns | 1.861 ns (ss, 85 C, 1.62 / 3.0 V) | 1.868 ns (ss, 85 C, 1.62 / 3.0 V) |
+| skew | at most 1 ns | 0.212 ns (fs, 85 C, 1.98 / 3.0 V) | 0.213 ns (fs, 85 C, 1.98 / 3.0 V) |
+| trise | at most 2 ns | 1.740 ns (ss, 85 C, 1.8 / 3.0 V) | 1.747 ns (ss, 85 C, 1.98 / 3.0 V) |
+| tfall | at most 2 ns | 1.099 ns (ss, 85 C, 1.98 / 3.0 V) | 1.104 ns (ss, 85 C, 1.8 / 3.0 V) |
+| idle_high | at most 1000 nA | 7.75 nA (sf, 85 C, 1.98 / 3.6 V) | 7.75 nA (sf, 85 C, 1.98 / 3.6 V) |
+| idle_low | at most 1000 nA | 3.24 nA (sf, 85 C, 1.8 / 3.6 V) | 3.24 nA (sf, 85 C, 1.62 / 3.6 V) |
+| iavg | at most 20 uA | 10.51 uA (ff, 85 C, 1.62 / 3.6 V) | 10.47 uA (ff, 85 C, 1.62 / 3.6 V) |
+| functional, 360 samples | 1 | 1 in every sample | 1 in every sample |
+| powerup_out | at most 10 % | 0.772 % (fs, 85 C, 1.62 / 3.0 V) | 0.775 % (fs, 85 C, 1.62 / 3.0 V) |
+| powerup_out_mismatch, 240 samples | at most 10 % | 0.858 % (fs, 85 C, 1.8 / 3.3 V, sample 1) | 0.860 % (fs, 85 C, 1.8 / 3.3 V, sample 1) |
+| powerup_ivddh | at most 1000 nA | 2.69 nA (sf, 85 C, 1.62 / 3.6 V) | 2.69 nA (sf, 85 C, 1.62 / 3.6 V) |
+| swing at 50 MHz, rise and fall (stretch) | at least 90 % | 100 % at every point | 100 % at every point |
+| area (stretch) | at most 600 um^2 | 272.9 um^2 | 272.9 um^2 |
+
+The fault `halve_latch_pulldown` stays uncaught: halved, the cell meets tplh at every point,
+4.506 ns at the contention point (fs, -40 C, 1.62 / 3.6 V, 4.467 ns before) and 2.146 to 3.128
+ns at the nine ss, 1.62 V points (run C2). Its row on signoff/pending gives these figures.
 
 ## 6. The budget
 
@@ -147,7 +170,19 @@ this machine before (run C0, commit 8c0cc48) and after (run C1, this landing). `
 prints each stage's core-seconds; the spec check and the faults are parts of `make test` and
 were read from runs K0 and K1 and from signoff's log.
 
-{BUDGET_TABLE}
+| item | budget | before | after |
+|---|---|---|---|
+| tools, venv, layouts and views, with the central cell's replay (two workers) | 100 and 600 | 319 (make, C0; 182 s of trial loop) | 253 (make, C1; 134 s of trial loop) |
+| pytest | 200 | 41 s of wall time on one core (C0) | 49 s (C1) |
+| `ls18to33_c1p2`: drc, lvs, pex, spec | 1,300 | spec 1,556 (K0) | spec 950 (K1) |
+| its planted faults | 400 | at most 352 (176 s of wall time on two cores, C0) | at most 196 (98 s, C1) |
+| `edrive4` whole | 1,800 | not built | not built |
+| `ls18to33_c0p5` and `ls18to33_c5p0` | 1,000 | not in CI | not in CI |
+| all of `.ci/run` | 5,400 | 2,220 (21.3 min) | 1,331 (13.2 min) |
+
+drc, lvs and pex took 7 s of wall time in both runs. The faults check's core-seconds are not
+printed apart, so their bound is twice its wall time on two cores; a `signoff run --only
+faults` runs the whole spec check again on a clean copy first, so it cannot stand in.
 
 ## Runs
 
@@ -157,6 +192,7 @@ were read from runs K0 and K1 and from signoff's log.
 | K1 | the same on this landing's build |
 | C0 | `.ci/run` on a clean clone of commit 8c0cc48 with the lock copied, HOME an empty folder, under `taskset -c 0,1`, timed by /usr/bin/time |
 | C1 | the same on a clean clone of this landing |
+| C2 | `signoff run signoff/ls18to33.toml -j 6` in the clone of C1 after C1, for the halved cell's figures of its faults check (C1's logs were overwritten by a later run in that clone) |
 | E0, E1 | `signoff extract signoff/ls18to33.toml` on the GDS of commit 8c0cc48 and of this landing, resistors and nodes of each net counted in the extracted netlist |
 | P0 to P3 | the benches of commit 8c0cc48 (P0, P2) and of this landing (P1, P3), each on E0 (P0, P3) or E1 (P1, P2), run by a scratch script (not committed) with `rusage all` after each analysis, built as `ingressdrive.bench` builds a run |
 | A0 | the delay bench of commit 8c0cc48 at tt, 85 C, 1.98 / 3.3 V on the netlist of each attempt, the best of three runs on one core; the attempts' GDS drawn by scratch changes to the layout code and extracted as E0 |

@@ -199,7 +199,8 @@ CI on two cores (run C2) took 47 min 5 s and 4,988 core-seconds, of which the si
 spec check took 1,908 s and its faults 317 s, and the sizing replay 436 s (320 s in the CI run
 of commit 7531d90, over the 5 min aim then too). That keeps the central cell within the bar
 of 50 minutes, with 3 minutes to spare, but leaves no room for the cells at 0.5 pF and 5 pF
-as their runs stand.
+as their runs stand. The note "Cost of sign-off" gives the cut that followed: the sources on
+met2 rails and shorter benches.
 
 ## Runs
 

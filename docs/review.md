@@ -49,7 +49,7 @@ C) at the 135 points of the specification.
 | # | finding | shown by | status |
 |---|---|---|---|
 | T4-1 | the electrode drive cannot fit its budget: the sequence stand-in took 115 s a run as extracted | - | not built yet (edrive4): its first issue times a stand-in with its own drawn supply network. The central cell's supply network now reaches Magic's resistance extraction as two small pieces a net (note "Cost of sign-off", section 3), which is the pattern that stand-in will start from |
-| T4-2 | the budget's "fewer runs" lever removes no run, and the table added up to more than its total | note "Cost of sign-off": every row keeps its points and samples (1,065 runs, section 1), and the cuts come from the cost of each run: the supply network as drawn (section 3), shorter decks and their numerics (section 4). Runs K0 and K3 give the central cell's spec check before and after on two cores, and section 6 gives the plan's budget table with a measured column | fixed for the central cell |
+| T4-2 | the budget's "fewer runs" lever removes no run, and the table added up to more than its total | note "Cost of sign-off": every row keeps its points and samples (1,065 runs, section 1), and the cuts come from the cost of each run: the supply network as drawn (section 3), shorter decks and their numerics (section 4). Runs K0 and K1 give the central cell's spec check before and after on two cores, and section 6 gives the plan's budget table with a measured column | fixed for the central cell |
 | T4-3 | the SEL sweep fails `missed_slots` on a correct block | - | not built yet (edrive4: the sequence writer marks the sweep's steps as hand-overs) |
 | T4-4 | a detector armed by VDDL would break the central cell's idle rows | - | not built yet (edrive4: its own detector, at most 600 nA); the central cell keeps its coupled detector |
 | T4-5 | the uncaught halved-pull-down fault blocks every release | the pending row `ls18to33:faults:halve_latch_pulldown` keeps the analysis and the attempts with their figures (6.71 ns on the first floorplan, 4.467 ns on the compact one, and the figure of this landing's sizes) | open: the third attempt, after margin-first sizing, is not made yet (issue on margin-first sizing) |
