@@ -77,14 +77,17 @@ def test_ivddh_off_is_an_average_over_the_last_100_us_of_the_hold(tmp_path):
     assert got["ivddh_off_na"] == pytest.approx(600, rel=2e-3)
 
 
+def quiet_standin(folder, name, body):
+    """A cell named as the real one holding the element lines body, its OUT and IN tied to VSS by 1 GOhm."""
+    folder.mkdir(parents=True, exist_ok=True)
+    path = folder / name
+    path.write_text(f".subckt ls18to33_c1p2 IN OUT VDDL VDDH VSS\n{body}ROUT OUT VSS 1e9\nRIN IN VSS 1e9\n.ends\n")
+    return path
+
+
 def held_only_standin(folder, vddh):
     """VDDH feeds 1000 nA only while VDDL is absent and VDDH is within 1% of its full value, that is in the hold."""
-    folder.mkdir(parents=True, exist_ok=True)
-    path = folder / "held.spice"
-    path.write_text(".subckt ls18to33_c1p2 IN OUT VDDL VDDH VSS\n"
-                    f"BHELD VDDH VSS I = 1u * (v(VDDH) > {0.99 * vddh}) * (v(VDDL) < 0.01)\n"
-                    "ROUT OUT VSS 1e9\nRIN IN VSS 1e9\n.ends\n")
-    return path
+    return quiet_standin(folder, "held.spice", f"BHELD VDDH VSS I = 1u * (v(VDDH) > {0.99 * vddh}) * (v(VDDL) < 0.01)\n")
 
 
 @pytest.mark.parametrize("tramp, thold", [("1m", "1.01m"), ("10u", "2m")])
@@ -194,12 +197,7 @@ def test_dropout_bench_reads_the_lowest_out_the_end_and_the_return(tmp_path):
 
 def detector_standin(folder, abs_expression):
     """A cell whose inner nodes ABS and ABSB follow abs_expression (a B-source voltage) and its complement."""
-    folder.mkdir(parents=True, exist_ok=True)
-    cell = folder / "standin.spice"
-    cell.write_text(".subckt ls18to33_c1p2 IN OUT VDDL VDDH VSS\n"
-                    f"BABS ABS VSS V = {abs_expression}\nBABSB ABSB VSS V = v(VDDH) - v(ABS)\n"
-                    "ROUT OUT VSS 1e9\nRIN IN VSS 1e9\n.ends\n")
-    return cell
+    return quiet_standin(folder, "standin.spice", f"BABS ABS VSS V = {abs_expression}\nBABSB ABSB VSS V = v(VDDH) - v(ABS)\n")
 
 
 def test_detector_bench_reads_the_vddl_where_abs_falls_through_half_of_vddh(tmp_path):
