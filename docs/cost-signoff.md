@@ -14,7 +14,11 @@ The issue that asked for this cut quoted 1,940 s of wall time for the spec check
 of the CI machine, where this machine took 794 s for the same commit (run K0), so this
 machine is about 2.4 times faster at this work. Scaled by that ratio, the spec check after the cut would
 take about 2,300 core-seconds there, which is over the 1,300 core-seconds of the plan's
-budget. The figures below are all from this machine.
+budget. The budget is therefore shown as met only on this machine. Three levers were tried:
+the supply network (section 3), shorter runs (section 4) and numerics (section 4, the two
+changes not kept). What is left is the power-up ramps' breakpoints, the 0.14 s that every run
+spends reading the kit's models, and the meshes that the rings' bodies still form. The
+figures below are all from this machine.
 
 ## 1. Runs of each bench
 
@@ -127,6 +131,11 @@ inside it, and a 10 us pulse of 1,000 nA read 612 nA where 600 nA was true; the 
 `::test_ivddh_off_is_an_average_over_the_last_100_us_of_the_hold` caught it. The bench's
 stand-in for that test now shapes its bumps with PWL sources, whose corners the solver lands
 on however long its steps.
+
+Two numerical changes were tried on the delay bench and not kept (runs N1). With ngspice's
+default reltol of 1e-3 a run took about a fifth less time, but tphl moved by 9 ps at ss, 85 C and tplh
+by 6.5 ps at fs, -40 C against a 25 ps-step run. A 200 ps maximum step moved trise by 6 ps at
+fs and ff, -40 C.
 
 The power-up ramps are the largest cost left: each of the four ramps is written as 50 steps
 whose corners are breakpoints, and after every breakpoint ngspice cuts its step to a tenth of
