@@ -146,8 +146,7 @@ def test_with_a_source_rail_the_sources_leave_on_met2_and_the_ring_keeps_to_itse
         via = vias.interacting(db.Region(box))
         assert via.count() == 1 and stubs.interacting(via).count() == 1
     for layer in (tech.LI, tech.MET1):
-        touching = _region(layout, cell, layer).interacting(ring)
-        assert (touching - (group.info["outer"] - group.info["inner"])).is_empty(), layer
+        assert (_region(layout, cell, layer).interacting(ring) - ring).is_empty(), layer
 
 
 def test_a_capacitor_off_its_rings_net_is_refused():
@@ -195,9 +194,9 @@ def test_each_supply_joins_its_rings_at_one_via_under_its_label(net, central):
     texts = {shape.text.string: shape.text.trans.disp for shape in
              top.shapes(layout.layer(*tech.MET2_LABEL)).each(db.Shapes.STexts)}
     spot = texts[net]
-    rail = _region(layout, top, tech.MET2).interacting(db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1)))
-    assert rail.count() == 1
     dot = db.Region(db.Box(spot.x - 1, spot.y - 1, spot.x + 1, spot.y + 1))
+    rail = _region(layout, top, tech.MET2).interacting(dot)
+    assert rail.count() == 1
     rings = _region(layout, top, tech.MET1).interacting(dot)  # the met1 rail and the rings' met1 it touches
     assert rings.count() == 1
     joins = [via for via in _region(layout, top, tech.VIA).each()

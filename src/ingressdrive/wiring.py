@@ -73,21 +73,25 @@ def capacitors(path):
     return found
 
 
-def capacitance(path, found=None):
-    """{net: fF} of every net that some capacitor touches (found: capacitors() of path, read when not given).
+def capacitance(source):
+    """{net: fF} of every net that some capacitor touches; source is a netlist's path or its capacitors().
 
     A capacitor between two nets counts in full for each of them, one between two pieces of the
     same net counts once.
     """
     nets = {}
-    for capacitor in found if found is not None else capacitors(path):
+    for capacitor in _read(source):
         for name in {capacitor.first, capacitor.second}:
             nets[name] = nets.get(name, 0.0) + capacitor.femtofarads
     return nets
 
 
-def total(path, found=None):
-    return sum(capacitor.femtofarads for capacitor in (found if found is not None else capacitors(path)))
+def total(source):
+    return sum(capacitor.femtofarads for capacitor in _read(source))
+
+
+def _read(source):
+    return source if isinstance(source, list) else capacitors(source)
 
 
 def main(argv=None):
@@ -100,7 +104,7 @@ def main(argv=None):
     except WiringError as error:
         print(f"wiring: {error}", file=sys.stderr)
         return 1
-    nets, whole = capacitance(args.netlist, found), total(args.netlist, found)
+    nets, whole = capacitance(found), total(found)
     wanted = [name.upper() for name in args.nets] or sorted(nets)
     if missing := [name for name in wanted if name not in nets]:
         print(f"wiring: {args.netlist}: no capacitor on {', '.join(missing)}", file=sys.stderr)

@@ -59,11 +59,9 @@ def _rails(top, plan):
     one tap type; returns {net: (layer, box)}, where each port's label goes.
 
     Where a net has thick-oxide rings in the row, their sources come out on met2 (guarded_group's
-    source_rail), and a met2 source rail lies over the met1 rail, joined to it by a single via under the
-    port's label. The supply current then runs from the label along met2 alone, and the rings reach the
-    supply at that one point, so that Magic's resistance network of the net stays two small pieces: with
-    the sources strapped into the rings, or with several vias at the join, it came out as one dense mesh
-    among every device terminal of the net (note "Cost of sign-off")."""
+    source_rail) to a met2 rail over the met1 rail, which holds the label. The rings join it through one
+    via under the label. Several vias, or a via away from the label, leave Magic's resistance network of
+    the net one dense mesh among all its device terminals, which doubles the cost of every simulation."""
     labels = {}
     for row in ("bottom", "top"):
         members = sorted((ring for ring in plan.rings if ring.row == row), key=lambda ring: ring.outer().bbox().left)
@@ -80,9 +78,7 @@ def _rails(top, plan):
                 continue
             source = _rail(row, thick)
             P.draw(top, tech.MET2, source)
-            middle = source.center()
-            P.draw(top, tech.VIA, db.Box(middle.x - P.VIA // 2, middle.y - P.VIA // 2,
-                                         middle.x + P.VIA // 2, middle.y + P.VIA // 2))
+            P.via(top, source.center().x, source.center().y)
             labels.setdefault(net, (tech.MET2, source))
         for first, second in zip(members, members[1:]):
             a, b = first.outer().bbox(), second.outer().bbox()

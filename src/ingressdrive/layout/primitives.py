@@ -117,6 +117,11 @@ def draw(cell, layer, box):
     return box
 
 
+def via(cell, x, y):
+    """One met1-met2 via centred on (x, y), nm."""
+    return draw(cell, tech.VIA, db.Box(x - VIA // 2, y - VIA // 2, x + VIA // 2, y + VIA // 2))
+
+
 def grown(box, dx, dy=None):
     return db.Box(box.left - dx, box.bottom - (dx if dy is None else dy), box.right + dx, box.top + (dx if dy is None else dy))
 
@@ -238,7 +243,7 @@ def mos_array(layout, polarity, thick, w, l, nf, name=None, standalone=True, tie
             terminals["s"] += [(tech.LI, li), (tech.MET1, m1)]
         else:
             m1 = draw(cell, tech.MET1, db.Box(x - PAD // 2, drain_m1_bottom, x + PAD // 2, drain_m1_top))
-            draw(cell, tech.VIA, db.Box(x - VIA // 2, via_y - VIA // 2, x + VIA // 2, via_y + VIA // 2))
+            via(cell, x, via_y)
             pad = draw(cell, tech.MET2, db.Box(x - PAD // 2, via_y - VIA // 2 - M2_VIA_1D,
                                                x + PAD // 2, via_y + VIA // 2 + M2_VIA_1D))
             terminals["d"] += [(tech.LI, li), (tech.MET1, m1), (tech.MET2, pad)]
@@ -458,8 +463,7 @@ def _source_via(cell, strap, inner, flip):
         pad = db.Box(x - PAD // 2, bottom, x + PAD // 2, bottom + height)
         stub = db.Box(pad.left, inner.bottom - RING, pad.right, pad.top)
     draw(cell, tech.MET1, pad)
-    middle = pad.center().y
-    draw(cell, tech.VIA, db.Box(x - VIA // 2, middle - VIA // 2, x + VIA // 2, middle + VIA // 2))
+    via(cell, x, pad.center().y)
     draw(cell, tech.MET2, stub)
 
 

@@ -27,17 +27,18 @@ and every row of that bench reads the same run.
 
 | bench | rows | points | mismatch samples | runs |
 |---|---|---|---|---|
-| delay | tplh, tphl, skew, trise, tfall, parser_agree; functional | 135 | 360 (ss, 1.62 V, 9 points x 40) | 495 |
+| delay | tplh, tphl, skew, trise, tfall, parser_agree and functional | 135 | 360 (ss, 1.62 V, 9 points x 40) | 495 |
 | power | idle_high, idle_low, iavg | 135 | none | 135 |
-| powerup | powerup_out, powerup_ivddh; powerup_out_mismatch | 60 | 240 (tt, sf, fs at -40 and 85 C, 40 each) | 300 |
+| powerup | powerup_out, powerup_ivddh and powerup_out_mismatch | 60 | 240 (tt, sf, fs at -40 and 85 C, 40 each) | 300 |
 | fast | swing_rise_50mhz, swing_fall_50mhz (stretch rows) | 135 | none | 135 |
 | all | | | | 1,065 |
 
 ## 2. Where a run's time goes
 
-Each figure is the mean over four points (tt, 27 C, 1.8 / 3.3 V; ss, 85 C, 1.62 / 3.0 V; fs,
--40 C, 1.62 / 3.6 V; ff, -40 C, 1.98 / 3.6 V), the best of three runs each, on one core, read
-from ngspice's `rusage all` (runs P0 and P1). Reading the kit's models alone takes 0.14 s of
+Each figure is the mean over four points, the best of three runs each, on one core, read from
+ngspice's `rusage all` (runs P0 and P1). The points are tt at 27 C with VDDL 1.8 V and VDDH 3.3
+V, ss at 85 C with 1.62 and 3.0 V, fs at -40 C with 1.62 and 3.6 V, and ff at -40 C with 1.98
+and 3.6 V. Reading the kit's models alone takes 0.14 s of
 each run, whatever the cell. The operating points take 0.01 to 0.03 s and are left out.
 
 | bench | CPU a run, before / after | reading netlist and models | transient | of which factoring | time points |
@@ -107,7 +108,7 @@ The attempts, each drawn by a scratch change to the layout code (not committed),
 
 A8 carries the supply current from the label along met2 alone, where A5 sends it through the
 single join via. The remaining meshes are the rings' side (every finger's body, through
-Magic's substrate model) and the sources' side; the probe with shorted supplies shows what is
+Magic's substrate model) and the sources' side. The probe with shorted supplies shows what is
 left to win, about a third of a delay run.
 
 ## 4. Shorter runs and their numerics
@@ -121,13 +122,13 @@ section 8, run S6): it kept the sizes, and the replay in CI is byte-equal to the
 
 | bench | before | after | shown by |
 |---|---|---|---|
-| delay | two rising and two falling IN edges, 42 ns | one of each, 22 ns; of two edges of a kind the later was the worse by at most 0.8 ps | runs N1: every figure within 0.8 ps at six points |
-| power | two periods, the second averaged with ngspice's `avg`, 5 ns step | one period after the operating point, 550 ns; the average is the charge VDDH delivers over the period (ngspice's trapezoidal `integ`), 20 ns step | runs N2: the charge agrees within 0.002 % at a 20, 10, 5 and 1.25 ns step; `avg` read 0.6 % high at 5 ns and 0.2 % at 1.25 ns |
-| powerup | a 1 us step through the 1 ms hold, the hold current averaged over 0.915 to 1.015 ms | a 20 us step in the hold, with the ramps still stepped at most tramp/50 by their breakpoints. The window is the last 100 us of the hold, ending 5 us before VDDL rises, whatever tramp and thold are, and both reach the deck as `{tramp}` and `{thold}` (so `--at thold=2m` runs). A source with corners at the window's ends makes them solved points, and the current is read as a charge | runs N3: out_peak_pct and ivddh_off_na within 0.6 % of a 50 ns step at six points; `tests/test_powerup.py::test_the_hold_window_follows_the_ramp_and_the_hold` (a 1 ms ramp and a 2 ms hold) |
+| delay | two rising and two falling IN edges, 42 ns | one of each, 22 ns. Of two edges of a kind the later was the worse by at most 0.8 ps | runs N1: every figure within 0.8 ps at six points |
+| power | two periods, the second averaged with ngspice's `avg`, 5 ns step | one period after the operating point, 550 ns, with a 20 ns step. The average is the charge VDDH delivers over the period (ngspice's trapezoidal `integ`) | runs N2: the charge agrees within 0.002 % at a 20, 10, 5 and 1.25 ns step, where `avg` read 0.6 % high at 5 ns and 0.2 % at 1.25 ns |
+| powerup | a 1 us step through the 1 ms hold, the hold current averaged over 0.915 to 1.015 ms | a 20 us step in the hold, with the ramps still stepped at most tramp/50 by their breakpoints. The window is the last 100 us of the hold, ending 5 us before VDDL rises, whatever tramp and thold are, and both reach the deck as `{tramp}` and `{thold}` (so `--at thold=2m` runs). A source with corners at the window's ends makes them solved points, and the current is read as a charge | runs N3: out_peak_pct and ivddh_off_na within 0.6 % of a 50 ns step at six points, and `tests/test_powerup.py::test_the_hold_window_follows_the_ramp_and_the_hold` (a 1 ms ramp and a 2 ms hold) |
 | fast | two settling and four measured periods, 122 ns | one settling and two measured periods, 62 ns | the lowest peak and highest trough are still picked from two periods in either order (`tests/test_bench_measures.py`) |
 
 With a 20 us step in the hold, ngspice's `avg` took the window's ends at the nearest points
-inside it, and a 10 us pulse of 1,000 nA read 612 nA where 600 nA was true; the test
+inside it, and a 10 us pulse of 1,000 nA read 612 nA where 600 nA was true. The test
 `::test_ivddh_off_is_an_average_over_the_last_100_us_of_the_hold` caught it. The bench's
 stand-in for that test now shapes its bumps with PWL sources, whose corners the solver lands
 on however long its steps.
@@ -176,12 +177,12 @@ ns at the nine ss, 1.62 V points (run C2). Its row on signoff/pending gives thes
 
 The plan's budget for two cores, with the measured core-seconds of `.ci/run` on two cores of
 this machine before (run C0, commit 8c0cc48) and after (run C1, this landing). `.ci/run`
-prints each stage's core-seconds; the spec check and the faults are parts of `make test` and
+prints each stage's core-seconds. The spec check and the faults are parts of `make test` and
 were read from runs K0 and K1 and from signoff's log.
 
 | item | budget | before | after |
 |---|---|---|---|
-| tools, venv, layouts and views, with the central cell's replay (two workers) | 100 and 600 | 319 (make, C0; 182 s of trial loop) | 253 (make, C1; 134 s of trial loop) |
+| tools, venv, layouts and views, with the central cell's replay (two workers) | 100 and 600 | 319 (make in C0, with 182 s of trial loop) | 253 (make in C1, with 134 s of trial loop) |
 | pytest | 200 | 41 s of wall time on one core (C0) | 49 s (C1) |
 | `ls18to33_c1p2`: drc, lvs, pex, spec | 1,300 | spec 1,556 (K0) | spec 950 (K1) |
 | its planted faults | 400 | at most 352 (176 s of wall time on two cores, C0) | at most 196 (98 s, C1) |
@@ -190,7 +191,7 @@ were read from runs K0 and K1 and from signoff's log.
 | all of `.ci/run` | 5,400 | 2,220 (21.3 min) | 1,331 (13.2 min) |
 
 drc, lvs and pex took 7 s of wall time in both runs. The faults check's core-seconds are not
-printed apart, so their bound is twice its wall time on two cores; a `signoff run --only
+printed apart, so their bound is twice its wall time on two cores. A `signoff run --only
 faults` runs the whole spec check again on a clean copy first, so it cannot stand in.
 
 ## Runs
@@ -204,5 +205,5 @@ faults` runs the whole spec check again on a clean copy first, so it cannot stan
 | C2 | `signoff run signoff/ls18to33.toml -j 6` in the clone of C1 after C1, for the halved cell's figures of its faults check (C1's logs were overwritten by a later run in that clone) |
 | E0, E1 | `signoff extract signoff/ls18to33.toml` on the GDS of commit 8c0cc48 and of this landing, resistors and nodes of each net counted in the extracted netlist |
 | P0 to P3 | the benches of commit 8c0cc48 (P0, P2) and of this landing (P1, P3), each on E0 (P0, P3) or E1 (P1, P2), run by a scratch script (not committed) with `rusage all` after each analysis, built as `ingressdrive.bench` builds a run |
-| A0 | the delay bench of commit 8c0cc48 at tt, 85 C, 1.98 / 3.3 V on the netlist of each attempt, the best of three runs on one core; the attempts' GDS drawn by scratch changes to the layout code and extracted as E0 |
-| N1 to N3 | each bench before and after its change, and at a quarter of its step, on E0 at six points (ss, 85 C, 1.62 / 3.0 V; fs, -40 C, 1.62 / 3.6 V; ff, -40 C, 1.98 / 3.6 V; tt, 27 C, 1.8 / 3.3 V; sf, 85 C, 1.98 / 3.6 V; fs, 85 C, 1.98 / 3.0 V), by the same scratch script |
+| A0 | the delay bench of commit 8c0cc48 at tt, 85 C, 1.98 / 3.3 V on the netlist of each attempt, the best of three runs on one core. The attempts' GDS were drawn by scratch changes to the layout code and extracted as E0 |
+| N1 to N3 | each bench before and after its change, and at a quarter of its step, on E0 at six points by the same scratch script: the four of P0, sf at 85 C with 1.98 and 3.6 V, and fs at 85 C with 1.98 and 3.0 V |
