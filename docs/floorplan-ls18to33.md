@@ -43,8 +43,8 @@ Within a ring the devices stand in block order (detector, latch, chain). Every s
 of a thick device carries a met1 strap over its length, which ends in a via to a met2 stub over
 the ring's source side. The stubs meet a met2 source rail, which carries the supply current,
 and the ring reaches that rail through one via under the port's label (note "Cost of sign-off",
-section 3). Until that change each strap ran into the ring, which was then the supply rail. The latch and the
-chain are paired: each NMOS stands under its PMOS partner, so the nets they share leave the
+section 3). Until that change each strap ran into the ring, which was then the supply rail.
+The latch and the chain are paired: each NMOS stands under its PMOS partner, so the nets they share leave the
 rows in line. The latch half that drives the chain (MN1, MP1 on X) stands next to the
 chain, and the detector's reset MDR next to MN2, so that X and Y are short.
 

@@ -3,8 +3,7 @@
 The findings are those of "Design review of the plan, round 1" (eleven), of its "Review of
 the plan changes, turn 2" (four), "Review of the plan changes, turn 3" (five) and "Review of
 the plan changes, turn 4" (five), and of the second review of the plan (an issue of this
-project, one case so far). For each, the test or run
-that shows the fix, or "not built yet" with the part of the work that will build it (each
+project, one case so far). For each, the test or run that shows the fix, or "not built yet" with the part of the work that will build it (each
 such part stands on signoff/pending). "CI's sign-off run" is `signoff run
 signoff/ls18to33.toml`, whole, as `make test` runs it on the extracted netlist (Magic R and
 C) at the 135 points of the specification.
@@ -51,8 +50,8 @@ C) at the 135 points of the specification.
 | T4-1 | the electrode drive cannot fit its budget: the sequence stand-in took 115 s a run as extracted | - | not built yet (edrive4): its first issue times a stand-in with its own drawn supply network. The central cell's supply network now reaches Magic's resistance extraction as two small pieces a net (note "Cost of sign-off", section 3), which is the pattern that stand-in will start from |
 | T4-2 | the budget's "fewer runs" lever removes no run, and the table added up to more than its total | note "Cost of sign-off": every row keeps its points and samples (1,065 runs, section 1), and the cuts come from the cost of each run: the supply network as drawn (section 3), shorter decks and their numerics (section 4). Runs K0 and K1 give the central cell's spec check before and after on two cores, and section 6 gives the plan's budget table with a measured column | fixed for the central cell |
 | T4-3 | the SEL sweep fails `missed_slots` on a correct block | - | not built yet (edrive4: the sequence writer marks the sweep's steps as hand-overs) |
-| T4-4 | a detector armed by VDDL would break the central cell's idle rows | - | not built yet (edrive4: its own detector, at most 600 nA); the central cell keeps its coupled detector |
-| T4-5 | the uncaught halved-pull-down fault blocks every release | the pending row `ls18to33:faults:halve_latch_pulldown` keeps the analysis and the attempts with their figures (6.71 ns on the first floorplan, 4.467 ns on the compact one, and the figure of this landing's sizes) | open: the third attempt, after margin-first sizing, is not made yet (issue on margin-first sizing) |
+| T4-4 | a detector armed by VDDL would break the central cell's idle rows | - | not built yet (edrive4: its own detector, at most 600 nA). The central cell keeps its coupled detector |
+| T4-5 | the uncaught halved-pull-down fault blocks every release | the pending row `ls18to33:faults:halve_latch_pulldown` keeps the analysis and the attempts with their figures (6.71 ns on the first floorplan, 4.467 ns on the compact one, 4.506 ns with its source rails, run C2 of the note "Cost of sign-off") | open: the third attempt, after margin-first sizing, is not made yet (issue on margin-first sizing) |
 
 ## Second review (an issue of this project)
 
