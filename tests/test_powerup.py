@@ -124,14 +124,14 @@ def quarter_step_deck(folder):
     folder.mkdir(parents=True, exist_ok=True)
     deck = folder / "powerup_50ns.sp"
     text = POWERUP.read_text()
-    assert text.count(".param tstep=20u") == 1
-    deck.write_text(text.replace(".param tstep=20u", ".param tstep=50n"))
+    assert text.count(".param tstep=5u") == 1
+    deck.write_text(text.replace(".param tstep=5u", ".param tstep=50n"))
     return deck
 
 
 def test_a_quarter_of_the_step_agrees_within_1_percent(tmp_path):
     # design review, turn 2, finding T2-1: the figures are the cell's, not the solver's. 50 ns everywhere is a
-    # quarter of the ramps' 200 ns and a 400th of the hold's 20 us. The point, fs, 85 C, 1.98 V, 3.0 V, here on
+    # quarter of the ramps' 200 ns and a 100th of the hold's 5 us. The point, fs, 85 C, 1.98 V, 3.0 V, here on
     # the schematic, is where the sign-off run of the note "Power-up of ls18to33" found the highest powerup_out
     # after extraction
     point = {"vdd": 1.98, "vddh": 3.0, "cload": "1.2p"}

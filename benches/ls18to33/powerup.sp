@@ -7,10 +7,10 @@ ls18to33 powerup bench: OUT through power-up in either order with IN low, and VD
 * few tenths of a nA of either sign. The average is the charge of ngspice's trapezoidal integral
 * between the window's ends, since its avg measure takes them at the nearest points inside.
 .param vdd=1.8 vddh=3.3 cload=1.2p
-* The hold steps at most 20 us. Within a ramp the steps are at most tramp/50, because each ramp
+* The hold steps at most 5 us. Within a ramp the steps are at most tramp/50, because each ramp
 * is written as 50 steps whose corners are breakpoints (trtol=1 as well: with the default the
 * solver, not the cell, decided a latch's state).
-.param tstep=20u
+.param tstep=5u
 * lfirst = 0: VDDH first (run 1); 1: VDDL first (run 2)
 .param lfirst=0
 .param tramp=10u thold=1.01m

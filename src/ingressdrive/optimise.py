@@ -1,27 +1,4 @@
-"""The sizing step of ls18to33: a seeded Optuna search over batches of ngspice runs through spicelib, with the
-candidate drawn and extracted in the loop, and the re-check of its result at every point of every row.
-
-A trial is one set of sizes. It is written as a schematic and a layout by the project's own netlist writer and
-primitives, extracted by `signoff extract` (Magic R and C, a few seconds), and simulated on the project's own
-benches at the inner set of points: each a bench at one PVT point, with a mismatch seed where a mismatch sample
-failed or was worst. The runs of a batch of trials go to spicelib's SimRunner with the ngspice simulator, one
-runner a worker, each in its own folder with a one-thread .spiceinit. Each run is built as signoff builds it:
-the kit's models (the mismatch section and a seed for a sample), the temperature, the cells, the bench, then the
-point's .param lines after the bench.
-
-Every binding row of the locked specification is a hard constraint at the inner points (a delay row with a
-margin of 10%), as is a latch flip margin of at least 2 at the contention point: the candidate with its latch
-pull-downs halved must still switch there (its schematic, on the delay bench). Before any run, the estimate
-(ingressdrive.estimate) rejects a candidate whose latch cannot flip with that margin, or whose detector reset
-MDR cannot out-pull the latch PMOS on Y by 1.5 at the contention point. Within them the objective is the
-largest ratio of a figure to its target (note "Sizing of ls18to33_c1p2", section 8): delay 1.2 ns, skew
-0.15 ns, transitions 0.8 ns, average VDDH current 1.10 x cload x VDDH x f, area 300 um^2.
-
-Same sizes on every run: trials are asked and told in batches of a fixed size, whatever the number of workers;
-figures are rounded (1 ps, 0.01 nA, 0.001 uA, 0.001 %) and sizes put on a 10 nm grid before Optuna sees them;
-the best trial is the feasible one of least objective, the earlier on a tie. The result holds the inner set,
-the seed, the batch size and the trial count, from which `replay` repeats the loop.
-"""
+"""The sizing step of ls18to33: a seeded Optuna search over batches of ngspice runs, margin first."""
 
 import concurrent.futures
 import copy
@@ -43,8 +20,10 @@ LIMITS = "signoff/ls18to33.limits.toml"
 BENCHES = {name: f"benches/ls18to33/{name}.sp" for name in ("delay", "power", "powerup", "fast")}
 MAY_FAIL = {"delay": ("tout", "t10", "t90")}
 DRIVER = "sky130_fd_sc_hd__buf_2"
-TARGETS = {"delay_ns": 1.2, "skew_ns": 0.15, "transition_ns": 0.8, "iavg_cvf": 1.10, "area_um2": 300.0}
-DELAY_MARGIN = 0.9  # a delay row's limit, times this, at the inner points
+TARGETS = {"delay_ns": 1.2, "skew_ns": 0.15, "transition_ns": 0.8, "iavg_cvf": 1.10, "area_um2": 200.0}
+MARGIN = 0.4  # every binding row of a measured figure keeps this share of its limit at the inner points
+AIM_ROWS = ("tplh", "tphl", "skew", "trise", "tfall", "iavg")
+AREA_ROW = "area"  # its maximum, less MARGIN, caps a candidate's planned area
 FLIP_MARGIN = 2.0
 RESET_MARGIN = 1.5  # estimate.reset_margin: the hand sizes' 1.84 held every sample, 0.99 failed one
 F_HZ = 2e6
@@ -157,8 +136,9 @@ def worst_points(limits, values):
     return sorted(chosen)
 
 
-def failing_points(limits, values):
-    """[(row name, Point, value)] of every value of a sweep that fails its binding row."""
+def failing_points(limits, values, keep_margin=False):
+    """[(row name, Point, value)] of every value of a sweep that fails its binding row, or with keep_margin that
+    keeps less than MARGIN of a measured row's limit."""
     found = []
     for name, process, where, seed, value in values:
         try:
@@ -167,9 +147,21 @@ def failing_points(limits, values):
             raise SizingError(f"the sweep holds row {name}, which the limits do not") from None
         if row.stretch or row.figure.split(".")[0] not in BENCHES:
             continue
-        if not row.holds(value):
+        short = keep_margin and measured(row) and margin(row, value) < MARGIN
+        if short or not row.holds(value):
             found.append((name, _point(row.figure.split(".")[0], process, where, seed, limits, row), value))
     return found
+
+
+def worst_of_each_row(limits, found):
+    """The point of each row's worst value among failing_points() [(row name, Point, value)], the earlier point
+    on a tie."""
+    chosen = {}
+    for name, point, value in sorted(found, key=lambda entry: (entry[0], entry[1])):
+        worse = value if limits.row(name).max is not None else -value
+        if name not in chosen or worse > chosen[name][0]:
+            chosen[name] = (worse, point)
+    return sorted(point for _worse, point in chosen.values())
 
 
 def _order(entry):
@@ -198,18 +190,18 @@ def contention_point(limits):
 
 # ---- candidates ---------------------------------------------------------------------------------------------
 
-# The searched sizes, each on a grid (um): the latch pull-downs' total width (two fingers), the latch PMOS, the
-# last chain stage's total N and P widths (4 and 8 fingers), the taper from stage to stage, and two devices of the
-# VDDL-absent detector: its reset on Y and its sense devices.
+# searched sizes (um), stage count and taper, on their grids
 SPACE = {
     "latch_n_w": (2.0, 8.0, 0.1),
     "latch_p_w": (0.42, 2.0, 0.02),
-    "out_n_w": (8.0, 24.0, 0.5),
-    "out_p_w": (16.0, 48.0, 1.0),
-    "taper": (3.0, 6.0, 0.25),
+    "out_n_w": (8.0, 48.0, 0.5),
+    "out_p_w": (16.0, 96.0, 1.0),
+    "stages": (2, 4, 1),
+    "taper": (2.5, 6.0, 0.25),
     "reset_w": (0.42, 2.0, 0.02),
     "sense_w": (0.5, 2.0, 0.1),
 }
+FINGER_W = 4.0  # um: a chain device's nominal finger, which the floorplan refolds to its row
 
 
 def _grid(value, step):
@@ -221,21 +213,26 @@ def _w(total, fingers):
     return max(0.42, round(math.floor(total / fingers * 100 + 1e-9) / 100, 2))
 
 
+def _stage(total):
+    fingers = max(1, math.ceil(total / FINGER_W - 1e-9))
+    return {"w": _w(total, fingers), "l": 0.5, "nf": fingers}
+
+
 def candidate(base, params):
-    """A sizes dict: base with the searched sizes of params put in."""
+    """A sizes dict: base with the searched sizes of params put in. The chain hangs on X with an odd number of
+    stages and on Y with an even one, so that OUT stays in phase with IN."""
     sizes = copy.deepcopy(base)
     for key in SPACE:
         if key not in params:
             raise SizingError(f"candidate without {key}")
     sizes["latch"]["n"] = {"w": _w(params["latch_n_w"], 2), "l": 0.5, "nf": 2}
     sizes["latch"]["p"] = {"w": _w(params["latch_p_w"], 1), "l": 0.5, "nf": 1}
-    taper = params["taper"]
+    count, taper = int(params["stages"]), params["taper"]
     stages = []
-    for k, (nf_n, nf_p) in enumerate(((1, 1), (2, 2), (4, 8))):
-        scale = taper ** (2 - k)
-        stages.append({"n": {"w": _w(params["out_n_w"] / scale, nf_n), "l": 0.5, "nf": nf_n},
-                       "p": {"w": _w(params["out_p_w"] / scale, nf_p), "l": 0.5, "nf": nf_p}})
-    sizes["chain"] = {"from": "X", "stages": stages}
+    for index in range(count):
+        scale = taper ** (count - 1 - index)
+        stages.append({"n": _stage(params["out_n_w"] / scale), "p": _stage(params["out_p_w"] / scale)})
+    sizes["chain"] = {"from": "X" if count % 2 else "Y", "stages": stages}
     sizes["detect"]["reset"] = {"w": _w(params["reset_w"], 1), "l": 0.5, "nf": 1}
     sizes["detect"]["sense"] = {"w": _w(params["sense_w"], 1), "l": sizes["detect"]["sense"]["l"], "nf": 1}
     return sizes
@@ -244,14 +241,31 @@ def candidate(base, params):
 def params_of(sizes):
     """The searched sizes of a sizes dict (the inverse of candidate, on the grid)."""
     stages = sizes["chain"]["stages"]
-    last, middle = stages[-1], stages[-2]
+    last, before = stages[-1], stages[-2]
     out_n = last["n"]["w"] * last["n"]["nf"]
     found = {"latch_n_w": sizes["latch"]["n"]["w"] * sizes["latch"]["n"]["nf"],
              "latch_p_w": sizes["latch"]["p"]["w"] * sizes["latch"]["p"]["nf"],
-             "out_n_w": out_n, "out_p_w": last["p"]["w"] * last["p"]["nf"],
-             "taper": out_n / (middle["n"]["w"] * middle["n"]["nf"]),
+             "out_n_w": out_n, "out_p_w": last["p"]["w"] * last["p"]["nf"], "stages": len(stages),
+             "taper": out_n / (before["n"]["w"] * before["n"]["nf"]),
              "reset_w": sizes["detect"]["reset"]["w"], "sense_w": sizes["detect"]["sense"]["w"]}
     return {key: min(max(_grid(value, SPACE[key][2]), SPACE[key][0]), SPACE[key][1]) for key, value in found.items()}
+
+
+def planned_area(sizes):
+    """The cell's area in um^2 from its sizes, by the floorplan's arithmetic (no drawing)."""
+    from .layout import floorplan
+    return round(floorplan.plan(circuit.ls18to33(sizes)).area_um2, 3)
+
+
+def area_cap(limits):
+    """The greatest planned area a candidate may have: the area row's maximum less MARGIN."""
+    try:
+        row = limits.row(AREA_ROW)
+    except (KeyError, spec.SpecError):
+        raise SizingError(f"the limits hold no row {AREA_ROW}, which caps a candidate's area") from None
+    if row.max is None:
+        raise SizingError(f"row {AREA_ROW} has no maximum to cap a candidate's area")
+    return round(row.max * (1 - MARGIN), 3)
 
 
 def flip_ok_by_estimate(sizes, figures):
@@ -382,15 +396,15 @@ def _halved(sizes):
 
 
 def evaluate(batch, inner, flip_point, folder, runner, extract_workers, limits):
-    """Figures, constraints and objective of each candidate of batch [(number, sizes)]: the inner points on the
-    extracted candidate, and the flip check on the schematic with the latch pull-downs halved."""
+    """Figures, constraints and objective of each candidate of batch [(number, sizes, planned area)]: the inner
+    points on the extracted candidate, and the flip check on the schematic with the latch pull-downs halved."""
     folder = Path(folder).resolve()
     driver = driver_netlist(folder)
-    places = [folder / f"trial{number:04d}" for number, _s in batch]
+    places = [folder / f"trial{number:04d}" for number, _s, _a in batch]
     with concurrent.futures.ThreadPoolExecutor(max_workers=extract_workers) as pool:
         drawn = list(pool.map(lambda item: _extract(item[0][1], item[1]), zip(batch, places)))
     jobs, texts = [], {name: (ROOT / path).read_text() for name, path in BENCHES.items()}
-    for (number, sizes), place, (extracted, _schematic, _area) in zip(batch, places, drawn):
+    for (number, sizes, _planned), place, (extracted, _schematic, _area) in zip(batch, places, drawn):
         cells_file = place / "cells.spice"
         cells_file.write_text(extracted.read_text() + "\n" + driver.read_text())
         for point in inner:
@@ -404,53 +418,98 @@ def evaluate(batch, inner, flip_point, folder, runner, extract_workers, limits):
                      MAY_FAIL["delay"]))
     figures = runner.run(jobs)
     outcomes = []
-    for (number, sizes), (_e, _s, area) in zip(batch, drawn):
+    for (number, sizes, planned), (_e, _s, area) in zip(batch, drawn):
         per_point = {point: figures[f"t{number:04d}_{point.key}"] for point in inner}
         flip = figures[f"t{number:04d}_flip"]
-        outcomes.append(judge(per_point, flip, area, limits, cload_of(sizes)))
+        outcome = judge(per_point, flip, area, limits, cload_of(sizes))
+        outcome["planned_area_um2"] = planned
+        outcomes.append(outcome)
     return outcomes
 
 
+def margin(row, value):
+    """value's margin to row as a share of its limit: (max - value) / max, or (value - min) / min, the lesser
+    where a row has both bounds."""
+    found = []
+    if row.max is not None:
+        found.append((row.max - value) / abs(row.max))
+    if row.min is not None:
+        found.append((value - row.min) / abs(row.min))
+    return min(found)
+
+
+def measured(row):
+    """A row of a measured figure, which must keep MARGIN; a pass-or-fail row must only hold."""
+    return row.unit != "pass"
+
+
+def objective_rows(limits):
+    """Fails unless the limits hold every row that the aims and the area cap are taken from."""
+    for name in AIM_ROWS:
+        try:
+            limits.row(name)
+        except (KeyError, spec.SpecError):
+            raise SizingError(f"the limits hold no row {name}, which the sizing's objective needs") from None
+    return area_cap(limits)
+
+
 def judge(per_point, flip, area, limits, cload_pf):
-    """{constraints: {name: value <= 0 when met}, objective, figures} of one candidate from its runs."""
-    constraints, worst = {}, {}
+    """{constraints, margins, least_margin, objective, aims, ratios, halved_tplh_ns} of one candidate from its
+    runs. A constraint is met at or below 0: a measured row's margin at least MARGIN, a pass-or-fail row held,
+    the halved latch switching. margins holds each row's least margin over the inner points."""
+    margins, rows = {}, {}
     for point, found in per_point.items():
         for row in limits.binding():
             bench_name, figure = row.figure.split(".")
             if bench_name != point.bench or figure not in found:
                 continue
-            value = found[figure]
-            if row.max is not None:
-                limit = row.max * (DELAY_MARGIN if figure.endswith("_ns") else 1.0)
-                slack = (value - limit) / abs(limit)
-            else:
-                slack = (row.min - value) / abs(row.min)
-            constraints[row.name] = max(constraints.get(row.name, -math.inf), round(slack, 6))
+            rows[row.name] = row
+            margins[row.name] = min(margins.get(row.name, math.inf), round(margin(row, found[figure]), 6))
+    missing = [name for name in AIM_ROWS if name not in margins]
+    if missing:
+        raise SizingError(f"the inner set gives no figure of row {', '.join(missing)}")
+    constraints = {}
+    for name, value in margins.items():
+        if measured(rows[name]):
+            constraints[name] = round(MARGIN - value, 6)
+        else:
+            constraints[name] = 0.0 if value >= 0 else 1.0
+    constraints["flip_margin"] = 0.0 if flip.get("functional") == 1 else 1.0
+
+    worst = {}
+    for point, found in per_point.items():
         for figure, value in found.items():
             worst[figure] = max(worst.get(figure, -math.inf), value)
         if "iavg_ua" in found:
             cvf = cload_pf * 1e-12 * point.vddh * F_HZ * 1e6
             worst["iavg_cvf"] = max(worst.get("iavg_cvf", -math.inf), round(found["iavg_ua"] / cvf, 4))
-    constraints["flip_margin"] = 0.0 if flip.get("functional") == 1 else 1.0
-    needed = ("tplh_ns", "tphl_ns", "skew_ns", "trise_ns", "tfall_ns", "iavg_cvf")
-    missing = [name for name in needed if name not in worst]
-    if missing:
-        raise SizingError(f"the inner set gives no {', '.join(missing)}")
     aims = {"delay_ns": max(worst["tplh_ns"], worst["tphl_ns"]), "skew_ns": worst["skew_ns"],
             "transition_ns": max(worst["trise_ns"], worst["tfall_ns"]), "iavg_cvf": worst["iavg_cvf"],
             "area_um2": area}
     ratios = {name: round(value / TARGETS[name], 4) for name, value in aims.items()}
-    return {"constraints": constraints, "objective": max(ratios.values()), "aims": aims, "ratios": ratios}
+    least = min(value for name, value in margins.items() if measured(rows[name]))
+    held = all(constraints[name] <= 0 for name in constraints if name not in rows or not measured(rows[name]))
+    return {"constraints": constraints, "margins": margins, "least_margin": least, "held": held,
+            "objective": max(ratios.values()), "aims": aims, "ratios": ratios,
+            "halved_tplh_ns": flip.get("tplh_ns")}
+
+
+def feasible(outcome):
+    return bool(outcome["constraints"]) and all(value <= 0 for value in outcome["constraints"].values())
 
 
 def best(trials):
-    """The feasible trial of least objective, the earlier on a tie; trials: [(number, outcome)]."""
-    feasible = [(outcome["objective"], number, outcome) for number, outcome in trials
-                if all(value <= 0 for value in outcome["constraints"].values())]
-    if not feasible:
+    """(number, outcome) of the chosen trial among [(number, outcome)]: the feasible one of least objective;
+    when none is feasible, the simulated one of largest least margin, those whose pass-or-fail rows and flip
+    check hold first. The earlier wins a tie. None when no trial was simulated."""
+    chosen = [(outcome["objective"], number, outcome) for number, outcome in trials if feasible(outcome)]
+    if chosen:
+        _objective, number, outcome = min(chosen, key=lambda item: (item[0], item[1]))
+        return number, outcome
+    simulated = [(number, outcome) for number, outcome in trials if "least_margin" in outcome]
+    if not simulated:
         return None
-    objective, number, outcome = min(feasible, key=lambda item: (item[0], item[1]))
-    return number, outcome
+    return max(simulated, key=lambda item: (item[1]["held"], item[1]["least_margin"], -item[0]))
 
 
 # ---- the loop -----------------------------------------------------------------------------------------------------
@@ -472,6 +531,7 @@ def search(base, inner, seed, trials, batch_size, folder, workers, progress=prin
         raise SizingError("the inner set is empty")
     cload_of(base)
     limits = read_limits(limits_path)
+    cap = objective_rows(limits)
     figures = estimate.load_figures()
     flip_point = contention_point(limits)
     optuna.logging.set_verbosity(optuna.logging.WARNING)
@@ -489,57 +549,95 @@ def search(base, inner, seed, trials, batch_size, folder, workers, progress=prin
         batch, handles = [], []
         for _ in range(batch_size):
             trial = study.ask()
-            params = {key: _grid(trial.suggest_float(key, low, high, step=step), step)
-                      for key, (low, high, step) in SPACE.items()}
+            params = {}
+            for key, (low, high, step) in SPACE.items():
+                if isinstance(step, int):
+                    params[key] = trial.suggest_int(key, low, high, step=step)
+                else:
+                    params[key] = _grid(trial.suggest_float(key, low, high, step=step), step)
             sizes = candidate(base, params)
             handles.append(trial)
             asked.append((trial.number, params))
             batch.append((trial.number, sizes))
-        # a candidate the estimate rejects (its flip or its reset margin) is not simulated
-        to_run = [(number, sizes) for number, sizes in batch if flip_ok_by_estimate(sizes, figures)]
-        results = dict(zip([n for n, _s in to_run],
+
+        # the estimate's rules and the planned area reject a candidate before it is drawn
+        to_run, rejected = [], {}
+        for number, sizes in batch:
+            if not flip_ok_by_estimate(sizes, figures):
+                rejected[number] = {"constraints": {"estimate": 1.0}, "objective": 99.0, "aims": {}, "ratios": {}}
+                continue
+            area = planned_area(sizes)
+            if area > cap:
+                rejected[number] = {"constraints": {"area_cap": round(area / cap - 1, 6)}, "objective": 99.0,
+                                    "aims": {}, "ratios": {}, "planned_area_um2": area}
+                continue
+            to_run.append((number, sizes, area))
+        results = dict(zip([number for number, _s, _a in to_run],
                            evaluate(to_run, inner, flip_point, folder, runner, workers, limits))) if to_run else {}
         for trial, (number, _sizes) in zip(handles, batch):
-            outcome = results.get(number)
-            if outcome is None:
-                outcome = {"constraints": {"flip_estimate": 1.0}, "objective": 99.0, "aims": {}, "ratios": {}}
+            outcome = results.get(number) or rejected[number]
             for key in sorted(outcome["constraints"]):
                 trial.set_constraint(key, outcome["constraints"][key])
             study.tell(trial, outcome["objective"])
             outcomes[number] = outcome
-        found = best(list(outcomes.items()))
-        shown = f"trial {number + 1} of {trials}: best so far " + (
-            f"#{found[0]}, objective {found[1]['objective']:.3f}" if found else "none feasible")
-        progress(f"{shown}, {time.monotonic() - start:.0f} s")
+        progress(f"trial {number + 1} of {trials}: best so far {_shown(best(list(outcomes.items())))}, "
+                 f"{time.monotonic() - start:.0f} s")
     _write_trials(folder / "trials.csv", asked, outcomes)
+    counts = rejections(outcomes)
+    progress(f"rejected unsimulated: {counts['estimate']} by the estimate's rules, {counts['area']} over the area "
+             f"cap of {cap:g} um^2, of {trials} trials")
     found = best(list(outcomes.items()))
     if found is None:
-        raise SizingError(f"no trial of {trials} meets every row at the inner points")
+        raise SizingError(f"no trial of {trials} was simulated: every one was rejected before drawing")
     chosen = dict(asked)[found[0]]
     return candidate(base, chosen), outcomes, asked
 
 
+def _shown(found):
+    if found is None:
+        return "none simulated"
+    number, outcome = found
+    text = f"#{number}, objective {outcome['objective']:.3f}"
+    return text if feasible(outcome) else f"{text}, none feasible, least margin {outcome['least_margin']:.3f}"
+
+
+def rejections(outcomes):
+    """{"estimate": n, "area": n}: the trials rejected unsimulated by the estimate's rules and by the area cap."""
+    return {"estimate": sum("estimate" in outcome["constraints"] for outcome in outcomes.values()),
+            "area": sum("area_cap" in outcome["constraints"] for outcome in outcomes.values())}
+
+
 def _write_trials(path, asked, outcomes):
-    """Every trial's sizes, feasibility, objective and figures against the targets, for the sizing note's front."""
-    names = list(SPACE) + ["feasible", "objective"] + [f"{name}" for name in TARGETS]
+    """Every trial's sizes, feasibility, least margin, objective, figures against the aims, planned and drawn area,
+    and the halved cell's tplh, for the sizing note."""
+    names = list(SPACE) + ["feasible", "rejected", "least_margin", "objective", *TARGETS, "planned_area_um2",
+                           "halved_tplh_ns"]
     lines = [",".join(["trial"] + names)]
     for number, params in asked:
         found = outcomes[number]
-        feasible = all(value <= 0 for value in found["constraints"].values())
-        row = [str(number)] + [f"{params[key]:g}" for key in SPACE] + [str(int(feasible)), f"{found['objective']:g}"]
-        row += [f"{found['aims'][name]:g}" if name in found["aims"] else "" for name in TARGETS]
+        why = next((key for key in ("estimate", "area_cap") if key in found["constraints"]), "")
+        row = [str(number)] + [f"{params[key]:g}" for key in SPACE]
+        row += [str(int(feasible(found))), why, _text(found.get("least_margin")), f"{found['objective']:g}"]
+        row += [_text(found["aims"].get(name)) for name in TARGETS]
+        row += [_text(found.get("planned_area_um2")), _text(found.get("halved_tplh_ns"))]
         lines.append(",".join(row))
     Path(path).write_text("\n".join(lines) + "\n")
 
 
-def result(chosen, base, inner, seed, trials, batch_size, number, outcome, rounds):
+def _text(value):
+    return "" if value is None else f"{value:g}"
+
+
+def result(chosen, base, inner, seed, trials, batch_size, number, outcome, rounds, rejected):
     """The sizes file's text: the chosen sizes, and how they were found (enough to replay the search)."""
     out = {key: copy.deepcopy(value) for key, value in chosen.items() if key != "sizing"}
     out["about"] = ("Generated by `make size` (ingressdrive.optimise); do not edit. Sizes in um: w is one finger's "
                     "width, l the gate length, nf the fingers. `make` replays the search from sizing (base, inner "
                     "set, seed, batch, trials) and signoff compares the result with this file byte for byte.")
     out["sizing"] = {"seed": seed, "batch": batch_size, "trials": trials, "best_trial": number,
-                     "objective": outcome["objective"], "ratios": outcome["ratios"], "aims": outcome["aims"],
+                     "feasible": feasible(outcome), "least_margin": outcome["least_margin"],
+                     "margins": outcome["margins"], "objective": outcome["objective"], "ratios": outcome["ratios"],
+                     "aims": outcome["aims"], "halved_tplh_ns": outcome["halved_tplh_ns"], "rejected": rejected,
                      "inner": [point.as_dict() for point in inner], "rounds": rounds,
                      "base": {key: value for key, value in base.items() if key != "sizing"}}
     return json.dumps(out, indent=1) + "\n"
@@ -567,7 +665,7 @@ def replay(committed, out, folder, workers, progress=print):
     progress(f"sizing replay (benchmark): {trials} trials at {len(inner)} inner points in "
              f"{time.monotonic() - start:.0f} s on {workers} workers")
     number, outcome = best(list(outcomes.items()))
-    text = result(chosen, base, inner, seed, trials, batch_size, number, outcome, rounds)
+    text = result(chosen, base, inner, seed, trials, batch_size, number, outcome, rounds, rejections(outcomes))
     out = Path(out)
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text(text)
@@ -619,6 +717,7 @@ def size(start, out, folder, workers, seed=1, trials=32, batch_size=4, rounds=3,
     and adds each failing point (or mismatch sample, with its seed) to the inner set, for at most rounds rounds;
     writes out only when a sweep finds nothing failing."""
     limits = read_limits(limits_path)
+    objective_rows(limits)
     base = {key: value for key, value in start.items() if key != "sizing"}
     cload_of(base)
     folder = Path(folder)
@@ -632,13 +731,18 @@ def size(start, out, folder, workers, seed=1, trials=32, batch_size=4, rounds=3,
         chosen, outcomes, _asked = search(base, inner, seed, trials, batch_size, folder / f"round{number}", workers,
                                           progress, limits_path)
         trial, outcome = best(list(outcomes.items()))
-        failing = failing_points(limits, sweep(chosen, folder / f"sweep{number}", workers))
-        history.append({"round": number, "inner": len(inner), "best_trial": trial, "objective": outcome["objective"],
+        values = sweep(chosen, folder / f"sweep{number}", workers)
+        short, failing = failing_points(limits, values, keep_margin=True), failing_points(limits, values)
+        history.append({"round": number, "inner": len(inner), "best_trial": trial, "feasible": feasible(outcome),
+                        "objective": outcome["objective"],
+                        "short": sorted({f"{name} at {point.key}" for name, point, _v in short}),
                         "failed": sorted({f"{name} at {point.key}" for name, point, _v in failing})})
-        if not failing:
-            text = result(chosen, base, inner, seed, trials, batch_size, trial, outcome, history)
+        # a result short of margin in its sweep is kept only after the last round, and only if it meets the limits
+        if not short or (number == rounds and not failing):
+            text = result(chosen, base, inner, seed, trials, batch_size, trial, outcome, history,
+                          rejections(outcomes))
             Path(out).write_text(text)
             return Path(out)
-        inner = sorted(set(inner) | {point for _name, point, _value in failing})
+        inner = sorted(set(inner) | set(worst_of_each_row(limits, short)))
     raise SizingError(f"{rounds} rounds spent and rows still fail: "
                       + "; ".join(f"{entry['round']}: {', '.join(entry['failed'][:6])}" for entry in history))

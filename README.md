@@ -42,16 +42,18 @@ runs it as its command. `make pictures` renders each cell's layout to
 
 ## Sizing
 
-`make size` runs the sizing step of ls18to33 (note "Sizing of ls18to33_c1p2", section 8):
-a full sweep of the starting sizes by `signoff sim` chooses the inner points by behaviour
-(each row's worst point and mismatch sample); a seeded Optuna search (`optuna`) draws and
-extracts each candidate (the project's primitives, `signoff extract`) and simulates it at
-those points through spicelib (`spicelib`, ngspice, one thread a run); the chosen sizes are
-swept again at every point and mismatch sample, and any failing one joins the inner set for
-another round. Only a clean sweep writes `designs/ls18to33/sizes.json`, which records the
-inner set, the seed, the batch size and the trial count; then `make views`. SIZE_JOBS sets
-the workers (default 2). Its last run, on 6 workers, took 7.8 min for one round of two sweeps
-and a search of 32 trials (note "Sizing of ls18to33_c1p2", section 8, run S6).
+`make size` runs the sizing step of ls18to33 (note "Sizing of ls18to33_c1p2", section 8).
+A full sweep of the starting sizes by `signoff sim` chooses the inner points by behaviour
+(each row's worst point and mismatch sample). A seeded Optuna search (`optuna`) then rejects
+candidates by the hand estimate and by their planned area, draws and extracts the others
+(the project's primitives, `signoff extract`) and simulates them at those points through
+spicelib (`spicelib`, ngspice, one thread a run). A candidate must keep 40 % margin on every
+row, and among those the best ratio to the aims wins. The chosen sizes are swept again at
+every point and mismatch sample, and a point short of margin joins the inner set for another
+round. The result goes to `designs/ls18to33/sizes.json`, which records the inner set, the
+seed, the batch size and the trial count, and then `make views` runs. SIZE_JOBS sets the
+workers (default 2). Its last run, on 6 workers, took 10 min 22 s for one round of two sweeps
+and a search of 32 trials (note "Sizing of ls18to33_c1p2", section 8, run S10).
 
 `make` replays that search from the committed record into `build/sizes/ls18to33.json` (no
 sweep: the sign-off run is the sweep), printing each batch and the loop's time on

@@ -124,7 +124,7 @@ section 8, run S6): it kept the sizes, and the replay in CI is byte-equal to the
 |---|---|---|---|
 | delay | two rising and two falling IN edges, 42 ns | one of each, 22 ns. Of two edges of a kind the later was the worse by at most 0.8 ps | runs N1: every figure within 0.8 ps at six points |
 | power | two periods, the second averaged with ngspice's `avg`, 5 ns step | one period after the operating point, 550 ns, with a 20 ns step. The average is the charge VDDH delivers over the period (ngspice's trapezoidal `integ`) | runs N2: the charge agrees within 0.002 % at a 20, 10, 5 and 1.25 ns step, where `avg` read 0.6 % high at 5 ns and 0.2 % at 1.25 ns |
-| powerup | a 1 us step through the 1 ms hold, the hold current averaged over 0.915 to 1.015 ms | a 20 us step in the hold, with the ramps still stepped at most tramp/50 by their breakpoints. The window is the last 100 us of the hold, ending 5 us before VDDL rises, whatever tramp and thold are, and both reach the deck as `{tramp}` and `{thold}` (so `--at thold=2m` runs). A source with corners at the window's ends makes them solved points, and the current is read as a charge | runs N3: out_peak_pct and ivddh_off_na within 0.6 % of a 50 ns step at six points, and `tests/test_powerup.py::test_the_hold_window_follows_the_ramp_and_the_hold` (a 1 ms ramp and a 2 ms hold) |
+| powerup | a 1 us step through the 1 ms hold, the hold current averaged over 0.915 to 1.015 ms | a 20 us step in the hold (5 us since the margin-first cell, below), with the ramps still stepped at most tramp/50 by their breakpoints. The window is the last 100 us of the hold, ending 5 us before VDDL rises, whatever tramp and thold are, and both reach the deck as `{tramp}` and `{thold}` (so `--at thold=2m` runs). A source with corners at the window's ends makes them solved points, and the current is read as a charge | runs N3: out_peak_pct and ivddh_off_na within 0.6 % of a 50 ns step at six points, and `tests/test_powerup.py::test_the_hold_window_follows_the_ramp_and_the_hold` (a 1 ms ramp and a 2 ms hold) |
 | fast | two settling and four measured periods, 122 ns | one settling and two measured periods, 62 ns | the lowest peak and highest trough are still picked from two periods in either order (`tests/test_bench_measures.py`) |
 
 With a 20 us step in the hold, ngspice's `avg` took the window's ends at the nearest points
@@ -132,6 +132,24 @@ inside it, and a 10 us pulse of 1,000 nA read 612 nA where 600 nA was true. The 
 `::test_ivddh_off_is_an_average_over_the_last_100_us_of_the_hold` caught it. The bench's
 stand-in for that test now shapes its bumps with PWL sources, whose corners the solver lands
 on however long its steps.
+
+The margin-first cell (note "Sizing of ls18to33_c1p2", section 8) showed that 20 us in the
+hold was too coarse for its hold current, a fraction of a nA at most points. Against a 50 ns
+step on its extracted netlist, the 20 us hold step read ivddh_off_na up to 3 % high (run N4),
+so the hold now steps at most 5 us. A run takes the same time within its scatter (five runs
+each at fs, 85 C, 1.98 / 3.0 V on one core: 1.64 to 2.05 s at 5 us, 1.70 to 2.13 s at 20 us),
+since the ramps' breakpoints set most of the steps.
+
+| point (N4, extracted margin-first cell) | ivddh_off_na, 50 ns step | 20 us | 10 us | 5 us |
+|---|---|---|---|---|
+| fs, 85 C, 1.98 / 3.0 V | 0.2606 nA | +1.87 % | -0.59 % | +0.46 % |
+| sf, 85 C, 1.62 / 3.6 V | 3.8524 nA | +0.06 % | +0.03 % | +0.01 % |
+| tt, 27 C, 1.8 / 3.3 V | 0.1232 nA | +1.89 % | +0.91 % | +0.40 % |
+| ss, -40 C, 1.62 / 3.0 V | 0.0663 nA | +2.99 % | +1.42 % | -0.58 % |
+| ff, 85 C, 1.98 / 3.6 V | 1.8264 nA | -0.15 % | -0.07 % | +0.03 % |
+| sf, -40 C, 1.98 / 3.0 V | 0.0698 nA | +2.79 % | +1.32 % | -0.55 % |
+
+out_peak_pct was within 0.4 % of the 50 ns step at every hold step.
 
 Two numerical changes were tried on the delay bench and not kept (runs N1). With ngspice's
 default reltol of 1e-3 a run took about a fifth less time, but tphl moved by 9 ps at ss, 85 C and tplh
@@ -207,3 +225,4 @@ faults` runs the whole spec check again on a clean copy first, so it cannot stan
 | P0 to P3 | the benches of commit 8c0cc48 (P0, P2) and of this landing (P1, P3), each on E0 (P0, P3) or E1 (P1, P2), run by a scratch script (not committed) with `rusage all` after each analysis, built as `ingressdrive.bench` builds a run |
 | A0 | the delay bench of commit 8c0cc48 at tt, 85 C, 1.98 / 3.3 V on the netlist of each attempt, the best of three runs on one core. The attempts' GDS were drawn by scratch changes to the layout code and extracted as E0 |
 | N1 to N3 | each bench before and after its change, and at a quarter of its step, on E0 at six points by the same scratch script: the four of P0, sf at 85 C with 1.98 and 3.6 V, and fs at 85 C with 1.98 and 3.0 V |
+| N4 | the powerup bench with a hold step of 20, 10 and 5 us and with 50 ns throughout, on the extraction of the margin-first cell (run S8's sizes) at six points, by a scratch script built as `ingressdrive.bench` builds a run |

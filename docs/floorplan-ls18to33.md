@@ -11,9 +11,10 @@ capacitance of the latch nodes fell by a fifth.
 
 ![The cell in the compact floorplan](pictures/ls18to33_c1p2.png)
 
-*The cell as `make` draws it since the met2 source rails (note "Cost of sign-off"), rendered by
-`make pictures`. NMOS ring at the bottom, PMOS ring at the top, the input inverter at the
-bottom left, OUT at the right.*
+*The cell as `make` draws it with the margin-first sizes (note "Sizing of ls18to33_c1p2",
+section 8, run S10: four chain stages hung on Y, 328.8 um^2), rendered by `make pictures` on
+that build. NMOS ring at the bottom, PMOS ring at the top, the input inverter at the bottom
+left, OUT at the right. The figures of this note are of the earlier sizes, 272.9 um^2.*
 
 ![The cell before](pictures/ls18to33_c1p2_7531d90.png)
 

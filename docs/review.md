@@ -39,7 +39,7 @@ C) at the 135 points of the specification.
 |---|---|---|---|
 | T3-1 | the CI budget allowed twice the specification's 60 min | `.ci/run` on a clean clone of commit aa56a1d with an empty HOME under `taskset -c 0,1`: 47 min 5 s and 4,988 core-seconds (make 498 s with 436 s of sizing replay, pytest 99 s, sign-off 2,227 s of which spec 1,908 s and faults 317 s, note "Floorplan of ls18to33_c1p2", section 8) | within the 50 min bar for the central cell, with 3 min to spare. The load cells are not built yet (sizing: load), and they will not fit as the runs stand |
 | T3-2 | a load from the command line had no specification | - | not built yet (sizing: load) |
-| T3-3 | the halved-pull-down fault sits on an edge | seen in this project: on the compact floorplan the same sizes, halved, keep tplh at 4.467 ns at the contention point, and CI's sign-off run does not catch the fault (note "Floorplan of ls18to33_c1p2", section 6). The row `ls18to33:faults:halve_latch_pulldown` went back on signoff/pending with the figures in the same landing, and the design was not weakened. The sizing step does not record the halved cell's tplh yet | open on signoff/pending, and the record in sizes.json is not built yet (margin-first sizing) |
+| T3-3 | the halved-pull-down fault sits on an edge | the sizing records the halved cell's tplh from its flip check (`halved_tplh_ns` in designs/ls18to33/sizes.json: 1.517 ns on the schematic at the contention point, and `tests/test_optimise.py::test_a_pass_or_fail_row_and_the_flip_check_must_hold` shows it taken from the flip run's figures). The margin-first sizes keep it under 5 ns (2.221 ns after extraction in CI's sign-off run, note "Sizing of ls18to33_c1p2", section 8, run S9), so the row `ls18to33:faults:halve_latch_pulldown` stays on signoff/pending with that figure in the same landing. The design was not weakened | open on signoff/pending, with its record built |
 | T3-4 | the Verilog model promised a level the cell does not keep | - | not built yet (views: verilog) |
 | T3-5 | rings that change were first checked long after | the guard-ring check lands with the compact floorplan that changes the rings: `make rings` (`ingressdrive.checks.guard_ring`) passes on the cell in `make test`, and `tests/test_guard_ring.py` fails a ring cut by one 5 nm gap, a ring with a side removed, a ring of the wrong tap type, a device outside every ring, a bad ring beside a good one in both orders, a ring on another supply, a ring without contacts along one side, a GDS without the layers, a missing file and a file of garbage. The three layout faults land with it and are caught in CI's sign-off run: `open_buffer_output` by LVS, `cut_hv_well_spacing` by DRC (nwell.8), `delete_guard_ring` by the guard-ring check as the fault's command | fixed |
 
@@ -51,7 +51,7 @@ C) at the 135 points of the specification.
 | T4-2 | the budget's "fewer runs" lever removes no run, and the table added up to more than its total | note "Cost of sign-off": every row keeps its points and samples (1,065 runs, section 1), and the cuts come from the cost of each run: the supply network as drawn (section 3), shorter decks and their numerics (section 4). Runs K0 and K1 give the central cell's spec check before and after on two cores, and section 6 gives the plan's budget table with a measured column | fixed for the central cell |
 | T4-3 | the SEL sweep fails `missed_slots` on a correct block | - | not built yet (edrive4: the sequence writer marks the sweep's steps as hand-overs) |
 | T4-4 | a detector armed by VDDL would break the central cell's idle rows | - | not built yet (edrive4: its own detector, at most 600 nA). The central cell keeps its coupled detector |
-| T4-5 | the uncaught halved-pull-down fault blocks every release | the pending row `ls18to33:faults:halve_latch_pulldown` keeps the analysis and the attempts with their figures (6.71 ns on the first floorplan, 4.467 ns on the compact one, 4.506 ns with its source rails, run C2 of the note "Cost of sign-off") | open: the third attempt, after margin-first sizing, is not made yet (issue on margin-first sizing) |
+| T4-5 | the uncaught halved-pull-down fault blocks every release | the pending row `ls18to33:faults:halve_latch_pulldown` keeps the analysis and the three attempts with their figures: 4.467 ns on the compact floorplan, 4.506 ns with its source rails (note "Cost of sign-off", run C2) and 2.221 ns with the margin-first sizes (note "Sizing of ls18to33_c1p2", section 8, run S9), against 6.71 ns on the first floorplan | open, after three recorded attempts, the row printed as unmet with its figures |
 
 ## Second review (an issue of this project)
 

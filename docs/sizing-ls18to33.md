@@ -2,11 +2,11 @@
 
 Sections 1 to 7 are the hand sizing of the central cell (1.2 pF load): the estimate behind
 the hand-chosen sizes, their schematic check and their figures after layout and extraction.
-Those sizes are kept, as `tests/cases/sizes/ls18to33_hand.json`, and are the first trial of
-the sizing step. Section 8 is the sizing step, `make size`, whose result the cell now has
-(designs/ls18to33/sizes.json): a seeded search over the drawn and extracted candidate that
-brought the skew from 0.412 to 0.227 ns at the cost of a slower rise (1.311 to 1.761 ns),
-every row still met after extraction at every point.
+Those sizes are kept as `tests/cases/sizes/ls18to33_hand.json`. Section 8 is the sizing
+step, `make size`, whose result the cell now has (designs/ls18to33/sizes.json): a seeded
+search over the drawn and extracted candidate, margin first. Every binding row keeps at
+least 45 % of its limit at every point after extraction (trise 1.039 ns and tfall 1.037 ns
+of their 2 ns), where the hand sizes kept 33 % and the previous sizing 13 % on trise.
 
 ## Sizes
 
@@ -33,6 +33,17 @@ latch, the chain, MDR and the sense devices MDA/MDB.
 | R4 | transient charge into the input of a thick-oxide inverter N 1 um / P 2 um, L 0.5 um, at tt, 27 C, 3.3 V, and onto its output node (scratch deck, not committed) |
 | R5 | `signoff sim signoff/ls18to33.toml delay --schematic --corner fs -j 2 --at vdd=1.62 --at vddh=3.6 --at temp=-40 --out build/signoff-bench-fsmc`: 40 mismatch samples at the contention point |
 | R6 | as R1, delay bench only, `--samples 0`, on a copy of the configuration that names a netlist with the latch pull-down halved to 2.0 um |
+| S7a | `taskset -c 2-7 make size SIZE_JOBS=6` with the margin-first objective, from the S6 sizes, 48 trials |
+| S7p | `ingressdrive.optimise.evaluate` on 18 hand-chosen candidates at S7a's inner points (a scratch script, not committed) |
+| S7 | as S7a, from one S7p candidate (four stages on Y, output stage 20 / 40 um, taper 3.5, the S7a latch and detector), 48 trials |
+| S8 | as S7, 32 trials |
+| S10 | as S8, after the powerup bench's hold step went from 20 to 5 us (note "Cost of sign-off", run N4): sizes.json byte for byte as S8's, the cell's record |
+| H1 | `ingressdrive.optimise.sweep` of the hand sizes (`signoff sim` of the four benches at every point and sample, after extraction) on 2 workers |
+| A1 | every trial of S7 drawn by `layout.cells.build` and its area compared with `optimise.planned_area` (a scratch script, not committed) |
+| X1 | `signoff sim CONFIG delay --corner ss --samples 0 --at temp=85 --at vdd=1.62 --at vddh=3.0`, with and without `--schematic`, on a configuration naming each cell's schematic and layout |
+| F1 | as X1 at fs, -40 C, 1.62 V / 3.6 V, on the S8 cell with its latch pull-downs halved |
+| H2 | `signoff sim CONFIG powerup -j 2` on the hand sizes and the S1 sizes with the 5 us hold step |
+| S9 | `signoff run signoff/ls18to33.toml -j 8` on the S8 cell, with the 20 us hold step: SIGNOFF OPEN, every binding row met with the worst figures of S8's last sweep, parser_agree and the fault `halve_latch_pulldown` open on signoff/pending |
 
 ## 1. Device currents (R3), per um of width, L 0.5 um
 
@@ -171,95 +182,130 @@ ingressdrive.kitfigures`). At tt, 27 C, 1.8 V / 3.3 V, 1.2 pF it gives tplh 0.73
 0.847, trise 0.658, tfall 0.602 ns and iavg 9.28 uA against 0.910, 1.041, 0.918, 0.730 ns
 and 9.26 uA simulated on the hand sizes' schematic (ratios 1.24, 1.23, 1.39, 1.21 and 1.00;
 `tests/test_estimate.py`); its contention bound is 1.896 um for MP1 1 um (section 2: 1.9 um).
-The schematic now carries each device's junction areas (ad, as, pd, ps of one finger, from
-the primitives' finger geometry, the values Magic extracts).
+The schematic carries each device's junction areas (ad, as, pd, ps of one finger, from the
+primitives' finger geometry, the values Magic extracts).
 
-`make size` (run S1, `make size SIZE_JOBS=8`, 14 min 21 s on 8 cores):
+`make size` works in rounds:
 
-1. sweeps the starting sizes (the hand sizes) with `signoff sim` at every point of the
-   delay, power, powerup and fast benches and the Monte Carlo, after extraction;
-2. takes as the inner set, by behaviour, each binding row's worst point and mismatch sample
-   in that sweep (10 points: delay at ss, 85 C, 1.62 V / 3.0 V, at fs, 85 C, 1.62 and
-   1.98 V / 3.0 V, and at ss, 85 C, 1.62 V / 3.6 V sample 40; power at fs, 85 C, 1.62 V /
-   3.6 V and sf, 85 C, 1.62 and 1.98 V / 3.6 V; powerup at fs, 85 C, 1.98 V / 3.0 V, at sf,
-   85 C, 1.98 V / 3.6 V, and at fs, 85 C, 1.8 V / 3.3 V sample 16), plus the flip check at
-   the contention point (fs, -40 C, 1.62 V / 3.6 V, the slow-N/fast-P section found by
-   current);
-3. runs a TPE search (Optuna, seed 1, 32 trials asked and told in batches of 4). The first
-   trial is the hand sizes. A candidate that the estimate says cannot flip the latch with a
-   margin of 2, or whose reset MDR cannot out-pull the latch PMOS MP2 by 1.5 at the
-   contention point, is rejected unsimulated (17 of 32). Each other candidate is written as
-   a schematic and drawn by the primitives, extracted by `signoff extract`, and simulated at
-   the inner points through spicelib (SimRunner, ngspice, one runner and folder a worker,
-   one thread a run), with the driving buffer extracted as signoff extracts it; the flip
-   check runs the candidate's schematic with its latch pull-downs halved, which must still
-   switch. Layout parasitics are thus inside the loop by extraction, not by an estimate;
-4. sweeps the best candidate as in step 1; a failing point or sample would join the inner
-   set for another round (at most 3), and only a clean sweep writes sizes.json.
+1. It sweeps the starting sizes with `signoff sim` at every point of the delay, power,
+   powerup and fast benches and the Monte Carlo, after extraction.
+2. It takes as the inner set, by behaviour, each binding row's worst point and mismatch
+   sample in that sweep. The flip check is added at the contention point (fs, -40 C, 1.62 V
+   / 3.6 V, the slow-N/fast-P section found by current).
+3. It runs a TPE search (Optuna, seed 1, 32 trials asked and told in batches of 4), whose
+   first trial is the starting sizes. A candidate is rejected before it is drawn when the
+   estimate says its latch cannot flip with a margin of 2, or its reset MDR cannot out-pull
+   the latch PMOS MP2 by 1.5 at the contention point, or when its planned area exceeds
+   360 um^2 (the area row's 600 um^2 less 40 %). Every other candidate is drawn by the
+   primitives, extracted by `signoff extract`, and simulated at the inner points through
+   spicelib (one runner and folder a worker, one thread a run), with the driving buffer
+   extracted as signoff extracts it. The flip check runs the candidate's schematic with its
+   latch pull-downs halved at the contention point, which must still switch, and its tplh
+   is kept.
+4. It sweeps the chosen candidate as in step 1. The worst point of each row that keeps less
+   than 40 % margin joins the inner set for another round (at most 3). A clean sweep writes
+   sizes.json. After the last round a result that meets every limit but not every margin
+   would be written too, with its short rows in the record.
 
-Searched, on a grid: the latch pull-downs (total width 2 to 8 um, two fingers), the latch
-PMOS (0.42 to 2 um), the last chain stage's N and P (8 to 24 um in 4 fingers, 16 to 48 um in
-8 fingers), the taper (3 to 6, each earlier stage smaller by it), MDR (0.42 to 2 um) and the
-sense devices MDA/MDB (0.5 to 2 um at L 1 um). Kept as they are: the input inverter, the
-detector's inverter, keeper and capacitor (their margins are the note "Power-up of
-ls18to33", section 3), and every gate length of the signal path (0.5 um).
+Searched, on a grid: the latch pull-downs (2 to 8 um in two fingers), the latch PMOS (0.42
+to 2 um), the last chain stage's N and P (8 to 48 um and 16 to 96 um), the number of chain
+stages (2 to 4), the taper between stages (2.5 to 6), MDR (0.42 to 2 um) and the sense
+devices MDA/MDB (0.5 to 2 um at L 1 um). An odd chain hangs on X and an even one on Y, so that
+OUT stays in phase with IN. Kept as they are: the input inverter, the detector's inverter,
+keeper and capacitor (their margins are in the note "Power-up of ls18to33", section 3), and
+every gate length of the signal path (0.5 um).
 
-Constraints: every binding row with a figure at the inner points (a delay row at 90 % of its
-limit), the flip check, and the estimate's two rules. parser_agree is not weighed: no bench
-prints its figure yet (it stands on signoff/pending). Objective: the largest ratio of a
-figure to its target, worst over the inner points: delay 1.2 ns, skew 0.15 ns, 10-90 %
-transition 0.8 ns, average VDDH current 1.10 x cload x VDDH x f, area 300 um^2 with the
-guard rings. Figures are rounded (1 ps, 0.01 nA, 0.001 uA) and sizes kept on a 10 nm grid
-before Optuna sees them; the best is the feasible trial of least objective, the earlier on
-a tie.
+A candidate is feasible when every binding row of a measured figure keeps at least 40 % of
+its limit at the inner points (delays at most 3.0 ns, skew 0.6 ns, transitions 1.2 ns, idle
+currents 600 nA, iavg 12 uA, powerup_out 6 % and powerup_ivddh 600 nA), when `functional`
+holds, and when the flip check and the estimate's rules hold. Among feasible candidates the
+one of least worst ratio to its aim wins. The aims are delay 1.2 ns, skew 0.15 ns, 10-90 %
+transition 0.8 ns, average VDDH current 1.10 x cload x VDDH x f and area 200 um^2. When no
+candidate is feasible, the one of largest least margin wins, and sizes.json records
+`"feasible": false`. parser_agree is not weighed, since no bench prints its figure yet (it
+stands on signoff/pending). Figures are rounded (1 ps, 0.01 nA, 0.001 uA) and sizes kept on
+a 10 nm grid before Optuna sees them, and the earlier trial wins a tie.
+
+The planned area is the floorplan's own arithmetic (`floorplan.plan`, 0.1 to 0.2 s a
+candidate), which the drawing follows exactly. Run A1 drew every one of the 48 trials of run
+S7 and found the planned and drawn areas equal within 0.0005 um^2, so they rank the trials
+alike and put the same 13 over the cap. `tests/test_optimise.py` holds the planned area
+within 10 % of the drawn one for the hand sizes, the sized cell and a cell with a three
+times wider output stage.
 
 ### Rounds
 
-| run | round | inner points | best trial | objective | sweep of its result |
-|---|---|---|---|---|---|
-| S0 (a first `make size`, before the reset rule; stopped in its second round) | 1 | 10 | 30 | 1.853 | powerup_out_mismatch failed: 30.8 % at fs, 85 C, 1.8 V / 3.3 V, sample 29 (MDR 0.46 um against MP2 0.86 um) |
-| S0 | 2 | 11 (with that sample) | 20 | 2.103 | not run: S0 was stopped, since its best had MDR 0.5 um against MP2 1.0 um |
-| S1 | 1 | 10 | 30 | 2.200 | every row met at every point and sample |
+| run | start | round | inner points | trials | best trial | objective | sweep of its result |
+|---|---|---|---|---|---|---|---|
+| S0 (before the reset rule; stopped in its second round) | hand | 1 | 10 | 32 | 30 | 1.853 | powerup_out_mismatch failed: 30.8 % at fs, 85 C, 1.8 V / 3.3 V, sample 29 (MDR 0.46 um against MP2 0.86 um) |
+| S1 (aims only, delays within 90 % of their rows) | hand | 1 | 10 | 32 | 30 | 2.200 | every row met |
+| S7a (margin first) | S6 sizes | 1 | 11 | 48 | 34 | 2.960 | every row with at least 40 % margin |
+| S7 (margin first) | S7p's start | 1 | 10 | 48 | 23 | 1.673 | every row with at least 40 % margin |
+| S8 (margin first) | S7p's start | 1 | 10 | 32 | 23 | 1.673 | every row with at least 40 % margin |
+| S10 (margin first, the cell) | S7p's start | 1 | 10 | 32 | 23 | 1.673 | every row with at least 40 % margin |
 
-S0 is the finding of the design review of the plan, turn 2, finding T2-3, met in practice:
-the search shrank the detector's reset, which loads Y, until a mismatch sample failed.
-S1 added the estimate's reset rule (1.5; the hand sizes give 1.84, S0's choice 0.99).
+S0 is finding T2-3 of the design review met in practice: the search shrank the detector's
+reset, which loads Y, until a mismatch sample failed. S1 added the estimate's reset rule
+(1.5; the hand sizes give 1.84, S0's choice 0.99).
 
-### Hand-sized and sized cell after extraction
+S7a started from the S6 sizes, which keep only 13 % margin on trise. Four of its 48 trials
+were feasible, and the best had skew 0.444 ns. Its search settled on three-stage chains. A
+few candidates were then run by hand at the same inner points (run S7p), and chains of four
+stages hung on Y did better. On X, OUT's rising edge waits for X to fall alone and its
+falling edge for INB, Y and then X, so the wide output PMOS that the rise time needs opens
+the skew. On Y, each edge waits for two steps (X then Y, or INB then Y), and the skew stays
+small. S7 and S8 start from one of them (output stage 20 / 40 um, four stages, taper 3.5,
+least margin 44 %, objective 2.09), and their search found trial 23 (16 / 42 um, taper 3.75,
+latch pull-downs 4.0 um against 3.3 um), objective 1.673.
+S8 differs from S7 only in its trial count (section "Cost of the loop"), and its first 32
+trials are those of S7, line for line. S10 repeated S8 with the powerup bench's finer hold
+step and wrote the same sizes.json, byte for byte.
 
-Worst of the 135 points (and of the mismatch samples) after extraction: the hand sizes in
-S1's first sweep, the sized cell in S1's last sweep (both `signoff sim` of the four benches,
-the same decks as the sign-off run).
+### Hand, previous and margin-first cell after extraction
 
-| row or target | limit or target | hand sizes | sized (S1) |
-|---|---|---|---|
-| tplh | at most 5 ns | 1.604 ns (ss, 85 C, 1.62 / 3.0 V) | 1.793 ns (same point) |
-| tphl | at most 5 ns | 1.964 ns (same) | 1.945 ns (same) |
-| skew | at most 1 ns | 0.412 ns (fs, 85 C, 1.98 / 3.0 V) | 0.227 ns (same) |
-| trise | at most 2 ns | 1.311 ns (ss, 85 C, 1.62 / 3.0 V) | 1.761 ns (ss, 85 C, 1.98 / 3.0 V) |
-| tfall | at most 2 ns | 1.021 ns (fs, 85 C, 1.62 / 3.0 V) | 1.083 ns (fs, 85 C, 1.98 / 3.0 V) |
-| idle_high | at most 1000 nA | 6.69 nA | 6.55 nA |
-| idle_low | at most 1000 nA | 3.24 nA | 3.24 nA |
-| iavg | at most 20 uA | 10.71 uA | 10.51 uA |
-| functional, 360 samples | 1 | 1 in every sample | 1 in every sample |
-| powerup_out | at most 10 % | 0.90 % | 0.87 % |
-| powerup_out_mismatch | at most 10 % | 1.04 % | 1.01 % |
-| powerup_ivddh | at most 1000 nA | 2.69 nA | 2.69 nA |
-| swing at 50 MHz, rise and fall (stretch) | at least 90 % | 100 % | 100 % |
-| area (stretch) | at most 600 um^2 | 486.2 um^2 | 477.6 um^2 |
-| target: delay, max(tplh, tphl) | 1.2 ns | 1.964 ns | 1.945 ns |
-| target: skew | 0.15 ns | 0.412 ns | 0.227 ns |
-| target: transitions, max(trise, tfall) | 0.8 ns | 1.311 ns | 1.761 ns |
-| target: iavg / (cload x VDDH x f), worst point | 1.10 | 1.239 | 1.217 |
-| target: area | 300 um^2 | 486.2 um^2 | 477.6 um^2 |
+Worst of the 135 points (and of the mismatch samples) after extraction, with its margin to
+the limit. The hand sizes were swept by run H1, the previous cell (the S1 sizes, which S5
+and S6 kept) by the first sweep of S7a, and the margin-first cell by the last sweep of S10.
+The hand and previous cells' power-up rows were run again with the 5 us hold step (run H2).
+All three use the present floorplan and benches (`signoff sim` of the four benches, the
+decks of the sign-off run). The point of each worst figure is given for the margin-first
+cell.
 
-The sign-off run on the sized cell (run S4, `signoff run signoff/ls18to33.toml -j 8`, 5 min
-58 s on 8 cores) gave the same worst figures, the planted fault caught, and the verdict
-SIGNOFF OPEN (7 passed; open: spec, for parser_agree alone, which stands on signoff/pending).
+| row | limit | hand sizes | previous (S1 sizes) | margin first (S10) |
+|---|---|---|---|---|
+| tplh | at most 5 ns | 1.578 ns, 68 % | 1.731 ns, 65 % | 2.007 ns, 60 % (ss, 85 C, 1.62 / 3.0 V) |
+| tphl | at most 5 ns | 1.899 ns, 62 % | 1.868 ns, 63 % | 1.874 ns, 63 % (same point) |
+| skew | at most 1 ns | 0.374 ns, 63 % | 0.212 ns, 79 % | 0.191 ns, 81 % (sf, 85 C, 1.98 / 3.0 V) |
+| trise | at most 2 ns | 1.335 ns, 33 % | 1.747 ns, 13 % | 1.039 ns, 48 % (ss, 85 C, 1.8 / 3.0 V) |
+| tfall | at most 2 ns | 1.043 ns, 48 % | 1.104 ns, 45 % | 1.037 ns, 48 % (same point) |
+| idle_high | at most 1000 nA | 8.31 nA | 7.75 nA | 8.31 nA (sf, 85 C, 1.98 / 3.6 V) |
+| idle_low | at most 1000 nA | 3.24 nA | 3.24 nA | 4.40 nA (sf, 85 C, 1.62 / 3.6 V) |
+| iavg | at most 20 uA | 10.63 uA, 47 % | 10.47 uA, 48 % | 10.95 uA, 45 % (ff, 85 C, 1.62 / 3.6 V) |
+| functional, 360 samples | 1 | 1 in every sample | 1 in every sample | 1 in every sample |
+| powerup_out | at most 10 % | 0.85 % | 0.77 % | 0.98 % (fs, -40 C, 1.62 / 3.0 V) |
+| powerup_out_mismatch, 240 samples | at most 10 % | 1.03 % | 0.86 % | 1.01 % (fs, 85 C, 1.8 / 3.3 V, sample 20) |
+| powerup_ivddh | at most 1000 nA | 2.70 nA | 2.68 nA | 3.85 nA (sf, 85 C, 1.62 / 3.6 V) |
+| swing at 50 MHz, rise and fall (stretch) | at least 90 % | 100 % | 100 % | 100 % at every point |
+| area (stretch) | at most 600 um^2 | 296.7 um^2 | 272.9 um^2 | 328.8 um^2 |
+| least margin of a measured row | at least 40 % | 33 % (trise) | 13 % (trise) | 45 % (iavg) |
+| extraction penalty at the worst delay point (ss, 85 C, 1.62 / 3.0 V) | - | tphl 1.400 to 1.899 ns, +36 % | tphl 1.384 to 1.868 ns, +35 % | tplh 1.424 to 2.007 ns, +41 % |
 
-None of the five targets is reached. The area is bound by the detector's column (176 um^2,
-note "Power-up of ls18to33", section 4) and by rings matched across each column (section 7's
-floorplan remark); the delay by the extraction's wiring on X and Y (section 7).
+The penalty row is run X1: the delay bench at that point by `signoff sim ... delay --corner
+ss --samples 0 --at temp=85 --at vdd=1.62 --at vddh=3.0`, once with `--schematic` and once
+on the extracted layout, for each of the three cells.
+
+The margin-first cell meets every binding row with at least 45 % margin at every point. Its
+aims at the inner points are delay 2.007 ns, skew 0.176 ns, transition 1.039 ns, iavg 1.267 x
+cload x VDDH x f and area 328.8 um^2 (objective 1.673, from the delay). None of the aims is
+reached:
+
+* The delay aim (1.2 ns) is out of reach with the extraction's penalty alone. The schematic
+  takes 1.42 ns at the slow point, where the latch pull-down has only VDDL 1.62 V on its gate
+  at ss and 85 C, and extraction adds 41 %.
+* The skew (0.176 ns) is within 17 % of its aim, and the transition (1.04 ns) within 30 %.
+  A faster edge costs area and current, since iavg is already the row of least margin (45 %).
+* The area (328.8 um^2) is bound by the detector's column and by the wider output stage,
+  which the transitions' margin needs.
 
 ### The trade-off the trials found (S1, feasible trials not bettered in all five figures)
 
@@ -283,48 +329,55 @@ weighting would pick trial 29 (transitions 1.36 ns, skew 0.341 ns).
 
 ### The planted fault `halve_latch_pulldown`
 
-The sized cell keeps the hand sizes' latch pull-downs (4.0 um in two fingers, flip margin
-2.11 by the estimate). Halved (2.0 um; `tests/faults/halve_latch_pulldown.patch`, applied to
-sizes.json, schematic and layout rebuilt, nothing re-optimised), it fails tplh (6.71 ns),
-tphl (5.62 ns) and skew (1.09 ns) at fs, -40 C, 1.62 V / 3.6 V, the contention point, and no
-other point of those rows (run S2: `signoff sim` of the delay bench at the 135 points on the
-halved cell, extracted). At the nine ss, 1.62 V points the rows hold: tplh 2.41 to 4.39 ns,
-tphl 2.23 to 3.55 ns. The `[[fault]]` entry therefore names `spec:tplh`, which it fails at
-the contention point, not at ss, 1.62 V as "ingressdrive: architecture", section 6 asks.
+`tests/faults/halve_latch_pulldown.patch` halves each finger of the latch pull-downs in
+sizes.json (generated by `tests/faults/make_halve_latch_pulldown.py`), and the schematic and
+layout are rebuilt from it. Nothing is re-optimised. The sizing's flip check runs the same
+halved cell on its schematic at the contention point, and sizes.json records its tplh
+(`halved_tplh_ns`).
 
-### On the compact floorplan (run S5)
+| cell | latch pull-downs, halved | halved tplh at fs, -40 C, 1.62 / 3.6 V |
+|---|---|---|
+| S1 sizes, first floorplan (run S2) | 4.0 to 2.0 um | 6.71 ns after extraction, caught |
+| S1 sizes, compact floorplan with source rails (note "Cost of sign-off", run C2) | 4.0 to 2.0 um | 4.506 ns after extraction, not caught |
+| margin first (S8 and S10) | 4.0 to 2.0 um, against a latch PMOS of 0.84 um | 1.517 ns on the schematic (flip check), 1.510 ns by `signoff sim --schematic` (run F1), 2.221 ns after extraction (runs F1 and S9), the worst of its 135 points, not caught |
 
-The floorplan of the note "Floorplan of ls18to33_c1p2" changes every trial's drawing, so the
-record in sizes.json (the drawn area, the figures of the chosen trial, the inner set) no
-longer matched what the replay finds, and `make size` was run again (run S5, `make size
-SIZE_JOBS=8`, 26 min on 8 cores, starting from the S1 sizes). Its first sweep took 11 inner
-points; the search's best was trial 0, the S1 sizes themselves, at objective 2.175
-(transitions 1.740 ns, delay 1.861 ns, skew 0.212 ns, iavg 1.216 x cload x VDDH x f, area
-272.9 um^2), and its last sweep met every row at every point and sample. The cell's sizes are
-unchanged; only the record is new. On this floorplan the halved latch pull-down is no longer
-caught (same note, section 6).
+With the margin-first sizes the halved cell switches well inside the 5 ns row. Its halved
+pull-downs (2.0 um) face a latch PMOS of 0.84 um where the S1 sizes had 1.02 um, so by the
+estimate the halved latch keeps a flip margin of 1.26 where the S1 sizes kept 1.03 (2.51 and
+2.07 unhalved). The fault is not caught, and it stands on signoff/pending under its
+locked row with these figures. The design was not weakened to catch it.
 
-### With the source rails and the shorter benches (run S6)
+### On the compact floorplan and with the source rails (runs S5 and S6)
 
-The supply network and the shorter benches of the note "Cost of sign-off" change what every
-trial computes, so `make size` was run again (run S6, `taskset -c 2-7 make size
-SIZE_JOBS=6`, 7 min 46 s, starting from the S5 sizes). Its first sweep took 11 inner points,
-and the search's best was again trial 0, the same sizes, at objective 2.184 (transitions
-1.747 ns, delay 1.868 ns, skew 0.212 ns, iavg 1.212 x cload x VDDH x f, area 272.9 um^2). Its
-last sweep met every row at every point and sample. The cell's sizes are unchanged and only
-the record is new. The replay then took 134 s of trial loop on 2 workers, against 182 s
-before the change, both on this machine.
+The floorplan of the note "Floorplan of ls18to33_c1p2" and then the supply network and the
+shorter benches of the note "Cost of sign-off" changed what every trial computes, so `make
+size` was run again each time (S5, 26 min on 8 cores; S6, 7 min 46 s on 6 cores), starting
+from the S1 sizes. Both kept those sizes, with the record renewed (S6: objective 2.184,
+transitions 1.747 ns, delay 1.868 ns, skew 0.212 ns, area 272.9 um^2).
+
+### Cost of the loop
+
+The trial count is set by the replay's time in CI, at most 5 minutes on 2 workers. On this
+machine the 48 trials of S7 replayed in 186 s on 2 workers (`taskset -c 0,1 make
+SIZE_JOBS=2`), of which 17 trials were simulated. CI's machine ran the replay of turn 4 1.65
+times slower than this one (436 s against 264 s), so 48 trials would take about 5 minutes
+there. S8 keeps 32 trials: 9 are simulated, 12 are rejected by the estimate's rules and 11 by
+the area cap, and the replay took 116 s on 2 workers here. The first 32 trials of a
+search do not depend on the trial count, so S8 found the same cell as S7. The planned area is
+the cheaper evaluation that buys trials: without it the 11 candidates over the cap would be
+drawn, extracted and simulated, about 11 s each on 2 workers here.
+
+`make size` took 10 min 53 s for S8 and 10 min 22 s for S10 on 6 workers (`taskset -c 2-7
+make size SIZE_JOBS=6`): two sweeps of about 5 minutes each and about 70 s of search.
 
 ### Same sizes on every run
 
 `make` replays the search from the record in sizes.json (base sizes, inner set, seed 1,
 batch 4, 32 trials) into build/sizes/ls18to33.json without a sweep, and the sign-off run's
-`[[rebuilt]]` compares the two byte for byte. The replay on 2 workers (run S3, `make
-SIZE_JOBS=2`, alone on the machine) wrote a file identical to S1's, found on 8 workers, in
-264 s of trial loop; CI prints this time on each run.
+`[[rebuilt]]` compares the two byte for byte. CI prints the replay's time on each run.
 `tests/test_optimise.py::test_same_bytes_with_one_worker_and_two` repeats a 4-trial search
 with one worker and with two and compares the written text.
 
-Not run: more trials or seeds (the trial count is set by the aim of 5 minutes on 2 cores);
-a search over the input inverter, the detector's inverter, keeper and capacitor, or the gate
-lengths; an estimate of the wiring capacitance (the loop extracts instead).
+Not run: more seeds; a search over the input inverter, the detector's inverter, keeper and
+capacitor, or the gate lengths; an estimate of the wiring capacitance (the loop extracts
+instead).
