@@ -39,7 +39,7 @@ SIZING_INPUTS := $(wildcard benches/ls18to33/*.sp) src/ingressdrive/data/kit_fig
 
 GDS := build/gds/$(TOP).gds
 
-.PHONY: all venv views size test pytest rings pictures signoff clean
+.PHONY: all venv views size test pytest rings pictures crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: $(BUILT) $(SIZED)
@@ -77,6 +77,10 @@ pytest: $(VENV_STAMP)
 
 rings: $(GDS)
 	$(PYTHON) -m ingressdrive.checks.guard_ring $(GDS)
+
+# The crossings study (outside CI) takes its points from the last sign-off run's values.
+crossings: $(GDS)
+	$(PYTHON) -m ingressdrive crossings ls18to33 -j $(SIZE_JOBS)
 
 pictures: $(GDS)
 	$(PYTHON) -m ingressdrive.layout.picture $(GDS) docs/pictures/$(TOP).png

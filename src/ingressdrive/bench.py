@@ -60,15 +60,16 @@ def hd_cells(text, library_text=None):
     return "\n".join(blocks[name] for name in wanted)
 
 
-def deck(bench_text, process, temp, params, title="run", cells="cells.spice", seed=None):
+def deck(bench_text, process, temp, params, title="run", cells="cells.spice", seed=None, rescap=None):
     """The text of one run: models and temperature, cells, the bench (its title line and .end dropped),
     then the point's .param lines. seed: a mismatch sample (the kit's mismatch section and that seed), as
-    signoff runs one; None for none. cells: the path the run includes its cells from."""
+    signoff runs one; None for none. cells: the path the run includes its cells from. rescap: a res/cap
+    section of the kit crossed with the process (kit.model_lines)."""
     lines = bench_text.splitlines()
     if not lines:
         raise BenchError("the bench is empty")
     body = [line for line in lines[1:] if line.strip().lower() != ".end"]
-    models = kit.model_lines(process, mismatch=seed is not None)
+    models = kit.model_lines(process, mismatch=seed is not None, rescap=rescap)
     if seed is not None:
         models.append(f".option seed={seed}")
     return "\n".join([f"* {title}: {process}, {temp} C, " + ", ".join(f"{k}={v}" for k, v in params.items()),

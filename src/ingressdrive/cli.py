@@ -7,6 +7,7 @@
                                          repeats the committed search of designs/ls18to33/sizes.json (make)
     size    ls18to33 --search --out designs/ls18to33/sizes.json [-j N] [--trials T] [--seed S] [--rounds R]
                                          searches, sweeps and writes the sizes (make size)
+    crossings ls18to33 [-j N]            runs the crossings study and writes its table (make crossings)
 """
 
 import argparse
@@ -17,6 +18,10 @@ from . import circuit, netlist
 
 
 def main(argv=None):
+    argv = sys.argv[1:] if argv is None else argv
+    if argv[:1] == ["crossings"]:
+        from . import crossings
+        return crossings.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m ingressdrive")
     parser.add_argument("command", choices=["netlist", "layout", "lef", "size"])
     parser.add_argument("design")

@@ -58,11 +58,31 @@ def _section(path, name):
             yield line
 
 
-def model_lines(process, mismatch=False):
-    """The lines that load the kit's models at a process corner (tt ss ff sf fs); mismatch picks the _mm section."""
+RESCAP = ("hh", "ll", "hl", "lh")  # sections of typical transistors with resistors and capacitors high or low
+_RESCAP_FILES = ("/parameters_res_", "/parameters_cap_", "/rescap/res_")
+
+
+def model_lines(process, mismatch=False, rescap=None):
+    """The lines that load the kit's models at a process corner (tt ss ff sf fs); mismatch picks the _mm section.
+    rescap names a res/cap section (hh: both high, ll: both low), whose resistor and capacitor files replace the
+    typical ones, the transistors staying at process."""
     if process not in PROCESSES:
         raise KitError(f"process {process!r} is none of {', '.join(PROCESSES)}")
-    return list(_section(combined_library(), process + ("_mm" if mismatch else "")))
+    lines = list(_section(combined_library(), process + ("_mm" if mismatch else "")))
+    if rescap is None:
+        return lines
+    if rescap not in RESCAP:
+        raise KitError(f"res/cap corner {rescap!r} is none of {', '.join(RESCAP)}")
+    # each res/cap file of the process's section is replaced in its place by its counterpart
+    swapped = {key: [line for line in _section(combined_library(), rescap) if key in line] for key in _RESCAP_FILES}
+    typical = {key: [line for line in lines if key in line] for key in _RESCAP_FILES}
+    if any(len(swapped[key]) != len(typical[key]) or not swapped[key] for key in _RESCAP_FILES):
+        raise KitError(f"the kit's sections {process} and {rescap} do not hold the same res/cap files")
+    out = []
+    for line in lines:
+        key = next((key for key in _RESCAP_FILES if key in line), None)
+        out.append(line if key is None else swapped[key][typical[key].index(line)])
+    return out
 
 
 # The probe of the corner-order test: one device of each thick-oxide polarity, W 2 um,

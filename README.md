@@ -39,6 +39,10 @@ contacts and metal all round, on VSS (P-tap) or VDDH (N-tap) by the labels. Extr
 see a missing ring, so `signoff` does not judge this; the planted fault `delete_guard_ring`
 runs it as its command. `make pictures` renders each cell's layout to
 `docs/pictures/CELL.png` (`ingressdrive.layout.picture`, at most 150 kB), which is committed.
+`make crossings` runs the crossings study of ls18to33 outside CI (`ingressdrive.crossings`):
+the delay bench on the extracted cell at slow-cold, fast-hot-low-supply, wiring and res/cap
+crossings, at points taken from the last sign-off run, and writes its table into the note
+"Crossings of ls18to33_c1p2" (doc/).
 
 ## Sizing
 
@@ -79,7 +83,8 @@ commands above, `make` and `make test`.
 
     src/ingressdrive/   the library: spec, kit, circuit, netlist, ngspice and bench (runs of the benches),
                         kitfigures (the kit's per-um figures, data/kit_figures.json), estimate (hand CV/I),
-                        optimise (the sizing step), wiring (per-net wiring capacitance of an extraction),
+                        optimise (the sizing step), crossings (the crossings study), wiring (per-net
+                        wiring capacitance of an extraction),
                         layout/ (tech, primitives, floorplan, cells, lef, picture), checks/ (guard rings)
     designs/NAME/       sizes.json of each design
     benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
@@ -88,3 +93,4 @@ commands above, `make` and `make test`.
     signoff/            configurations, the locked limits files, pending
     tests/              pytest; tests/cases (inputs written here), tests/fixtures, tests/faults, tests/misses
     docs/               review table, design notes, and the layout pictures (docs/pictures)
+    doc/                the notes that the specification places there (crossings)
