@@ -63,6 +63,7 @@ build/views/$(TOP)/$(TOP).lef: build/gds/$(TOP).gds $(VENV_STAMP) $(SOURCES)
 
 views: $(BUILT)
 	cp build/views/$(TOP)/$(TOP).spice build/views/$(TOP)/$(TOP).lef views/$(TOP)/
+	$(PYTHON) -m ingressdrive.symbol views/$(TOP)/$(TOP).spice --out views/$(TOP)/$(TOP).sym
 
 # The replay of the committed search: its time on SIZE_JOBS workers is printed as it goes.
 $(SIZED): $(VENV_STAMP) $(SIZES) $(SOURCES) $(SIZING_INPUTS)

@@ -17,6 +17,8 @@ save v(in) v(out)
 * extracted netlist in about half the time of the default solver.
 option reltol=1e-4 trtol=1 klu
 tran 50p 22n 0 100p
+* the post script reads the same edges again from this file
+write delay.raw v(in) v(out)
 
 let hp = 10e-9
 let tend = 22e-9

@@ -81,7 +81,7 @@ def parse_where(text):
     return match["process"], values, None if sample is None else int(sample)
 
 
-# Figures of binding rows that no bench prints yet (each stands on signoff/pending): the sizing cannot weigh them.
+# Figures of binding rows that a bench's post script prints: the sizing's runs call no post script.
 NOT_PRINTED = ("delay.parser_gap_ps",)
 
 

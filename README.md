@@ -31,7 +31,9 @@ collected, is a failure). The stages are commands in the variables `BUILD`, `PYT
 `RINGS` and `SIGNOFF`, which `tests/test_make.py` replaces with stand-ins that pass or fail.
 
 `make views` copies the built schematic and LEF into `views/CELL/`, where they are
-committed; sign-off compares the committed views with the ones just built.
+committed, and writes the cell's xschem symbol from that schematic
+(`ingressdrive.symbol`); sign-off compares the committed schematic and LEF with the ones
+just built, and `tests/test_symbol.py` has xschem netlist the symbol.
 
 `make rings` runs the project's guard-ring check (`ingressdrive.checks.guard_ring`) on each
 cell's GDS: every thick-oxide device must sit in a closed tap ring of the right type, with
@@ -84,12 +86,14 @@ commands above, `make` and `make test`.
     src/ingressdrive/   the library: spec, kit, circuit, netlist, ngspice and bench (runs of the benches),
                         kitfigures (the kit's per-um figures, data/kit_figures.json), estimate (hand CV/I),
                         optimise (the sizing step), crossings (the crossings study), wiring (per-net
-                        wiring capacitance of an extraction),
+                        wiring capacitance of an extraction), raw, edges and post (the delay bench's raw
+                        file read again), symbol and verilog (views),
                         layout/ (tech, primitives, floorplan, cells, lef, picture), checks/ (guard rings)
     designs/NAME/       sizes.json of each design
     benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
                         print figures for the power-up note (`signoff sim signoff/ls18to33.toml BENCH`)
-    views/CELL/         generated schematic and LEF (committed; do not edit)
+    views/CELL/         generated schematic, LEF, xschem symbol and behavioural Verilog model (committed;
+                        do not edit)
     signoff/            configurations, the locked limits files, pending
     tests/              pytest; tests/cases (inputs written here), tests/fixtures, tests/faults, tests/misses
     docs/               review table, design notes, and the layout pictures (docs/pictures)

@@ -222,8 +222,8 @@ holds, and when the flip check and the estimate's rules hold. Among feasible can
 one of least worst ratio to its aim wins. The aims are delay 1.2 ns, skew 0.15 ns, 10-90 %
 transition 0.8 ns, average VDDH current 1.10 x cload x VDDH x f and area 200 um^2. When no
 candidate is feasible, the one of largest least margin wins, and sizes.json records
-`"feasible": false`. parser_agree is not weighed, since no bench prints its figure yet (it
-stands on signoff/pending). Figures are rounded (1 ps, 0.01 nA, 0.001 uA) and sizes kept on
+`"feasible": false`. parser_agree is not weighed, since its figure comes from the delay
+bench's post script, which the sizing's runs do not call. Figures are rounded (1 ps, 0.01 nA, 0.001 uA) and sizes kept on
 a 10 nm grid before Optuna sees them, and the earlier trial wins a tie.
 
 The planned area is the floorplan's own arithmetic (`floorplan.plan`, 0.1 to 0.2 s a
