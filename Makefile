@@ -39,7 +39,7 @@ SIZING_INPUTS := $(wildcard benches/ls18to33/*.sp) src/ingressdrive/data/kit_fig
 
 GDS := build/gds/$(TOP).gds
 
-.PHONY: all venv views size test pytest rings pictures crossings signoff clean
+.PHONY: all venv views verilog size test pytest rings pictures crossings signoff clean
 .DELETE_ON_ERROR:
 
 all: $(BUILT) $(SIZED)
@@ -78,6 +78,10 @@ pytest: $(VENV_STAMP)
 
 rings: $(GDS)
 	$(PYTHON) -m ingressdrive.checks.guard_ring $(GDS)
+
+# The behavioural Verilog model takes its delays from the last sign-off run's values.
+verilog: $(VENV_STAMP)
+	$(PYTHON) -m ingressdrive.verilog --values build/signoff/ls18to33/spec/values.csv --out views/$(TOP)/$(TOP).v
 
 # The crossings study (outside CI) takes its points from the last sign-off run's values.
 crossings: $(GDS)

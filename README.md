@@ -41,7 +41,10 @@ contacts and metal all round, on VSS (P-tap) or VDDH (N-tap) by the labels. Extr
 see a missing ring, so `signoff` does not judge this; the planted fault `delete_guard_ring`
 runs it as its command. `make pictures` renders each cell's layout to
 `docs/pictures/CELL.png` (`ingressdrive.layout.picture`, at most 150 kB), which is committed.
-`make crossings` runs the crossings study of ls18to33 outside CI (`ingressdrive.crossings`):
+`make verilog` writes the cell's behavioural Verilog model (`ingressdrive.verilog`) with the
+delays of the last sign-off run (typical, and the least and greatest under the defines
+LS18TO33_MIN and LS18TO33_MAX); `tests/test_verilog.py` runs it in Icarus against ngspice
+runs of the extracted cell. `make crossings` runs the crossings study of ls18to33 outside CI (`ingressdrive.crossings`):
 the delay bench on the extracted cell at slow-cold, fast-hot-low-supply, wiring and res/cap
 crossings, at points taken from the last sign-off run, and writes its table into the note
 "Crossings of ls18to33_c1p2" (doc/).
@@ -80,6 +83,18 @@ SIZE_JOBS workers, and `signoff run` compares the two files byte for byte.
 
 CI runs `.ci/run`, which checks that the machine has these tools and then runs the two
 commands above, `make` and `make test`.
+
+## Sign-off status
+
+A cell is signed off only when `signoff run signoff/NAME.toml` ends in `SIGNOFF PASS`. Every
+check has then passed: DRC, LVS, extraction, the LEF, the rebuilt sizes, every row of the
+specification at each of its points and mismatch samples after extraction, and every planted
+fault caught, with nothing of the cell left on signoff/pending. No cell has it yet.
+ls18to33_c1p2 meets every row of its specification, parser_agree included, and its run ends
+in `SIGNOFF OPEN` for one item alone: the planted fault `halve_latch_pulldown` is not caught,
+since the margin-first cell with its latch pull-downs halved still meets tplh (2.221 ns at its
+worst point). The design is not weakened to catch it, and the row stands on signoff/pending
+(`signoff run signoff/ls18to33.toml -j 6` on commit 19d2d58, and CI's run of each later commit).
 
 ## Layout of the repository
 

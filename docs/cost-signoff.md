@@ -208,6 +208,12 @@ were read from runs K0 and K1 and from signoff's log.
 | `ls18to33_c0p5` and `ls18to33_c5p0` | 1,000 | not in CI | not in CI |
 | all of `.ci/run` | 5,400 | 2,220 (21.3 min) | 1,331 (13.2 min) |
 
+The margin-first cell (note "Sizing of ls18to33_c1p2", section 8) has a fourth chain stage
+and a wider output stage. On a clean clone of its commit 53aa007 under `taskset -c 0,1` (run
+C3), `.ci/run` took 15.2 min and 1,574 core-seconds: make 153 (84 s of trial loop), pytest
+69 s, the spec check 645 s of wall time (556 s in C1) and the faults 88 s. The spec check's
+core-seconds are not printed apart, and are at most twice its wall time, 1,290.
+
 drc, lvs and pex took 7 s of wall time in both runs. The faults check's core-seconds are not
 printed apart, so their bound is twice its wall time on two cores. A `signoff run --only
 faults` runs the whole spec check again on a clean copy first, so it cannot stand in.
@@ -220,6 +226,7 @@ faults` runs the whole spec check again on a clean copy first, so it cannot stan
 | K1 | the same on this landing's build |
 | C0 | `.ci/run` on a clean clone of commit 8c0cc48 with the lock copied, HOME an empty folder, under `taskset -c 0,1`, timed by /usr/bin/time |
 | C1 | the same on a clean clone of this landing |
+| C3 | as C1 on a clean clone of commit 53aa007, the margin-first cell, timed by /usr/bin/time |
 | C2 | `signoff run signoff/ls18to33.toml -j 6` in the clone of C1 after C1, for the halved cell's figures of its faults check (C1's logs were overwritten by a later run in that clone) |
 | E0, E1 | `signoff extract signoff/ls18to33.toml` on the GDS of commit 8c0cc48 and of this landing, resistors and nodes of each net counted in the extracted netlist |
 | P0 to P3 | the benches of commit 8c0cc48 (P0, P2) and of this landing (P1, P3), each on E0 (P0, P3) or E1 (P1, P2), run by a scratch script (not committed) with `rusage all` after each analysis, built as `ingressdrive.bench` builds a run |
