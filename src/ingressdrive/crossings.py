@@ -86,7 +86,7 @@ def scale_wiring(text, r_factor, c_factor):
             raise CrossingsError(f"line {number}: not a resistor or capacitor with a value: {line.strip()!r}")
         factor = r_factor if line[0] in "Rr" else c_factor
         ending = "\n" if line.endswith("\n") else ""
-        out.append(f"{match['name']} {match['a']} {match['b']} {value * factor:.6g}{ending}")
+        out.append(f"{match['name']} {match['a']} {match['b']} {value * factor:.12g}{ending}")
     return "".join(out)
 
 

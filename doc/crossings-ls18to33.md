@@ -47,7 +47,7 @@ that note's sign-off run S9. Each figure is given with its margin to the row.
 | fast and hot, low supplies; ff, worst delay, typical wiring | ff, 85 C, 1.62 / 3.0 V | 1.608 (68 %) | 1.521 (70 %) | 0.087 (91 %) | 0.902 (55 %) | 0.910 (55 %) | 1 | met |
 | ff, worst delay, wiring high | ff, 85 C, 1.62 / 3.0 V, wiring R x 1.15 and C x 1.15 | 1.677 (66 %) | 1.579 (68 %) | 0.098 (90 %) | 0.916 (54 %) | 0.921 (54 %) | 1 | met |
 | ff, worst skew, typical wiring | ff, 85 C, 1.98 / 3.0 V | 1.540 (69 %) | 1.422 (72 %) | 0.118 (88 %) | 0.902 (55 %) | 0.909 (55 %) | 1 | met |
-| ff, worst skew, wiring high | ff, 85 C, 1.98 / 3.0 V, wiring R x 1.15 and C x 1.15 | 1.606 (68 %) | 1.473 (71 %) | 0.133 (87 %) | 0.916 (54 %) | 0.921 (54 %) | 1 | met |
+| ff, worst skew, wiring high | ff, 85 C, 1.98 / 3.0 V, wiring R x 1.15 and C x 1.15 | 1.606 (68 %) | 1.473 (71 %) | 0.133 (87 %) | 0.916 (54 %) | 0.920 (54 %) | 1 | met |
 | ss, worst delay, typical wiring | ss, 85 C, 1.62 / 3.0 V | 2.007 (60 %) | 1.874 (63 %) | 0.133 (87 %) | 1.038 (48 %) | 1.036 (48 %) | 1 | met |
 | ss, worst delay, wiring low | ss, 85 C, 1.62 / 3.0 V, wiring R x 0.85 and C x 0.85 | 1.918 (62 %) | 1.800 (64 %) | 0.118 (88 %) | 1.025 (49 %) | 1.023 (49 %) | 1 | met |
 | ss, worst skew, typical wiring | ss, 85 C, 1.98 / 3.0 V | 1.892 (62 %) | 1.716 (66 %) | 0.176 (82 %) | 1.038 (48 %) | 1.036 (48 %) | 1 | met |
