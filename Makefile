@@ -4,7 +4,7 @@
 # prints each stage's duration and the pending list, and exits non-zero when any stage
 # failed. `make views` refreshes the committed views (views/CELL/) from the built ones
 # after a change of sizes or layout code. `make size` runs the sizing step (search, full
-# sweep by signoff sim, rounds) and writes designs/ls18to33/sizes.json, then the views;
+# sweep by signoff sim, rounds) and writes designs/ls18to33_c1p2/sizes.json, then the views;
 # `make` replays its search into build/sizes/ (no sweep), and signoff compares the two.
 # `make rings` runs the project's guard-ring check on every cell's GDS; `make pictures`
 # renders each cell's layout to docs/pictures/CELL.png (committed).
@@ -28,9 +28,11 @@ PYTEST = $(PYTHON) -m pytest -q
 RINGS = $(MAKE) --no-print-directory rings
 export PYTHONPATH := $(CURDIR)/src
 
-TOP := ls18to33_c1p2
-SIZES := designs/ls18to33/sizes.json
-SOURCES := $(wildcard src/ingressdrive/*.py src/ingressdrive/layout/*.py)
+CENTRAL := ls18to33_c1p2
+CELL ?= $(CENTRAL)
+TOP := $(CELL)
+SIZES := designs/$(CELL)/sizes.json
+SOURCES := $(wildcard src/ingressdrive/*.py src/ingressdrive/layout/*.py src/ingressdrive/optimise/*.py)
 BUILT := build/views/$(TOP)/$(TOP).spice build/gds/$(TOP).gds build/views/$(TOP)/$(TOP).lef
 SIGNOFF_CONFIGS := signoff/ls18to33.toml
 SIZE_JOBS ?= 2
@@ -42,7 +44,16 @@ GDS := build/gds/$(TOP).gds
 .PHONY: all venv views verilog size test pytest rings pictures crossings signoff clean
 .DELETE_ON_ERROR:
 
+# Another cell's views are drawn on demand (make CELL=ls18to33_c5p0); CI builds and replays the central one.
+ifeq ($(CELL),$(CENTRAL))
 all: $(BUILT) $(SIZED)
+else
+all: $(BUILT) build/benches/$(CELL)/delay.sp
+endif
+
+# the central cell's benches, with the cell's name in their instance line
+build/benches/$(CELL)/delay.sp: $(VENV_STAMP) $(wildcard benches/ls18to33/*.sp) src/ingressdrive/loads.py
+	$(PYTHON) -m ingressdrive.loads $(CELL)
 
 # The venv is made, or brought up to date, when it is missing or older than the lock.
 venv: $(VENV_STAMP)
@@ -53,13 +64,13 @@ $(VENV_STAMP): requirements.lock pyproject.toml
 	touch $@
 
 build/views/$(TOP)/$(TOP).spice: $(VENV_STAMP) $(SIZES) $(SOURCES)
-	$(PYTHON) -m ingressdrive netlist ls18to33 --out build/views
+	$(PYTHON) -m ingressdrive netlist ls18to33 --sizes $(SIZES) --out build/views
 
 build/gds/$(TOP).gds: $(VENV_STAMP) $(SIZES) $(SOURCES)
-	$(PYTHON) -m ingressdrive layout ls18to33 --out build/gds
+	$(PYTHON) -m ingressdrive layout ls18to33 --sizes $(SIZES) --out build/gds
 
 build/views/$(TOP)/$(TOP).lef: build/gds/$(TOP).gds $(VENV_STAMP) $(SOURCES)
-	$(PYTHON) -m ingressdrive lef ls18to33 --gds $< --out build/views
+	$(PYTHON) -m ingressdrive lef ls18to33 --sizes $(SIZES) --gds $< --out build/views
 
 views: $(BUILT)
 	cp build/views/$(TOP)/$(TOP).spice build/views/$(TOP)/$(TOP).lef views/$(TOP)/
@@ -67,11 +78,11 @@ views: $(BUILT)
 
 # The replay of the committed search: its time on SIZE_JOBS workers is printed as it goes.
 $(SIZED): $(VENV_STAMP) $(SIZES) $(SOURCES) $(SIZING_INPUTS)
-	$(PYTHON) -m ingressdrive size ls18to33 --replay --out $@ -j $(SIZE_JOBS)
+	$(PYTHON) -m ingressdrive size ls18to33 --cell $(CENTRAL) --replay --out $@ -j $(SIZE_JOBS)
 
 size: $(VENV_STAMP)
-	$(PYTHON) -m ingressdrive size ls18to33 --search --out $(SIZES) -j $(SIZE_JOBS)
-	$(MAKE) --no-print-directory views
+	$(PYTHON) -m ingressdrive size ls18to33 --cell $(CELL) --search --out $(SIZES) -j $(SIZE_JOBS)
+	$(MAKE) --no-print-directory $(if $(filter $(CENTRAL),$(CELL)),views,all)
 
 pytest: $(VENV_STAMP)
 	$(PYTEST)

@@ -12,7 +12,7 @@ from ingressdrive.layout import cells, floorplan as F, tech
 
 ROOT = Path(__file__).resolve().parents[1]
 HAND = circuit.read_sizes(ROOT / "tests/cases/sizes/ls18to33_hand.json")
-SIZED = circuit.read_sizes(ROOT / "designs/ls18to33/sizes.json")
+SIZED = circuit.read_sizes(ROOT / "designs/ls18to33_c1p2/sizes.json")
 
 
 def _device(total_um, fingers=1, name="M1"):

@@ -294,7 +294,7 @@ def test_the_command_line_prints_a_line_a_file_and_exits_by_the_worst(tmp_path, 
 
 
 def test_the_central_cell_passes(tmp_path):
-    cell = circuit.build("ls18to33", ROOT / "designs/ls18to33/sizes.json")
+    cell = circuit.build("ls18to33", ROOT / "designs/ls18to33_c1p2/sizes.json")
     path = cells.write(cell, tmp_path / "c.gds")
     failures, counts = guard_ring.check(path)
     assert failures == [] and counts["devices"] > 0

@@ -163,7 +163,7 @@ def test_an_array_below_the_kits_minimum_is_refused():
 
 @pytest.fixture(scope="module")
 def central(tmp_path_factory):
-    cell = circuit.build("ls18to33", ROOT / "designs/ls18to33/sizes.json")
+    cell = circuit.build("ls18to33", ROOT / "designs/ls18to33_c1p2/sizes.json")
     path = cells.write(cell, tmp_path_factory.mktemp("gds") / f"{cell.name}.gds")
     layout = db.Layout()
     layout.read(str(path))

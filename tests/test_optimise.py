@@ -10,7 +10,7 @@ import pytest
 from ingressdrive import circuit, optimise
 
 ROOT = Path(__file__).resolve().parents[1]
-SIZES = circuit.read_sizes(ROOT / "designs/ls18to33/sizes.json")
+SIZES = circuit.read_sizes(ROOT / "designs/ls18to33_c1p2/sizes.json")
 BASE = {key: value for key, value in SIZES.items() if key != "sizing"}
 LIMITS = optimise.read_limits()
 
@@ -181,18 +181,18 @@ def fake_evaluate(outcomes_by_latch):
 
 @pytest.fixture
 def no_runs(monkeypatch):
-    monkeypatch.setattr(optimise, "Runner", lambda folder, workers: None)
-    monkeypatch.setattr(optimise, "flip_ok_by_estimate", lambda sizes, figures: True)
+    monkeypatch.setattr(optimise.runs, "Runner", lambda folder, workers: None)
+    monkeypatch.setattr(optimise.searching, "flip_ok_by_estimate", lambda sizes, figures: True)
 
 
 INNER = [optimise.Point("delay", "ss", 85.0, 1.62, 3.0)]
 
 
 def test_a_search_that_simulates_nothing_is_a_clear_error_and_writes_nothing(no_runs, monkeypatch, tmp_path):
-    monkeypatch.setattr(optimise, "flip_ok_by_estimate", lambda sizes, figures: False)
-    monkeypatch.setattr(optimise, "evaluate", lambda *a: pytest.fail("a rejected trial was run"))
-    monkeypatch.setattr(optimise, "sweep", lambda sizes, folder, workers: [])
-    monkeypatch.setattr(optimise, "worst_points", lambda limits, values: INNER)
+    monkeypatch.setattr(optimise.searching, "flip_ok_by_estimate", lambda sizes, figures: False)
+    monkeypatch.setattr(optimise.runs, "evaluate", lambda *a: pytest.fail("a rejected trial was run"))
+    monkeypatch.setattr(optimise.sweeping, "sweep", lambda sizes, folder, workers, limits_path=None: [])
+    monkeypatch.setattr(optimise.points, "worst_points", lambda limits, values: INNER)
     out = tmp_path / "sizes.json"
     with pytest.raises(optimise.SizingError, match="no trial of 8 was simulated"):
         optimise.size(BASE, out, tmp_path / "work", 1, trials=8, batch_size=4)
@@ -200,10 +200,10 @@ def test_a_search_that_simulates_nothing_is_a_clear_error_and_writes_nothing(no_
 
 
 def test_with_none_feasible_the_record_says_so_and_keeps_the_largest_least_margin(no_runs, monkeypatch, tmp_path):
-    monkeypatch.setattr(optimise, "evaluate",
+    monkeypatch.setattr(optimise.runs, "evaluate",
                         fake_evaluate(lambda w: outcome(1.0, feasible=False, least=round(0.1 + w / 100, 4))))
-    monkeypatch.setattr(optimise, "sweep", lambda sizes, folder, workers: [])
-    monkeypatch.setattr(optimise, "worst_points", lambda limits, values: INNER)
+    monkeypatch.setattr(optimise.sweeping, "sweep", lambda sizes, folder, workers, limits_path=None: [])
+    monkeypatch.setattr(optimise.points, "worst_points", lambda limits, values: INNER)
     out = tmp_path / "sizes.json"
     optimise.size(BASE, out, tmp_path / "work", 1, trials=8, batch_size=4, rounds=1)
     record = json.loads(out.read_text())
@@ -220,8 +220,8 @@ def test_the_area_cap_rejects_a_candidate_unsimulated_and_counts_it(no_runs, mon
         simulated.extend(number for number, _sizes, _area in batch)
         return [outcome(1.0) for _item in batch]
 
-    monkeypatch.setattr(optimise, "evaluate", evaluate)
-    monkeypatch.setattr(optimise, "planned_area", lambda sizes: 360.001 if sizes["latch"]["n"]["w"] > 2.0 else 360)
+    monkeypatch.setattr(optimise.runs, "evaluate", evaluate)
+    monkeypatch.setattr(optimise.searching, "planned_area", lambda sizes: 360.001 if sizes["latch"]["n"]["w"] > 2.0 else 360)
     lines = []
     _chosen, outcomes, asked = optimise.search(BASE, INNER, 1, 8, 4, tmp_path / "work", 1, progress=lines.append)
     wide = {number for number, params in asked if optimise._w(params["latch_n_w"], 2) > 2.0}
@@ -231,7 +231,7 @@ def test_the_area_cap_rejects_a_candidate_unsimulated_and_counts_it(no_runs, mon
 
 
 def test_a_limits_file_without_a_row_the_objective_needs_fails_clearly(no_runs, monkeypatch, tmp_path):
-    monkeypatch.setattr(optimise, "sweep", lambda *a: pytest.fail("a run was started"))
+    monkeypatch.setattr(optimise.sweeping, "sweep", lambda *a: pytest.fail("a run was started"))
     text = (ROOT / optimise.LIMITS).read_text()
     for name in ("iavg", "area"):
         block = text.split("[[spec]]")
@@ -244,12 +244,12 @@ def test_a_limits_file_without_a_row_the_objective_needs_fails_clearly(no_runs, 
 
 
 def test_rounds_add_failing_points_and_end_in_an_error_naming_the_rows(no_runs, monkeypatch, tmp_path):
-    monkeypatch.setattr(optimise, "evaluate", fake_evaluate(lambda w: outcome(1.0 / w)))
-    monkeypatch.setattr(optimise, "worst_points", lambda limits, values: INNER)
+    monkeypatch.setattr(optimise.runs, "evaluate", fake_evaluate(lambda w: outcome(1.0 / w)))
+    monkeypatch.setattr(optimise.points, "worst_points", lambda limits, values: INNER)
     seen = []
     failing = optimise.Point("delay", "fs", -40.0, 1.62, 3.6)
 
-    def sweep(sizes, folder, workers):
+    def sweep(sizes, folder, workers, limits_path=None):
         return ["sweep"]
 
     def failing_points(limits, values, keep_margin=False):
@@ -259,9 +259,9 @@ def test_rounds_add_failing_points_and_end_in_an_error_naming_the_rows(no_runs, 
         seen.append(list(inner))
         return base, {0: outcome(1.0)}, [(0, {})]
 
-    monkeypatch.setattr(optimise, "sweep", sweep)
-    monkeypatch.setattr(optimise, "failing_points", failing_points)
-    monkeypatch.setattr(optimise, "search", search)
+    monkeypatch.setattr(optimise.sweeping, "sweep", sweep)
+    monkeypatch.setattr(optimise.points, "failing_points", failing_points)
+    monkeypatch.setattr(optimise.searching, "search", search)
     out = tmp_path / "sizes.json"
     with pytest.raises(optimise.SizingError, match=r"2 rounds spent.*tphl at delay_fs_t-40_l1.62_h3.6"):
         optimise.size(BASE, out, tmp_path / "work", 1, rounds=2)
@@ -271,7 +271,7 @@ def test_rounds_add_failing_points_and_end_in_an_error_naming_the_rows(no_runs, 
 
 def test_a_point_short_of_margin_joins_the_inner_set_and_the_last_round_keeps_a_result_within_the_limits(
         no_runs, monkeypatch, tmp_path):
-    monkeypatch.setattr(optimise, "worst_points", lambda limits, values: INNER)
+    monkeypatch.setattr(optimise.points, "worst_points", lambda limits, values: INNER)
     seen = []
     short = optimise.Point("delay", "ss", -40.0, 1.98, 3.0)
 
@@ -282,9 +282,9 @@ def test_a_point_short_of_margin_joins_the_inner_set_and_the_last_round_keeps_a_
         seen.append(list(inner))
         return base, {0: outcome(1.0)}, [(0, {})]
 
-    monkeypatch.setattr(optimise, "sweep", lambda sizes, folder, workers: ["sweep"])
-    monkeypatch.setattr(optimise, "failing_points", failing_points)
-    monkeypatch.setattr(optimise, "search", search)
+    monkeypatch.setattr(optimise.sweeping, "sweep", lambda sizes, folder, workers, limits_path=None: ["sweep"])
+    monkeypatch.setattr(optimise.points, "failing_points", failing_points)
+    monkeypatch.setattr(optimise.searching, "search", search)
     out = tmp_path / "sizes.json"
     optimise.size(BASE, out, tmp_path / "work", 1, rounds=2)
     assert short not in seen[0] and short in seen[1]
@@ -313,7 +313,7 @@ def test_the_worst_short_point_of_each_row_is_taken_in_either_order(order):
 
 @pytest.mark.parametrize("load", [-1.2, 0, float("nan"), "1.2p", None])
 def test_a_nonsensical_load_is_a_clear_error_before_any_run(load, no_runs, monkeypatch, tmp_path):
-    monkeypatch.setattr(optimise, "sweep", lambda *a: pytest.fail("a run was started"))
+    monkeypatch.setattr(optimise.sweeping, "sweep", lambda *a: pytest.fail("a run was started"))
     sizes = copy.deepcopy(BASE)
     sizes["cload_pf"] = load
     with pytest.raises(optimise.SizingError, match="is no load"):
@@ -331,19 +331,21 @@ def test_a_missing_or_garbled_limits_file_is_a_clear_error(text, says, no_runs, 
     assert not (tmp_path / "sizes.json").exists()
 
 
-def test_same_bytes_with_one_worker_and_two(tmp_path):
+@pytest.mark.parametrize("load", [1.2, 5.0])
+def test_same_bytes_with_one_worker_and_two(load):
     # a small real search: one batch of four trials at two inner points, drawn, extracted and simulated
+    base = BASE if load == 1.2 else optimise.starting_sizes(BASE, load)
     inner = [optimise.Point("delay", "ss", 85.0, 1.62, 3.0), optimise.Point("power", "fs", 85.0, 1.62, 3.6)]
     texts = []
     for workers in (1, 2):
-        work = ROOT / "build" / "test-optimise" / f"w{workers}"
+        work = ROOT / "build" / "test-optimise" / f"c{load:g}_w{workers}"
         if work.exists():
             shutil.rmtree(work)
-        chosen, outcomes, _asked = optimise.search(BASE, inner, 7, 4, 4, work, workers, progress=lambda line: None)
+        chosen, outcomes, _asked = optimise.search(base, inner, 7, 4, 4, work, workers, progress=lambda line: None)
         number, found = optimise.best(list(outcomes.items()))
-        texts.append(optimise.result(chosen, BASE, inner, 7, 4, 4, number, found, [], optimise.rejections(outcomes)))
+        texts.append(optimise.result(chosen, base, inner, 7, 4, 4, number, found, [], optimise.rejections(outcomes)))
     assert texts[0] == texts[1]
-    assert json.loads(texts[0])["sizing"]["trials"] == 4
+    assert json.loads(texts[0])["sizing"]["trials"] == 4 and json.loads(texts[0])["cload_pf"] == load
 
 
 def _only(limits, name):
@@ -402,7 +404,7 @@ def test_the_planted_fault_halves_the_committed_latch_pulldown():
     committed = (ROOT / "tests/faults/halve_latch_pulldown.patch").read_text()
     assert committed == maker.patch_text(), "re-run tests/faults/make_halve_latch_pulldown.py after make size"
     assert committed.splitlines()[0].startswith("Deliberate test bug")
-    text = (ROOT / "designs/ls18to33/sizes.json").read_text()
+    text = (ROOT / "designs/ls18to33_c1p2/sizes.json").read_text()
     before, after = json.loads(text), json.loads(maker.halved(text))
     assert after["latch"]["n"]["w"] == round(before["latch"]["n"]["w"] / 2, 2)
     after["latch"]["n"]["w"] = before["latch"]["n"]["w"]

@@ -1,7 +1,7 @@
 """Writes tests/faults/halve_latch_pulldown.patch, the planted fault of that name, from the committed sizes.
 
 The patch halves the width of one finger of the latch pull-downs (MN1 and MN2, sizes "latch" "n" "w") in
-designs/ls18to33/sizes.json, so that what the fault's build makes (the schematic and the layout) and what
+designs/ls18to33_c1p2/sizes.json, so that what the fault's build makes (the schematic and the layout) and what
 signoff then simulates carry the halved devices; nothing is re-optimised. Re-run after `make size`:
 
     python3 tests/faults/make_halve_latch_pulldown.py
@@ -13,7 +13,7 @@ import re
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[2]
-SIZES = "designs/ls18to33/sizes.json"
+SIZES = "designs/ls18to33_c1p2/sizes.json"
 PATCH = ROOT / "tests/faults/halve_latch_pulldown.patch"
 HEADER = """Deliberate test bug: the planted fault halve_latch_pulldown of signoff/ls18to33.toml.
 It halves the width of each finger of the latch pull-downs MN1 and MN2 in the sizes the

@@ -18,7 +18,7 @@ C) at the 135 points of the specification.
 | 4 | interlock releases while the old channel is above 10% | - | not built yet (edrive4); the added dead time after the sense is budgeted in "ingressdrive: architecture", section 3.2 |
 | 5 | VDDH before VDDL raises all electrodes | for the central cell: the bench `benches/ls18to33/powerup.sp` and the rows `powerup_out`, `powerup_out_mismatch` and `powerup_ivddh` in CI's sign-off run: OUT at most 0.90% of VDDH (fs, 85 C) at 60 points and 1.04% over 240 mismatch samples after extraction, where the cell without the VDDL-absent detector reached 100.6% at 8 points and in 79 samples (note "Power-up of ls18to33", runs P1 and P2); `tests/test_powerup.py` holds the bench's measurements and numerics. The electrode drive's case is written in the note "edrive4: the rules its build must keep" | fixed for the central cell; the electrode drive's hold-low is not built yet (edrive4), nor the datasheet that states the cell's power-up and dropout behaviour (views: datasheet) |
 | 6 | optimiser's supply settings overridden by the bench | `tests/test_benches.py::test_power_average_follows_vddh`: the project's run builder writes the point's `.param` lines after the bench, and `power.iavg_ua` grows more than 1.1 times from VDDH 3.0 to 3.6 V; the optimiser's own decks put the point's `.param` lines after the bench the same way (`tests/test_optimise.py::test_the_optimisers_deck_puts_the_points_params_after_the_bench`) | fixed |
-| 7 | determinism never checked | `make` replays the committed search (inner set, seed, batch, trial count) into build/sizes/ls18to33.json and CI's sign-off run compares it byte for byte with designs/ls18to33/sizes.json (`[[rebuilt]]`); `tests/test_optimise.py::test_same_bytes_with_one_worker_and_two`; the replay on 2 workers matched the 8-worker result of `make size` (note "Sizing of ls18to33_c1p2", section 8, runs S1 and S3) | fixed |
+| 7 | determinism never checked | `make` replays the committed search (inner set, seed, batch, trial count) into build/sizes/ls18to33.json and CI's sign-off run compares it byte for byte with designs/ls18to33_c1p2/sizes.json (`[[rebuilt]]`); `tests/test_optimise.py::test_same_bytes_with_one_worker_and_two`; the replay on 2 workers matched the 8-worker result of `make size` (note "Sizing of ls18to33_c1p2", section 8, runs S1 and S3) | fixed |
 | 8 | electrode drive missing from the CI budget | - | not built yet (edrive4); CI's duration with the central cell alone is printed by `.ci/run` stage by stage |
 | 9 | benches too slow for CI | one run of each bench on the extracted netlist, ngspice alone on one core, timed with /usr/bin/time on the decks of a sign-off run (`signoff run` and `signoff sim`, 2026-12-20): delay 0.7 s and power 0.6 s at tt, 27 C, 1.8 V / 3.3 V; fast 0.92 s at ss, 85 C, 1.62 V / 3.0 V with a 30 pF load. Not timed at every point | met: each under 1 s |
 | 10 | raw files fill the disk | every bench saves only the vectors it measures (delay: v(in), v(out); power: i(vh); fast: v(out)) and writes no raw file; a delay run's folder of a sign-off run held 92 kB, of which 62 kB is the extracted netlist that signoff writes there | met |
@@ -38,8 +38,8 @@ C) at the 135 points of the specification.
 | # | finding | shown by | status |
 |---|---|---|---|
 | T3-1 | the CI budget allowed twice the specification's 60 min | `.ci/run` on a clean clone of commit aa56a1d with an empty HOME under `taskset -c 0,1`: 47 min 5 s and 4,988 core-seconds (make 498 s with 436 s of sizing replay, pytest 99 s, sign-off 2,227 s of which spec 1,908 s and faults 317 s, note "Floorplan of ls18to33_c1p2", section 8) | within the 50 min bar for the central cell, with 3 min to spare. The load cells are not built yet (sizing: load), and they will not fit as the runs stand |
-| T3-2 | a load from the command line had no specification | - | not built yet (sizing: load) |
-| T3-3 | the halved-pull-down fault sits on an edge | the sizing records the halved cell's tplh from its flip check (`halved_tplh_ns` in designs/ls18to33/sizes.json: 1.517 ns on the schematic at the contention point, and `tests/test_optimise.py::test_a_pass_or_fail_row_and_the_flip_check_must_hold` shows it taken from the flip run's figures). The margin-first sizes keep it under 5 ns (2.221 ns after extraction in CI's sign-off run, note "Sizing of ls18to33_c1p2", section 8, run S9), so the row `ls18to33:faults:halve_latch_pulldown` stays on signoff/pending with that figure in the same landing. The design was not weakened | open on signoff/pending, with its record built |
+| T3-2 | a load from the command line had no specification | a load with a locked limits file (0.5, 1.2 and 5 pF) is sized and swept against it, and any other load from 0.1 to 10 pF against limits derived by the locked files' rule, written under build/limits/ and printed as not signed off (`ingressdrive.loads`). `tests/test_loads.py`: the rule gives the locked 0.5 and 5 pF files' binding rows and corners; 0, -1.2, 10.5, abc and an empty load are refused and nothing is written; sizes whose load disagrees with their limits are refused (`::test_sizes_whose_load_disagrees_with_their_limits_are_refused`) | fixed |
+| T3-3 | the halved-pull-down fault sits on an edge | the sizing records the halved cell's tplh from its flip check (`halved_tplh_ns` in designs/ls18to33_c1p2/sizes.json: 1.517 ns on the schematic at the contention point, and `tests/test_optimise.py::test_a_pass_or_fail_row_and_the_flip_check_must_hold` shows it taken from the flip run's figures). The margin-first sizes keep it under 5 ns (2.221 ns after extraction in CI's sign-off run, note "Sizing of ls18to33_c1p2", section 8, run S9), so the row `ls18to33:faults:halve_latch_pulldown` stays on signoff/pending with that figure in the same landing. The design was not weakened | open on signoff/pending, with its record built |
 | T3-4 | the Verilog model promised a level the cell does not keep | the model views/ls18to33_c1p2/ls18to33_c1p2.v (`make verilog`, from the sign-off run's values) drives OUT low with VDDL absent only for VDDH ramps of up to 1 ms (its parameter VDDH_RAMP_US), x for a slower ramp, and holds OUT high through a VDDL dropout for the 1 ms that was measured, x after. `tests/test_verilog.py::test_the_model_follows_the_cell` runs it in Icarus on the stimulus of three ngspice runs of the extracted cell at tt, 27 C (IN edges at three spacings, power-up in each order, a dropout), every edge within 5 % + 10 ps; `::test_the_detector_stays_unarmed_on_a_10_ms_vddh_ramp_at_85_c` shows the case behind the x, and `::test_the_model_just_inside_and_past_what_was_shown` holds the limits (a 1,000 and a 1,001 us ramp, a 999 and a 1,001 us dropout). The planted model faults (delays swapped, OUT x after VDDL rises) fail the comparison | fixed |
 | T3-5 | rings that change were first checked long after | the guard-ring check lands with the compact floorplan that changes the rings: `make rings` (`ingressdrive.checks.guard_ring`) passes on the cell in `make test`, and `tests/test_guard_ring.py` fails a ring cut by one 5 nm gap, a ring with a side removed, a ring of the wrong tap type, a device outside every ring, a bad ring beside a good one in both orders, a ring on another supply, a ring without contacts along one side, a GDS without the layers, a missing file and a file of garbage. The three layout faults land with it and are caught in CI's sign-off run: `open_buffer_output` by LVS, `cut_hv_well_spacing` by DRC (nwell.8), `delete_guard_ring` by the guard-ring check as the fault's command | fixed |
 

@@ -3,10 +3,11 @@
 Sections 1 to 7 are the hand sizing of the central cell (1.2 pF load): the estimate behind
 the hand-chosen sizes, their schematic check and their figures after layout and extraction.
 Those sizes are kept as `tests/cases/sizes/ls18to33_hand.json`. Section 8 is the sizing
-step, `make size`, whose result the cell now has (designs/ls18to33/sizes.json): a seeded
+step, `make size`, whose result the cell now has (designs/ls18to33_c1p2/sizes.json): a seeded
 search over the drawn and extracted candidate, margin first. Every binding row keeps at
 least 45 % of its limit at every point after extraction (trise 1.039 ns and tfall 1.037 ns
 of their 2 ns), where the hand sizes kept 33 % and the previous sizing 13 % on trise.
+Section 9 sizes the same circuit for 0.5 pF and 5 pF against their own locked limits.
 
 ## Sizes
 
@@ -381,3 +382,99 @@ with one worker and with two and compares the written text.
 Not run: more seeds; a search over the input inverter, the detector's inverter, keeper and
 capacitor, or the gate lengths; an estimate of the wiring capacitance (the loop extracts
 instead).
+
+## 9. Other loads: ls18to33_c0p5 and ls18to33_c5p0
+
+The load is an input of the sizing. `make size CELL=ls18to33_c0p5` and `make size
+CELL=ls18to33_c5p0` size the cell for 0.5 pF and 5 pF against their locked limits files,
+each with its own first sweep and inner set. Each starts from the central cell's sizes with
+stage k of its n-stage chain scaled by (load / 1.2 pF)^(k/n). The searched ranges of the
+output stage scale with the load (8 to 48 um of N and 16 to 96 um of P at 1.2 pF), and the
+chain may take one more stage for each factor of 4 of load above 1.2 pF (up to 5 stages at
+5 pF). The area cap is each file's area row less 40 % (360 um^2 at 0.5 and 1.2 pF, 900 um^2
+at 5 pF). Everything else is the central cell's sizing of section 8, and the replay of the
+central cell in CI is byte for byte what it was (run L9).
+
+| run | what was run |
+|---|---|
+| L0 | `taskset -c 4,5 make size CELL=ls18to33_c0p5 SIZE_JOBS=2` from the central cell's sizes scaled to 0.5 pF: 26.6 min |
+| L5a, L5b | `taskset -c 6,7 make size CELL=ls18to33_c5p0 SIZE_JOBS=2` (95.8 min), and the same sizing by `taskset -c 2,3 python -m ingressdrive size ls18to33 --cell ls18to33_c5p0 --search --out build/size_det/ls18to33_c5p0.json --work build/size_det -j 2` at the same time |
+| L0s, L5s | `signoff run signoff/ls18to33_c0p5.toml -j 4` and `signoff run signoff/ls18to33_c5p0.toml -j 6`, each after `make CELL=...` |
+| L9 | the central cell's replay after the sizing code was split by job and took the load (`python -m ingressdrive size ls18to33 --replay -j 2`): byte for byte the committed sizes.json |
+| E5 | `ingressdrive.estimate` against the delay bench on the schematic at tt, 27 C, 1.8 / 3.3 V, at 1.2 and 5 pF (a scratch script, not committed) |
+
+Each sizing took one round, and its last sweep kept at least 40 % margin on every measured
+row at every point and sample.
+
+| cell | load | chain | output stage N / P | latch N / P | reset MDR | best trial | least margin | area |
+|---|---|---|---|---|---|---|---|---|
+| ls18to33_c0p5 (L0) | 0.5 pF | 4 stages on Y | 9.0 / 15.0 um | 4.2 / 1.04 um | 1.98 um | 19 of 32 | 40.4 % (iavg) | 269.7 um^2 |
+| ls18to33_c1p2 (S10) | 1.2 pF | 4 stages on Y | 16.0 / 41.9 um | 4.0 / 0.84 um | 1.78 um | 23 of 32 | 45.2 % (iavg) | 328.8 um^2 |
+| ls18to33_c5p0 (L5a) | 5 pF | 4 stages on Y | 66.5 / 173.8 um | 4.0 / 0.84 um | 1.78 um | 0 of 32 (the start) | 44.9 % (trise) | 627.0 um^2 |
+
+Worst of every point and sample after extraction, with its margin, from each cell's sign-off
+run (L0s, the central cell's run on commit 19d2d58, L5s):
+
+| row | limit | ls18to33_c0p5 | ls18to33_c1p2 | ls18to33_c5p0 |
+|---|---|---|---|---|
+| tplh | at most 5 ns | 1.872 ns, 63 % | 2.007 ns, 60 % | 2.422 ns, 52 % |
+| tphl | at most 5 ns | 1.699 ns, 66 % | 1.874 ns, 63 % | 2.087 ns, 58 % |
+| skew | at most 1 ns | 0.229 ns, 77 % | 0.191 ns, 81 % | 0.383 ns, 62 % |
+| trise | at most 2 ns | 1.159 ns, 42 % | 1.039 ns, 48 % | 1.103 ns, 45 % |
+| tfall | at most 2 ns | 0.784 ns, 61 % | 1.037 ns, 48 % | 1.073 ns, 46 % |
+| idle_high | at most 1000 nA | 5.89 nA, 99 % | 8.31 nA, 99 % | 22.54 nA, 98 % |
+| idle_low | at most 1000 nA | 3.80 nA, 100 % | 4.40 nA, 100 % | 6.59 nA, 99 % |
+| iavg | at most 8.25 uA / at most 20 uA / at most 82.5 uA | 4.94 uA, 40 % | 10.95 uA, 45 % | 43.72 uA, 47 % |
+| functional, 360 samples | at least 1 | 1 in every sample | 1 in every sample | 1 in every sample |
+| powerup_out | at most 10 % | 0.98 %, 90 % | 0.98 %, 90 % | 1.02 %, 90 % |
+| powerup_out_mismatch, 240 samples | at most 10 % | 0.98 %, 90 % | 1.01 %, 90 % | 1.22 %, 88 % |
+| powerup_ivddh | at most 1000 nA | 3.26 nA, 100 % | 3.85 nA, 100 % | 6.04 nA, 99 % |
+| parser_agree | at most 10 ps | 0.0096 ps, 100 % | 0.0094 ps, 100 % | 0.0094 ps, 100 % |
+| swing_rise_50mhz (stretch) | at least 90 % | 100 % at every point | 100 % at every point | 100 % at every point |
+| swing_fall_50mhz (stretch) | at least 90 % | 100 % at every point | 100 % at every point | 100 % at every point |
+| area (stretch) | at most 600 / 600 / 1500 um^2 | 269.7 um^2 | 328.8 um^2 | 627.0 um^2 |
+| verdict | | SIGNOFF PASS | SIGNOFF OPEN (the planted fault alone) | SIGNOFF PASS |
+| sign-off run, wall time and core-seconds | | 328 s on 4 cores, 1,254 | 734 s of CI's sign-off stage on 2 cores (run C3 of the note "Cost of sign-off") | 875 s on 6 cores, 5,129 |
+
+Together the two runs took 6,383 core-seconds, where the plan's budget would give both
+cells 1,000 in CI, so they stay out of CI. Most of it is the 5 pF cell's power-up runs, about
+8 s each on one core.
+
+Why these sizes:
+
+* At 0.5 pF the output stage needs less than half the central cell's width, and the search
+  kept four stages on Y, with 4.2 um of latch pull-down against a 1.04 um PMOS (a flip
+  margin of 2.13 by the estimate, 2.51 in the central cell). Its binding row is
+  iavg, whose limit (8.25 uA) is 2.5 x cload x 3.3 V x 2 MHz. At its worst point (fs, -40 C,
+  1.62 / 3.6 V) the cell draws 4.94 uA, of which the load's own charge is 3.6 uA, so the
+  cell's nodes have about 1.3 uA where 60 % of the row allows 4.95 uA in all. Trise keeps
+  42 %.
+* At 5 pF the scaled start (66.5 / 173.8 um, taper 5.25) was already feasible, and no trial
+  beat it. Its objective is the area's ratio to the 200 um^2 aim (3.13). Of the 23 trials
+  simulated, the smaller ones (545 to 603 um^2) kept only 26 to 38 % margin on the
+  transitions, and the five feasible trials with a fifth stage took 648 to 717 um^2.
+* The aims are reached at no load. At 0.5 pF the delay is 1.87 ns against 1.2 ns, at 5 pF the
+  area is 627 um^2 against 200 um^2.
+
+The two sizings of the 5 pF cell, L5a and L5b, wrote the same sizes.json, byte for byte. The one-and-two-worker test
+(`tests/test_optimise.py::test_same_bytes_with_one_worker_and_two`) runs at 1.2 and 5 pF.
+
+Second opinions at tt, 27 C, 1.8 / 3.3 V (run E5, and the sign-off runs for iavg):
+
+| figure | hand (`ingressdrive.estimate`) | simulated | ratio |
+|---|---|---|---|
+| ls18to33_c5p0 tplh, schematic | 1.020 ns | 1.271 ns | 1.25 |
+| ls18to33_c5p0 tphl | 0.952 ns | 1.200 ns | 1.26 |
+| ls18to33_c5p0 trise | 0.510 ns | 0.733 ns | 1.44 |
+| ls18to33_c5p0 tfall | 0.610 ns | 0.741 ns | 1.22 |
+| ls18to33_c1p2 tplh, tphl, trise, tfall | 0.849, 0.835, 0.508, 0.608 ns | 1.044, 1.037, 0.719, 0.730 ns | 1.23, 1.24, 1.42, 1.20 |
+| iavg, ls18to33_c0p5 (cload x VDDH x f 3.30 uA) | 4.14 uA | 4.39 uA after extraction | 1.06 |
+| iavg, ls18to33_c1p2 (7.92 uA) | 9.60 uA | 9.88 uA | 1.03 |
+| iavg, ls18to33_c5p0 (33.0 uA) | 38.98 uA | 39.43 uA | 1.01 |
+
+The estimate reads fast by the same ratios at 5 pF as at 1.2 pF (1.2 to 1.4, section 8), so
+its leaving out of the linear region and of the edges between stages does not grow with the
+load. The hand iavg is the switched nodes' charge (X, Y, the chain and OUT with its load) at
+VDDH and 2 MHz; the simulated one is a few percent higher, which is the crowbar current of
+the stages while their inputs pass through the middle.
+
