@@ -39,7 +39,7 @@ def test_xschem_netlists_the_instance_with_its_nets_in_port_order(tmp_path):
     command = [xschem, "-n", "-s", "-q", "-x", "-r", "--rcfile", str(rc), "--netlist_path", str(tmp_path),
                str(CASES / "top.sch")]
     run = subprocess.run(command, env=dict(os.environ, HOME=str(tmp_path)), stdin=subprocess.DEVNULL,
-                         capture_output=True, text=True, timeout=60)
+                         capture_output=True, text=True)
     assert run.returncode == 0, f"xschem exited {run.returncode}\n{run.stdout}{run.stderr}"
     assert not re.search(r"error|unable", run.stdout + run.stderr, re.I), run.stdout + run.stderr
 

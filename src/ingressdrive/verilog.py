@@ -3,18 +3,17 @@
 import argparse
 import csv
 import math
-import re
 import sys
 from pathlib import Path
+
+from . import kit
+from .optimise.limits import SizingError
+from .optimise.points import parse_where
 
 CELL = "ls18to33_c1p2"
 COLUMNS = ("row", "where", "value", "unit", "netlist")
 ROWS = ("tplh", "tphl")
 TYPICAL = ("tt", 27.0, 1.8, 3.3, None)
-
-_NUMBER = r"-?\d+(?:\.\d+)?"
-_POINT = re.compile(rf"^(?P<process>tt|ss|ff|sf|fs) temp=(?P<temp>{_NUMBER}) vdd=(?P<vdd>{_NUMBER}) "
-                    rf"vddh=(?P<vddh>{_NUMBER})(?: sample (?P<sample>\d+))?$")
 
 
 class ValuesError(ValueError):
@@ -22,13 +21,15 @@ class ValuesError(ValueError):
 
 
 def point(where):
-    """signoff's 'where' of a delay ('ss temp=85 vdd=1.62 vddh=3.0') as (process, temp, vdd, vddh, sample)."""
-    match = _POINT.match(where)
-    if not match:
+    """signoff's 'where' of a delay ('ss temp=85 vdd=1.62 vddh=3.0') as (process, temp, vdd, vddh, sample), or
+    None for a point off the grid; read by the sizing's own reader of signoff's values."""
+    try:
+        process, values, sample = parse_where(where)
+    except SizingError:
         return None
-    sample = match["sample"]
-    return (match["process"], float(match["temp"]), float(match["vdd"]), float(match["vddh"]),
-            None if sample is None else int(sample))
+    if process not in kit.PROCESSES or set(values) != {"temp", "vdd", "vddh"}:
+        return None
+    return (process, values["temp"], values["vdd"], values["vddh"], sample)
 
 
 def _volts(value):

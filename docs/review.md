@@ -38,7 +38,7 @@ C) at the 135 points of the specification.
 | # | finding | shown by | status |
 |---|---|---|---|
 | T3-1 | the CI budget allowed twice the specification's 60 min | `.ci/run` on a clean clone of commit aa56a1d with an empty HOME under `taskset -c 0,1`: 47 min 5 s and 4,988 core-seconds (make 498 s with 436 s of sizing replay, pytest 99 s, sign-off 2,227 s of which spec 1,908 s and faults 317 s, note "Floorplan of ls18to33_c1p2", section 8) | within the 50 min bar for the central cell, with 3 min to spare. The load cells are not built yet (sizing: load), and they will not fit as the runs stand |
-| T3-2 | a load from the command line had no specification | a load with a locked limits file (0.5, 1.2 and 5 pF) is sized and swept against it, and any other load from 0.1 to 10 pF against limits derived by the locked files' rule, written under build/limits/ and printed as not signed off (`ingressdrive.loads`). `tests/test_loads.py`: the rule gives the locked 0.5 and 5 pF files' binding rows and corners; 0, -1.2, 10.5, abc and an empty load are refused and nothing is written; sizes whose load disagrees with their limits are refused (`::test_sizes_whose_load_disagrees_with_their_limits_are_refused`) | fixed |
+| T3-2 | a load from the command line had no specification | A load with a locked limits file (0.5, 1.2 and 5 pF) is sized and swept against it. Any other load from 0.1 to 10 pF is sized against limits derived by the locked files' rule, written under build/limits/ and printed as not signed off (`ingressdrive.loads`). `tests/test_loads.py` shows that the rule gives the locked 0.5 and 5 pF files' binding rows and corners, that 0, -1.2, 10.5, abc and an empty load are refused with nothing written, and that sizes whose load disagrees with their limits are refused (`::test_sizes_whose_load_disagrees_with_their_limits_are_refused`) | fixed |
 | T3-3 | the halved-pull-down fault sits on an edge | the sizing records the halved cell's tplh from its flip check (`halved_tplh_ns` in designs/ls18to33_c1p2/sizes.json: 1.517 ns on the schematic at the contention point, and `tests/test_optimise.py::test_a_pass_or_fail_row_and_the_flip_check_must_hold` shows it taken from the flip run's figures). The margin-first sizes keep it under 5 ns (2.221 ns after extraction in CI's sign-off run, note "Sizing of ls18to33_c1p2", section 8, run S9), so the row `ls18to33:faults:halve_latch_pulldown` stays on signoff/pending with that figure in the same landing. The design was not weakened | open on signoff/pending, with its record built |
 | T3-4 | the Verilog model promised a level the cell does not keep | the model views/ls18to33_c1p2/ls18to33_c1p2.v (`make verilog`, from the sign-off run's values) drives OUT low with VDDL absent only for VDDH ramps of up to 1 ms (its parameter VDDH_RAMP_US), x for a slower ramp, and holds OUT high through a VDDL dropout for the 1 ms that was measured, x after. `tests/test_verilog.py::test_the_model_follows_the_cell` runs it in Icarus on the stimulus of three ngspice runs of the extracted cell at tt, 27 C (IN edges at three spacings, power-up in each order, a dropout), every edge within 5 % + 10 ps; `::test_the_detector_stays_unarmed_on_a_10_ms_vddh_ramp_at_85_c` shows the case behind the x, and `::test_the_model_just_inside_and_past_what_was_shown` holds the limits (a 1,000 and a 1,001 us ramp, a 999 and a 1,001 us dropout). The planted model faults (delays swapped, OUT x after VDDL rises) fail the comparison | fixed |
 | T3-5 | rings that change were first checked long after | the guard-ring check lands with the compact floorplan that changes the rings: `make rings` (`ingressdrive.checks.guard_ring`) passes on the cell in `make test`, and `tests/test_guard_ring.py` fails a ring cut by one 5 nm gap, a ring with a side removed, a ring of the wrong tap type, a device outside every ring, a bad ring beside a good one in both orders, a ring on another supply, a ring without contacts along one side, a GDS without the layers, a missing file and a file of garbage. The three layout faults land with it and are caught in CI's sign-off run: `open_buffer_output` by LVS, `cut_hv_well_spacing` by DRC (nwell.8), `delete_guard_ring` by the guard-ring check as the fault's command | fixed |
