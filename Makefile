@@ -1,13 +1,14 @@
 # ingressdrive: `make` sets up the project's Python (build/venv, from requirements.lock)
 # and builds every view of every cell from source into build/; `make test` runs its
-# stages in turn (build, pytest, sign-off), each one even when an earlier one failed,
+# stages in turn (build, pytest, guard rings, sign-off, datasheets), each one even when an earlier one failed,
 # prints each stage's duration and the pending list, and exits non-zero when any stage
 # failed. `make views` refreshes the committed views (views/CELL/) from the built ones
 # after a change of sizes or layout code. `make size` runs the sizing step (search, full
 # sweep by signoff sim, rounds) and writes designs/ls18to33_c1p2/sizes.json, then the views;
 # `make` replays its search into build/sizes/ (no sweep), and signoff compares the two.
 # `make rings` runs the project's guard-ring check on every cell's GDS; `make pictures`
-# renders each cell's layout to docs/pictures/CELL.png (committed).
+# renders each cell's layout to doc/pictures/CELL.png (committed). `make datasheet` writes
+# views/CELL/datasheet.md from the last sign-off run, and doc/library.md from the datasheets.
 #
 # Each stage of `make test` is a command in a variable, so that one can be replaced on
 # the command line (tests/test_make.py does, with stand-ins that pass or fail):
@@ -16,6 +17,7 @@
 #                                        collected, fails the stage like any non-zero exit)
 #   RINGS    the guard-ring check      (default: make rings)
 #   SIGNOFF  the sign-off command      (default: signoff, from the machine's PATH)
+#   DATASHEET the datasheets           (default: make datasheet-check)
 # SIZE_JOBS sets the sizing's workers (ngspice runs and extractions at once; default 2).
 
 SYSTEM_PYTHON ?= python3
@@ -26,6 +28,7 @@ SIGNOFF = signoff
 BUILD = $(MAKE) --no-print-directory all
 PYTEST = $(PYTHON) -m pytest -q
 RINGS = $(MAKE) --no-print-directory rings
+DATASHEET = $(MAKE) --no-print-directory datasheet-check
 export PYTHONPATH := $(CURDIR)/src
 
 CENTRAL := ls18to33_c1p2
@@ -35,13 +38,15 @@ SIZES := designs/$(CELL)/sizes.json
 SOURCES := $(wildcard src/ingressdrive/*.py src/ingressdrive/layout/*.py src/ingressdrive/optimise/*.py)
 BUILT := build/views/$(TOP)/$(TOP).spice build/gds/$(TOP).gds build/views/$(TOP)/$(TOP).lef
 SIGNOFF_CONFIGS := signoff/ls18to33.toml
+# cells whose sign-off CI does not run: their datasheets come from recorded runs
+RECORDED := ls18to33_c0p5 ls18to33_c5p0
 SIZE_JOBS ?= 2
 SIZED := build/sizes/ls18to33.json
 SIZING_INPUTS := $(wildcard benches/ls18to33/*.sp) src/ingressdrive/data/kit_figures.json signoff/ls18to33.limits.toml
 
 GDS := build/gds/$(TOP).gds
 
-.PHONY: all venv views verilog size test pytest rings pictures crossings signoff clean
+.PHONY: all venv views verilog size test pytest rings pictures crossings signoff datasheet datasheet-check clean
 .DELETE_ON_ERROR:
 
 # Another cell's views are drawn on demand (make CELL=ls18to33_c5p0); CI builds and replays the central one.
@@ -99,7 +104,20 @@ crossings: $(GDS)
 	$(PYTHON) -m ingressdrive crossings ls18to33 -j $(SIZE_JOBS)
 
 pictures: $(GDS)
-	$(PYTHON) -m ingressdrive.layout.picture $(GDS) docs/pictures/$(TOP).png
+	$(PYTHON) -m ingressdrive.layout.picture $(GDS) doc/pictures/$(TOP).png
+
+# The datasheet of CELL from its last sign-off run and runs of its own, then the library page.
+datasheet: $(VENV_STAMP)
+	$(PYTHON) -m ingressdrive datasheet $(CELL) -j $(SIZE_JOBS)
+	$(PYTHON) -m ingressdrive datasheet --library
+
+# The central cell's datasheet regenerated from this sign-off run, within 1 % of the committed one; the
+# recorded cells' datasheets against the files their runs read; the library page against the datasheets.
+datasheet-check: $(VENV_STAMP)
+	$(PYTHON) -m ingressdrive datasheet $(CENTRAL) --check -j $(SIZE_JOBS)
+	for cell in $(RECORDED); do $(MAKE) --no-print-directory CELL=$$cell all || exit 1; done
+	$(PYTHON) -m ingressdrive datasheet $(RECORDED) --inputs
+	$(PYTHON) -m ingressdrive datasheet --library --check
 
 # Every configuration is run whole; the pending list is printed whatever the verdict.
 define run_signoff
@@ -123,6 +141,7 @@ test:
 	$(call stage,pytest,$(PYTEST)); \
 	$(call stage,rings,$(RINGS)); \
 	$(call stage,signoff,$(run_signoff)); \
+	$(call stage,datasheet,$(DATASHEET)); \
 	if [ $$status -ne 0 ]; then echo "=== make test: FAILED (a stage above failed)"; fi; \
 	exit $$status
 

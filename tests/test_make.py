@@ -1,7 +1,7 @@
 """The build itself: `make test` fails when any of its stages fails, still runs the later
 stages (sign-off and the pending list are printed after a failed pytest), and passes
 only when every stage passes. Each stage is replaced on the command line by a stand-in
-that passes or fails (the Makefile's BUILD, PYTEST, RINGS and SIGNOFF), so nothing is built.
+that passes or fails (the Makefile's BUILD, PYTEST, RINGS, SIGNOFF and DATASHEET), so nothing is built.
 The venv rule is queried with `make -q`, which runs nothing.
 """
 
@@ -23,14 +23,15 @@ def make(*args):
     return done.returncode, done.stdout + done.stderr
 
 
-def make_test(build=PASS, pytest=PASS, signoff=SIGNOFF_PASS, rings=PASS):
-    return make("test", f"BUILD={build}", f"PYTEST={pytest}", f"SIGNOFF={signoff}", f"RINGS={rings}")
+def make_test(build=PASS, pytest=PASS, signoff=SIGNOFF_PASS, rings=PASS, datasheet=PASS):
+    return make("test", f"BUILD={build}", f"PYTEST={pytest}", f"SIGNOFF={signoff}", f"RINGS={rings}",
+                f"DATASHEET={datasheet}")
 
 
 def test_every_stage_passes_gives_zero():
     status, out = make_test()
     assert status == 0, out
-    for stage in ("build", "pytest", "rings", "signoff"):
+    for stage in ("build", "pytest", "rings", "signoff", "datasheet"):
         assert f"stage {stage} passed" in out
     assert "signoff-stand-in run signoff/ls18to33.toml" in out
     assert "FAILED" not in out
@@ -56,6 +57,12 @@ def test_failed_signoff_fails():
     assert status != 0, out
     assert "stage signoff FAILED" in out
     assert "--- signoff/pending" in out
+
+
+def test_a_stale_datasheet_fails():
+    status, out = make_test(datasheet=FAIL)
+    assert status != 0, out
+    assert "stage signoff passed" in out and "stage datasheet FAILED" in out
 
 
 def test_failed_build_fails_and_later_stages_run():

@@ -228,6 +228,39 @@ def test_the_detector_arms_and_lets_go_below_the_least_vddl(tmp_path):
     assert got["abs_on_pct"] < 1
 
 
+@pytest.mark.parametrize("peak_ua, average_ua", [(2.02, 1.01), (1.98, 0.99)])
+def test_detector_bench_averages_the_vddh_current_over_the_vddl_ramp(peak_ua, average_ua, tmp_path):
+    # VDDH feeds peak_ua x VDDL / vdd: it grows linearly over the 1 ms ramp of VDDL, so its average over the ramp
+    # is half the peak; the 20 us after the ramp, at the full peak, lie outside the window
+    cell = quiet_standin(tmp_path, "lramp.spice", "BABS ABS VSS V = v(VDDH)*max(1 - v(VDDL)/1.62, 0)\n"
+                         f"BABSB ABSB VSS V = v(VDDH) - v(ABS)\nBLR VDDH VSS I = {peak_ua}u * v(VDDL) / 1.8\n")
+    got = bench.run(DETECTOR, [cell], "tt", 27, POINT, tmp_path / "run", wanted=["lramp_ivddh_ua"])
+    assert got["lramp_ivddh_ua"] == pytest.approx(average_ua, rel=2e-3)
+
+
+def test_the_vddl_ramp_current_agrees_with_a_reading_of_the_waveform(tmp_path):
+    # the cell on the schematic at tt, 27 C, VDDH 3.6 V: the trapezoidal average of -i(vh) over the VDDL ramp
+    # (110 us to 1.11 ms), read from the written points
+    folder = tmp_path / "wave"
+    folder.mkdir()
+    text = DETECTOR.read_text()
+    marker = "print lramp_ivddh_ua"
+    assert text.count(marker) == 1
+    deck = folder / "detector_wave.sp"
+    deck.write_text(text.replace(marker, marker + "\nset wr_singlescale\nset wr_vecnames\nwrdata lramp.txt i(vh)"))
+    got = bench.run(deck, [SCHEMATIC], "tt", 27, {"vdd": 1.8, "vddh": 3.6, "cload": "1.2p"}, folder / "run",
+                    wanted=["lramp_ivddh_ua"])
+    wave = read_columns(folder / "run" / "lramp.txt")
+    area, t0, t1 = 0.0, 110e-6, 1.11e-3
+    for (ta, ia), (tb, ib) in zip(zip(wave["time"], wave["i(vh)"]), zip(wave["time"][1:], wave["i(vh)"][1:])):
+        lo, hi = max(ta, t0), min(tb, t1)
+        if hi > lo:
+            slope = (ib - ia) / (tb - ta)
+            area += (hi - lo) * (ia + slope * (lo - ta) + ia + slope * (hi - ta)) / 2
+    assert got["lramp_ivddh_ua"] > 0.1
+    assert got["lramp_ivddh_ua"] == pytest.approx(-area / (t1 - t0) * 1e6, rel=0.01)
+
+
 @pytest.mark.xfail(strict=True, reason="listed miss (tests/misses): a 10 ms VDDH ramp at 85 C leaves the detector "
                                        "unarmed; MDC's coupling current (3 to 4 pA) is then below the sense devices' leakage")
 def test_a_10_ms_vddh_ramp_at_85_c_arms_the_detector(tmp_path):

@@ -12,6 +12,10 @@ ls18to33 detector bench: the VDDL-absent detector's margins (no row; the power-u
 *   vddl_release_v VDDL when ABS falls through half of VDDH: the sense devices overcome the
 *                  keeper there, which must lie below the least VDDL, 1.62 V
 *   abs_on_pct     v(abs) at the end of the run, as a share of VDDH (about 0)
+*   lramp_ivddh_ua -I(VDDH) averaged over the VDDL ramp, in uA: while VDDL ramps the sense
+*                  devices pull ABS down against the keeper, which no row limits (the charge
+*                  of ngspice's trapezoidal integral between the ramp's ends, as in the powerup
+*                  bench)
 * Numerics: trtol=1, a maximum step of 1/50 of the shorter ramp. signoff supplies the models,
 * temperature, seed, the cells and the corner's .param lines, which come after these defaults;
 * --at tramp=1m sets a slower VDDH ramp.
@@ -25,6 +29,7 @@ ls18to33 detector bench: the VDDL-absent detector's margins (no row; the power-u
 .csparam thold={tramp + 99u}
 .csparam tvl={tramp + 100u}
 .csparam tend={tramp + tlramp + 120u}
+.csparam tlend={tramp + tlramp + 100u}
 .csparam vhalf={vddh/2}
 
 VL vddl 0 pwl(0 0 {tramp + 100u} 0 {tramp + tlramp + 100u} {vdd})
@@ -35,7 +40,7 @@ XDUT in out vddl vddh 0 ls18to33_c1p2
 CL out 0 {cload}
 
 .control
-save v(vddh) v(vddl) v(xdut.abs) v(xdut.absb)
+save v(vddh) v(vddl) v(xdut.abs) v(xdut.absb) i(vh)
 * KLU: see the delay bench
 option reltol=1e-4 trtol=1 klu
 tran 10n $&tend 0 $&tstep
@@ -58,6 +63,11 @@ let abs_15v_pct = 100*abs_15/1.5
 let absb_15v_pct = 100*absb_15/1.5
 print abs_early_pct absb_early_pct abs_1v_pct absb_1v_pct abs_15v_pct absb_15v_pct
 print abs_hold_pct abs_on_pct
+let charge = integ(i(vh))
+meas tran q_from find charge at=$&tvl
+meas tran q_to find charge at=$&tlend
+let lramp_ivddh_ua = -(q_to - q_from)/(tlend - tvl)*1e6
+print lramp_ivddh_ua
 let armed = 0
 if abs_h gt vhalf
   let armed = 1

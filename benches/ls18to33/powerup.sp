@@ -6,6 +6,8 @@ ls18to33 powerup bench: OUT through power-up in either order with IN low, and VD
 * hold, ending 5 us before VDDL starts to rise, since single samples of a settled latch read a
 * few tenths of a nA of either sign. The average is the charge of ngspice's trapezoidal integral
 * between the window's ends, since its avg measure takes them at the nearest points inside.
+* Each run writes OUT and both supplies to powerup_hfirst.raw and powerup_lfirst.raw (about
+* 30 kB each), from which the datasheet draws power-up at the worst point.
 .param vdd=1.8 vddh=3.3 cload=1.2p
 * The hold steps at most 5 us. Within a ramp the steps are at most tramp/50, because each ramp
 * is written as 50 steps whose corners are breakpoints (trtol=1 as well: with the default the
@@ -67,7 +69,7 @@ XDUT in out vddl vddh 0 ls18to33_c1p2
 CL out 0 {cload}
 
 .control
-save v(out) v(vddh) i(vh)
+save v(out) v(vddh) v(vddl) i(vh)
 option reltol=1e-4 trtol=1 klu
 tran 10n $&tend 0 $&tstep
 let ton = tw + 4u
@@ -83,6 +85,7 @@ let out_peak_hfirst_pct = 100*peak_a/vh_a
 let out_on_hfirst_pct = 100*on_a/vh_a
 let ivddh_off_na = -(q_to - q_from)/(hold_to - hold_from)*1e9
 print out_peak_hfirst_pct out_on_hfirst_pct ivddh_off_na
+write powerup_hfirst.raw v(out) v(vddh) v(vddl)
 alterparam lfirst=1
 reset
 * reset restores the default options
@@ -99,5 +102,6 @@ if tran1.out_peak_hfirst_pct gt out_peak_pct
   let out_peak_pct = tran1.out_peak_hfirst_pct
 end
 print out_peak_lfirst_pct out_on_lfirst_pct out_peak_pct
+write powerup_lfirst.raw v(out) v(vddh) v(vddl)
 .endc
 .end

@@ -8,6 +8,7 @@
     size    ls18to33 [--cell CELL | --cload PF] --search [-j N] [--trials T] [--seed S] [--rounds R]
                                          searches, sweeps and writes designs/CELL/sizes.json (make size)
     crossings ls18to33 [-j N]            runs the crossings study and writes its table (make crossings)
+    datasheet CELL ... [--check] [-j N]  writes views/CELL/datasheet.md from the sign-off run (make datasheet)
 
 CELL follows the load (ls18to33_c1p2 at 1.2 pF, the default; ls18to33_c5p0 at 5 pF).
 """
@@ -24,6 +25,9 @@ def main(argv=None):
     if argv[:1] == ["crossings"]:
         from . import crossings
         return crossings.main(argv[1:])
+    if argv[:1] == ["datasheet"]:
+        from . import datasheet
+        return datasheet.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m ingressdrive")
     parser.add_argument("command", choices=["netlist", "layout", "lef", "size"])
     parser.add_argument("design")

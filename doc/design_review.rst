@@ -1,0 +1,400 @@
+======================
+Design review findings
+======================
+
+The plan "ingressdrive: architecture" was reviewed in "Design review of the plan, round 1",
+in "Review of the plan changes, turn 2", "turn 3" and "turn 4", and in the second review of
+the plan, an issue of this project. The tables below give each finding of those reviews with
+its failing case, its fix and the test or run that shows the fix holds. Where the part that
+mends a finding is not built yet, the row names that part and its row on signoff/pending.
+
+CI's sign-off run is ``signoff run signoff/ls18to33.toml``, run whole by ``make test`` on the
+extracted cell (Magic R and C) at the 135 points of the specification. It ends in SIGNOFF
+OPEN, with the planted fault ``halve_latch_pulldown`` as its only open item.
+
+A finding is of high severity when, unmended, a signed-off figure, verdict or stated
+behaviour could be wrong or a fault could pass unseen. It is of medium severity when a run,
+the sizing or the CI budget would fail or be wasted, but no wrong figure would be signed off.
+
+Round 1
+=======
+
+.. list-table:: Design review of the plan, round 1
+   :header-rows: 1
+   :widths: 14 22 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - **1** Contention corner named by label, not by behaviour
+     - In the kit's combined library the slow-N/fast-P section is ``fs``, not ``sf``. At a
+       1.4 um pull-down the latch does not flip at ``fs``, and an optimiser tuned on ``sf``
+       shrinks it against the easy case.
+     - high
+     - The contention point (``fs``, -40 C, 1.62 V / 3.6 V) is found by measured current and
+       the sizing's flip check runs there. The estimate rejects a latch below twice its flip
+       bound, and the inner points are each row's worst point in a sweep.
+     - ``tests/test_kit.py::test_slow_n_fast_p_is_fs`` finds ``fs`` by current (NMOS 642.6
+       against 684.9 uA at tt, PMOS 337.8 against 313.2 uA).
+       ``tests/test_optimise.py::test_the_estimate_rejects_a_latch_just_past_its_flip_margin``
+       and ``tests/test_optimise.py::test_the_inner_set_takes_each_rows_worst_point_in_either_order``
+       hold the other two rules. The sized latch (4.0 um against a 0.84 um PMOS) keeps a flip
+       margin of 2.51 by the estimate (note "Sizing of ls18to33_c1p2", section 8, run S10).
+   * - **2** Halved pull-down fault not caught, or voided
+     - Halved from 4 to 2 um, the pull-down still meets the 5 ns delay rows, so the fault
+       passes. At 1.7 um halved one edge does not complete, and a parser that stops there
+       voids the run.
+     - high
+     - A missed crossing reads as the half period (10 ns) with ``functional`` = 0, and the
+       configuration lists the failed measures under ``may_fail``, so the row fails as a miss.
+       The fault is entered as ``halve_latch_pulldown`` and the design is not weakened to
+       catch it (T3-3, T4-5).
+     - ``tests/test_benches.py::test_missed_edge_is_a_figure_not_an_error`` (a latch that
+       cannot flip reads 10 ns and 0, and the run fails without ``may_fail``) and
+       ``tests/test_bench_measures.py::test_delay_bench_stuck_output_is_a_miss``. In CI's
+       sign-off run the halved cell meets tplh (2.221 ns at worst, note "Sizing of
+       ls18to33_c1p2", section 8, run S9), and the fault stands uncaught on signoff/pending
+       as ``ls18to33:faults:halve_latch_pulldown``.
+   * - **3** Electrode-drive Monte Carlo row on counts alone
+     - Every sample prints 0 overlaps, and signoff refuses a mismatch row in which nothing
+       varies.
+     - medium
+     - The locked row ``dead_time_mismatch`` is on ``seq.dead_ns``, the least
+       break-before-make time (at least 0 ns). The bench also prints ``seq.arrive_ns``.
+     - ``tests/test_spec.py::test_edrive4_gives_40_points`` reads the locked rows (20
+       samples at 4 points, ``seq.dead_ns`` bound by ``dead_time`` and
+       ``dead_time_mismatch``). Not built yet: the electrode drive's bench (signoff/pending
+       row ``unbuilt:edrive4``).
+   * - **4** Interlock releases while the old channel is above 10 %
+     - A VDDL sense inverter switches at 0.46 to 1.03 V, while an overlap counts from 0.30
+       to 0.36 V. At ``fs``, 85 C, 1.98 / 3.0 V the margin is 0.05 ns before mismatch.
+     - high
+     - A dead time after the sense, budgeted over corners and mismatch ("ingressdrive:
+       architecture", section 3.2), with the locked rows ``dead_time`` and
+       ``dead_time_mismatch`` and a fixed priority for requests that arrive together.
+     - Not built yet: the electrode drive (signoff/pending row ``unbuilt:edrive4``). No test
+       or run covers it so far.
+   * - **5** VDDH before VDDL raises all electrodes
+     - With VDDL at 0 V while VDDH ramps, OUT ended at VDDH at five corners. All four
+       channels would be high together, and the VDDL interlock cannot act.
+     - high
+     - The central cell has a VDDL-absent detector that holds Y low, and a power-up bench runs
+       both supply orders. The electrode drive must hold every channel low from the VDDH side
+       (locked row ``powerup_overlap``), and the datasheet states the measured power-up
+       state.
+     - CI's sign-off run holds OUT at most 0.98 % of VDDH at 60 points and 1.01 % over 240
+       mismatch samples, with 3.85 nA drawn after the hold (note "Sizing of ls18to33_c1p2",
+       section 9). Without the detector OUT reached 100.6 % (note "Power-up of ls18to33",
+       run P1). ``tests/test_powerup.py::test_the_cell_holds_out_low_in_either_order_and_wakes``
+       checks one point. The datasheet ``views/ls18to33_c1p2/datasheet.md`` states both orders
+       in its section "Power-up" (``make datasheet``, checked in ``make test`` against CI's
+       sign-off run by ``tests/test_datasheet.py``). Not built yet: the electrode drive
+       (signoff/pending row ``unbuilt:edrive4``), whose case is in the note "edrive4: the
+       rules its build must keep", section "Power-up case".
+   * - **6** Optimiser's supply settings overridden by the bench
+     - An ngspice deck keeps the last ``.param``, so settings placed before a bench that holds
+       defaults are replaced, and the re-check runs at one supply.
+     - medium
+     - The optimiser writes the point's ``.param`` lines after the bench, as signoff does.
+     - ``tests/test_optimise.py::test_the_optimisers_deck_puts_the_points_params_after_the_bench``.
+       ``tests/test_benches.py::test_power_average_follows_vddh`` requires
+       ``power.iavg_ua`` to grow more than 1.1 times from VDDH 3.0 to 3.6 V.
+   * - **7** Determinism never checked, and the sizing budget too small
+     - CI built the views from the committed sizes.json alone, so a changed bench or Optuna
+       could change the optimiser's result while CI stayed green. A 135-point sweep in the
+       loop already passed 5 min on 2 cores.
+     - medium
+     - Figures are rounded and sizes kept on a grid before ranking, and the inner loop runs
+       at a few points chosen by behaviour. ``make`` replays the committed search, and the
+       sign-off run requires the replayed sizes.json byte for byte.
+     - CI's sign-off run compares build/sizes/ls18to33.json with
+       designs/ls18to33_c1p2/sizes.json (``[[rebuilt]]``), and
+       ``tests/test_optimise.py::test_same_bytes_with_one_worker_and_two`` runs at 1.2 and
+       5 pF. Runs S8 and S10 wrote the same sizes.json, as did the two 5 pF sizings L5a and
+       L5b (note "Sizing of ls18to33_c1p2", sections 8 and 9). The replay's trial loop took 84 s
+       in run C3 (note "Cost of sign-off", section 6).
+   * - **8** Electrode drive missing from the CI budget
+     - 215 replays at 10 to 36 s each come to 31 to 64 min on 2 cores for the block alone.
+     - medium
+     - The locked rows run at the 40 extreme points, and the replay is the shortest covering
+       sequence, saving only SEL and E with an explicit maximum step. The block is budgeted
+       at 1,800 core-s, and a stand-in is timed before it is built.
+     - Not built yet: the electrode drive and its stand-in (signoff/pending row
+       ``unbuilt:edrive4``). ``.ci/run`` prints each stage's wall time and core-seconds, so
+       far for the central cell only.
+   * - **9** Next release does not fit in CI
+     - Central cell, electrode drive and fault come to 35 min on 2 cores, and two variants
+       bring CI to about 75 min.
+     - medium
+     - Every short bench takes at most 1 s a run, and each configuration has a budget in
+       core-seconds ("ingressdrive: architecture", section 8).
+     - Run on one core, the delay, power and fast benches take 0.55, 0.43 and 0.86 s of CPU
+       a run on the extracted cell (note "Cost of sign-off", section 2, run P1, before
+       margin-first sizing). The power-up bench, not one of the short benches, takes 1.24 s.
+       The margin-first cell was not timed bench by bench. Not built yet: the variants
+       (signoff/pending rows ``unbuilt:ls18to50`` and ``unbuilt:ls12to18``).
+   * - **10** Raw files fill the disk
+     - Saving all its vectors, the delay bench wrote 15.6 MB a run, about 10 GB for 630 runs,
+       where machines with 287 MB free have been seen.
+     - medium
+     - Each bench saves only the nodes it measures. The delay bench writes v(in) and v(out)
+       to delay.raw, which the project's parser reads again for the row ``parser_agree``.
+     - In a sign-off run of the margin-first cell each delay.raw took 9.1 to 10.5 kB, and the
+       files a run writes came to at most 34 kB (power-up). Each run folder also holds
+       signoff's 69 kB copy of the extracted netlist. The power-up bench's two raw files for
+       the datasheet add about 30 kB each, as its deck states. These sizes were read from
+       the run's folders and are not recorded in a note.
+   * - **11** Split-gate option read literally is a crowbar
+     - Driving the last stage's PMOS and NMOS straight from the two latch nodes turns both
+       on in one state (mA of crowbar) and leaves OUT floating in the other.
+     - medium
+     - No split gate. The output stage is a tapered chain of inverters (four, hung on Y), so
+       no latch node drives the last stage's gates.
+     - ``tests/test_optimise.py::test_the_chain_hangs_on_the_node_that_keeps_out_in_phase``
+       and ``tests/test_circuit.py::test_a_chain_out_of_phase_is_refused`` hold the chain's
+       wiring. CI's sign-off run reads at most 8.31 nA of idle VDDH current with OUT high and
+       4.40 nA with OUT low (note "Sizing of ls18to33_c1p2", section 9).
+
+Turn 2
+======
+
+.. list-table:: Review of the plan changes, turn 2 (power-up rows, load cells, sizing loop, budgets)
+   :header-rows: 1
+   :widths: 14 22 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - **T2-1** The power-up bench judged the solver, not the cell
+     - With a 1 us maximum step a variant's OUT reached 3.60 V, where trtol=1 or a 200 ns
+       step gave 0.5 %. A single current sample read -0.03 nA on a settled latch, and a
+       negative figure fails a lone maximum.
+     - high
+     - trtol=1, each ramp written as 50 steps whose corners are breakpoints (at most
+       tramp/50), and a hold step of at most 5 us. The hold current is the charge over the
+       last 100 us of the hold.
+     - ``tests/test_powerup.py::test_a_quarter_of_the_step_agrees_within_1_percent``,
+       ``tests/test_powerup.py::test_figures_agree_with_a_reading_of_the_waveform``,
+       ``tests/test_powerup.py::test_ivddh_off_is_an_average_over_the_last_100_us_of_the_hold``
+       and ``tests/test_powerup.py::test_the_hold_window_follows_the_ramp_and_the_hold``.
+       The 5 us hold step keeps ``ivddh_off_na`` within 0.6 % of a 50 ns step on the
+       margin-first cell (note "Cost of sign-off", section 4, run N4).
+   * - **T2-2** VDDL dropout with IN high keeps OUT at VDDH
+     - OUT stays at VDDH for the whole 1 ms dropout, where the plan promised OUT low while
+       VDDL is absent, and the rows test power-up with IN low only.
+     - high
+     - The promise is narrowed to power-up with OUT low. The central cell's dropout is
+       measured and stated, not a row, and the electrode drive must release all channels
+       after a dropout (its locked rows ``dropout_release``, ``dropout_overlap`` and
+       ``dropout_ivddh``).
+     - Run P8 (``signoff sim signoff/ls18to33.toml dropout``) kept OUT at VDDH at all 30
+       points on the hand-sized cell (note "Power-up of ls18to33", section 5), and
+       ``tests/test_powerup.py::test_dropout_bench_reads_the_lowest_out_the_end_and_the_return``
+       holds the bench's figures. The datasheet ``views/ls18to33_c1p2/datasheet.md`` states
+       the dropout in its section "Power-up" (``make datasheet``, checked in ``make test`` by
+       ``tests/test_datasheet.py``). Not built yet: the electrode drive's dropout rows
+       (signoff/pending row ``unbuilt:edrive4``).
+   * - **T2-3** The optimiser erodes the power-up margin
+     - The search shrinks the latch imbalance to the least that passes without mismatch. A
+       failing sample's point passes nominally, and the next round returns the same sizes,
+       without end.
+     - medium
+     - Power-up points enter the inner loop with fixed mismatch seeds, a failing sample joins
+       the inner set with its seed, and the rounds are capped and end in a clear error. The
+       estimate rejects a reset MDR below 1.5 times the latch PMOS's pull, and the mismatch
+       row samples tt, sf and fs.
+     - Run S0 met the case (MDR 0.46 um against MP2 0.86 um failed
+       ``powerup_out_mismatch`` at 30.8 %, sample 29), and the sized cell met all 240
+       samples at 1.01 % at most (note "Sizing of ls18to33_c1p2", section 8, runs S0 and
+       S10). ``tests/test_optimise.py::test_a_failing_point_joins_the_inner_set_with_its_seed``,
+       ``tests/test_optimise.py::test_rounds_add_failing_points_and_end_in_an_error_naming_the_rows``
+       and ``tests/test_optimise.py::test_the_estimate_rejects_a_reset_just_past_its_margin``
+       hold the rules.
+   * - **T2-4** Budgets
+     - The spec check took about 1,250 core-s for 765 runs against 800 budgeted, power-up
+       added about 720 core-s, and a full sweep inside CI's sizing would repeat the sign-off run.
+     - medium
+     - CI replays the trial loop from the committed inner set, seed and trial count and runs
+       no sweep. The full sweep runs only in ``make size``, and ``.ci/run`` prints each
+       stage's wall time and core-seconds.
+     - On two cores ``.ci/run`` took 15.2 min and 1,574 core-s for the margin-first cell,
+       with 84 s of trial loop and 645 s of spec check for its 1,065 runs (note "Cost of
+       sign-off", section 6, run C3). The core-seconds count all processes of a stage, and
+       the share of ngspice is not separated.
+
+Turn 3
+======
+
+.. list-table:: Review of the plan changes, turn 3 (floorplan, margin-first sizing, loads, budgets, views)
+   :header-rows: 1
+   :widths: 14 22 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - **T3-1** The CI budget allowed twice the specification's 60 min
+     - 14,000 core-s is 117 min on a 2-core machine, and the plan's per-cell targets added up
+       to 9,800 core-s.
+     - medium
+     - No block lands while ``.ci/run`` under ``taskset -c 0,1`` takes more than 50 min
+       (about 5,400 core-s), and a cell's sign-off gets at most 1,300 core-s.
+     - On two cores ``.ci/run`` took 47 min 5 s on the compact floorplan (note "Floorplan of
+       ls18to33_c1p2", section 8, run C2) and 15.2 min, 1,574 core-s, for the margin-first
+       cell (note "Cost of sign-off", section 6, run C3). That note scales the spec check after
+       the cut (run K1) to about 2,300 core-s on the CI machine, about 2.4 times slower, over
+       the 1,300 budgeted. The budget is therefore shown only on the machine of those runs.
+       The 0.5 and 5 pF cells stay out of CI (6,383 core-s together, note "Sizing of
+       ls18to33_c1p2", section 9).
+   * - **T3-2** A load from the command line had no specification
+     - ``size ls18to33 --cload 2.2`` read the 1.2 pF limits, whose corner lines set cload
+       after the bench, so the sweep ran at 1.2 pF and judged iavg against 20 uA.
+     - high
+     - A locked load (0.5, 1.2 or 5 pF) is sized and swept against its locked limits file, and
+       sizes whose load disagrees with their limits are refused. Any other load from 0.1 to
+       10 pF gets limits derived by the locked files' rule under build/limits/, marked not
+       signed off.
+     - ``tests/test_loads.py::test_the_rule_gives_the_locked_files_binding_rows_and_corners``,
+       ``tests/test_loads.py::test_a_load_without_a_locked_file_gets_derived_limits_marked_not_signed_off``,
+       ``tests/test_loads.py::test_sizes_whose_load_disagrees_with_their_limits_are_refused``
+       and ``tests/test_loads.py::test_the_command_refuses_a_bad_load_and_writes_nothing``.
+       The 0.5 and 5 pF cells end in SIGNOFF PASS against their locked files, outside CI
+       (note "Sizing of ls18to33_c1p2", section 9, runs L0s and L5s).
+   * - **T3-3** The halved-pull-down fault sits on an edge
+     - Halved at the contention point, a 4.0 um pull-down gives tplh 6.27 ns (caught) and a
+       4.4 um one 2.69 ns (not caught). Margin-first sizing favours a stronger latch, so the
+       faults check would fail the landing.
+     - medium
+     - The sizing records the halved cell's tplh from its flip check. Under 5 ns the fault
+       goes back on signoff/pending with its figure in the same landing, and the design is
+       not weakened to catch it.
+     - designs/ls18to33_c1p2/sizes.json records ``halved_tplh_ns`` = 1.517 ns on the
+       schematic, taken from the flip run as
+       ``tests/test_optimise.py::test_a_pass_or_fail_row_and_the_flip_check_must_hold``
+       shows. CI's sign-off run finds 2.221 ns after extraction (note "Sizing of
+       ls18to33_c1p2", section 8, run S9), and ``ls18to33:faults:halve_latch_pulldown``
+       stands on signoff/pending with that figure.
+   * - **T3-4** The Verilog model promised a level the cell does not keep
+     - With a 10 ms VDDH ramp at 85 C the detector does not arm (a listed miss), yet the
+       model drove 0. A dropout was modelled as held forever, though measured for 1 ms.
+     - high
+     - The model drives OUT only where the cell was shown to hold it, low after a VDDH ramp
+       of up to 1 ms with VDDL absent (parameter ``VDDH_RAMP_US``) and high through a dropout
+       of up to 1 ms. Elsewhere it gives x.
+     - ``tests/test_verilog.py::test_the_model_follows_the_cell`` runs
+       views/ls18to33_c1p2/ls18to33_c1p2.v in Icarus against ngspice runs of the extracted cell at tt (IN edges, power-up in
+       each order, a dropout and a 10 ms ramp at 85 C), each edge within 5 % + 10 ps.
+       ``tests/test_verilog.py::test_the_detector_stays_unarmed_on_a_10_ms_vddh_ramp_at_85_c``,
+       ``tests/test_verilog.py::test_the_model_just_inside_and_past_what_was_shown`` (ramps
+       of 1,000 and 1,001 us, dropouts of 999 and 1,001 us) and
+       ``tests/test_verilog.py::test_a_planted_fault_fails_the_comparison`` hold the limits
+       and the two planted model faults. The datasheet ``views/ls18to33_c1p2/datasheet.md``
+       states the same limits in its section "Power-up" (``tests/test_datasheet.py``).
+   * - **T3-5** Rings that change were first checked long after
+     - The rings change at step 5 of the order of work but were first checked at step 9. An
+       open ring is invisible to DRC, LVS and extraction and would pass through three cells.
+     - high
+     - The guard-ring check and the three layout faults land with the floorplan that changes
+       the rings.
+     - ``make rings`` (``ingressdrive.checks.guard_ring``) passes on the cell in
+       ``make test`` (``tests/test_guard_ring.py::test_the_central_cell_passes``).
+       ``tests/test_guard_ring.py`` fails a ring cut by a 5 nm gap, a side removed, the wrong
+       tap type, a device outside all rings, a ring on another net, a side without contacts
+       and a missing or garbled GDS. CI's sign-off run catches ``open_buffer_output`` by LVS, ``cut_hv_well_spacing``
+       by DRC and ``delete_guard_ring`` by the ring check (note "Floorplan of
+       ls18to33_c1p2", section 6, run F1).
+
+Turn 4
+======
+
+.. list-table:: Review of the plan changes, turn 4 (electrode drive, budgets, order of work)
+   :header-rows: 1
+   :widths: 14 22 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - **T4-1** The electrode drive cannot fit its budget
+     - A sequence stand-in of four extracted central cells took 115 s a run (13.5 s on the
+       schematic), so the 120 sequence runs of the locked rows need 13,800 core-s.
+     - medium
+     - The sequence bench must come to about 11 s a run through a supply network that
+       extracts sparse, and the block's first issue times a stand-in with its own drawn
+       supply network. The electrode drive is budgeted at 1,800 core-s.
+     - Not built yet: the electrode drive, and no stand-in has been timed (signoff/pending
+       row ``unbuilt:edrive4``). The central cell's supply network now extracts as two small
+       pieces a net, 296 resistors on VSS against 838 before (note "Cost of sign-off",
+       section 3, run E1).
+   * - **T4-2** The budget's "fewer runs" lever removes no run
+     - The budget table added up to 5,900 core-s. The sign-off run runs each locked figure's
+       bench at its rows' points (1,065 runs for the central cell), so no run can be saved by
+       measuring in another deck.
+     - medium
+     - The table adds up to 5,400 core-s with a line for setup. The cuts come from the cost
+       of each run (the supply network, shorter runs within a bench, numerics).
+     - Note "Cost of sign-off" keeps all points and samples (section 1), cuts the supply
+       network (section 3) and the decks (section 4), and gives the plan's table with
+       measured columns (section 6). On two cores the spec check fell from 1,556 to 950
+       core-s (runs K0 and K1) and ``.ci/run`` from 2,220 to 1,331 core-s (runs C0 and C1).
+   * - **T4-3** The SEL sweep fails ``missed_slots`` on a correct block
+     - With SEL moving 1 to 2 and s ns later 2 to 3, channel 2 either never rises or is
+       lifted to 69 to 89 % of VDDH. Neither is an overlap, but both count as missed slots.
+     - medium
+     - The sequence writer marks the sweep's steps as hand-overs. Overlaps and ``dead_ns``
+       count over everything, missed slots and ``arrive_ns`` only on the replay's slots and
+       the sweep's last request.
+     - Not built yet: the electrode drive's sequence writer and bench (signoff/pending row
+       ``unbuilt:edrive4``). No test or run covers it so far.
+   * - **T4-4** A detector armed by VDDL would break the central cell's idle rows
+     - Sized to the block's 4 uA idle row, such a detector draws 1.59 uA at tt, 27 C, against
+       the central cell's 1,000 nA rows.
+     - medium
+     - The electrode drive's detector draws at most 600 nA at the worst corner and stays in
+       the electrode drive. The central cell keeps its coupled detector and states its ramp
+       limit.
+     - CI's sign-off run reads the central cell's idle current at most 8.31 nA with OUT high
+       and 4.40 nA with OUT low (note "Sizing of ls18to33_c1p2", section 9). Not built yet:
+       the electrode drive's detector (signoff/pending row ``unbuilt:edrive4``).
+   * - **T4-5** The uncaught halved-pull-down fault blocks every release
+     - The release bar of signoff allows nothing open, and ``out_of_reach`` exists only on
+       spec rows.
+     - medium
+     - The row's reason records the analysis and the three attempts. No release is cut while
+       it stands, and the design is not weakened.
+     - ``ls18to33:faults:halve_latch_pulldown`` on signoff/pending gives 4.467 ns on the
+       compact floorplan (note "Floorplan of ls18to33_c1p2", section 6), 4.506 ns with its
+       source rails (note "Cost of sign-off", section 5, run C2) and 2.221 ns with the
+       margin-first sizes (note "Sizing of ls18to33_c1p2", section 8, run S9), against
+       6.71 ns on the first floorplan. CI's sign-off run prints it as its only open item.
+
+Second review of the plan
+=========================
+
+.. list-table:: Second review of the plan (an issue of this project)
+   :header-rows: 1
+   :widths: 14 22 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - **Case 1** A granted channel that has not yet risen is missed by the interlock
+     - SEL moving from 1 to 0 two ns after channel 1 was granted launches channel 0 while E1
+       is still to rise, and both sit above 10 % of VDDH during E1's fall. An interlock that
+       senses outputs alone cannot see it, and a replay from settled states still passes.
+     - high
+     - One grant at a time. The next channel is granted only after the previous grant is
+       withdrawn, the slowest channel delay has passed and its output is sensed low, and the
+       sequence bench sweeps closely spaced SEL changes ("ingressdrive: architecture",
+       section 3.2).
+     - Not built yet: the rule and its bench (signoff/pending row
+       ``unbuilt:edrive4:one_grant_at_a_time``, note "edrive4: the rules its build must
+       keep"). The case rests on reasoning and was not simulated.

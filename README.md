@@ -8,16 +8,18 @@ its LEF; the project's benches are plain ngspice decks.
 
 Cells now: `ls18to33_c1p2`, the 1.8-to-3.3 V level shifter with a tapered output driver
 into 1.2 pF, with a VDDL-absent detector that holds OUT low while VDDL is absent (note
-"Power-up of ls18to33" in docs), drawn in the compact floorplan of the note "Floorplan of
-ls18to33_c1p2". Its specification is the locked `signoff/ls18to33.limits.toml`; the locked
-files of the 0.5 pF and 5 pF cells (`signoff/ls18to33_c0p5.limits.toml`,
-`signoff/ls18to33_c5p0.limits.toml`) have no configuration yet, since those cells are not built.
+"Power-up of ls18to33" in doc/), drawn in the compact floorplan of the note "Floorplan of
+ls18to33_c1p2", and the same circuit sized for 0.5 pF and 5 pF (`ls18to33_c0p5`,
+`ls18to33_c5p0`). Each cell's specification is its locked limits file
+(`signoff/ls18to33.limits.toml` for the central cell), and each has a datasheet,
+`views/CELL/datasheet.md`. The library page `doc/library.md` sets the cells side by side.
 
 ## Two commands
 
     make          # sets up the project's Python, then builds every view of every cell into build/
     make test     # stages in turn: build, pytest, the guard-ring check, `signoff run` of every
-                  # configuration whole; prints signoff/pending (what is not met or not built yet)
+                  # configuration whole, the datasheets; prints signoff/pending (what is not met
+                  # or not built yet)
 
 On a fresh machine the first `make` makes a venv of its own, `build/venv`, with the
 system's `python3` (3.11 or newer) and installs into it the pinned packages of
@@ -28,7 +30,8 @@ the venv's stamp (`build/venv/installed.stamp`). Every target uses that venv's P
 `make test` runs each stage even when an earlier one failed, prints each stage's verdict
 and duration, and exits non-zero when any stage failed (pytest's exit 5, no tests
 collected, is a failure). The stages are commands in the variables `BUILD`, `PYTEST`,
-`RINGS` and `SIGNOFF`, which `tests/test_make.py` replaces with stand-ins that pass or fail.
+`RINGS`, `SIGNOFF` and `DATASHEET`, which `tests/test_make.py` replaces with stand-ins that
+pass or fail.
 
 `make views` copies the built schematic and LEF into `views/CELL/`, where they are
 committed, and writes the cell's xschem symbol from that schematic
@@ -40,7 +43,7 @@ cell's GDS: every thick-oxide device must sit in a closed tap ring of the right 
 contacts and metal all round, on VSS (P-tap) or VDDH (N-tap) by the labels. Extraction cannot
 see a missing ring, so `signoff` does not judge this; the planted fault `delete_guard_ring`
 runs it as its command. `make pictures` renders each cell's layout to
-`docs/pictures/CELL.png` (`ingressdrive.layout.picture`, at most 150 kB), which is committed.
+`doc/pictures/CELL.png` (`ingressdrive.layout.picture`, at most 150 kB), which is committed.
 `make verilog` writes the cell's behavioural Verilog model (`ingressdrive.verilog`) with the
 delays of the last sign-off run (typical, and the least and greatest under the defines
 LS18TO33_MIN and LS18TO33_MAX); `tests/test_verilog.py` runs it in Icarus against ngspice
@@ -83,6 +86,28 @@ limits, is refused.
 sweep: the sign-off run is the sweep), printing each batch and the loop's time on
 SIZE_JOBS workers, and `signoff run` compares the two files byte for byte.
 
+## Datasheets
+
+`make datasheet` (`python -m ingressdrive datasheet CELL`) writes `views/CELL/datasheet.md`
+and its two plots (SVG, matplotlib) from the cell's last sign-off run in build/signoff/:
+the specification table from `spec/values.csv` (min, typical at tt, 27 C, 1.8 V / 3.3 V,
+max, the worst point and the margin of every row), the verdict from `report.json`, the
+power-up waveforms at the worst point from the files that the powerup bench writes in that
+run, and the seeds from its decks. Three runs of its own on the extracted cell by
+`signoff sim` add what no row covers: the VDDH current while VDDL ramps over 1 ms, VDDH ramps
+of 1 ms and 10 ms at 85 C (detector bench), and a VDDL dropout with IN high (dropout bench).
+It then writes `doc/library.md` from the committed datasheets. The datasheet names the
+commit of the run, which must be a clean work tree to be committed.
+
+The stage `datasheet` of `make test` (`make datasheet-check`) regenerates the central cell's
+datasheet from CI's own sign-off run into build/datasheet/ and fails when a figure differs
+from the committed one by more than 1 % or any other text differs (the commit it names
+aside). CI does not run the sign-off of the 0.5 pF and 5 pF cells, so their datasheets come
+from recorded runs: the stage builds those cells and fails when a file that their run read
+(schematic, LEF, benches, sizes) has changed since. The layout code is not covered by that
+check beyond the LEF, since a GDS carries the time it was written. The stage also fails
+when `doc/library.md` differs from the committed datasheets.
+
 ## Tools this project needs
 
 - `signoff`, the sign-off command of this machine: it judges what the project builds
@@ -92,7 +117,8 @@ SIZE_JOBS workers, and `signoff run` compares the two files byte for byte.
   means that every failing item stands on `signoff/pending`.
 - ngspice, Magic, Netgen and KLayout on PATH, and the sky130A kit under `$PDK_ROOT`.
 - Python 3.11 or newer as `python3`, and PyPI reachable for the first `make` (klayout,
-  optuna, spicelib and pytest, pinned with what they install in `requirements.lock`).
+  optuna, spicelib, matplotlib and pytest, pinned with what they install in
+  `requirements.lock`).
 - `signoff` is also used by the build: `make` and `make size` call `signoff extract` on
   each sizing candidate, and `make size` calls `signoff sim` for its sweeps.
 
@@ -126,14 +152,14 @@ verdicts hold no fault check.
                         kitfigures (the kit's per-um figures, data/kit_figures.json), estimate (hand CV/I),
                         optimise (the sizing step), crossings (the crossings study), wiring (per-net
                         wiring capacitance of an extraction), raw, edges and post (the delay bench's raw
-                        file read again), symbol and verilog (views),
+                        file read again), symbol, verilog and datasheet (views),
                         layout/ (tech, primitives, floorplan, cells, lef, picture), checks/ (guard rings)
     designs/NAME/       sizes.json of each design
     benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
-                        print figures for the power-up note (`signoff sim signoff/ls18to33.toml BENCH`)
-    views/CELL/         generated schematic, LEF, xschem symbol and behavioural Verilog model (committed;
-                        do not edit)
+                        print figures for the power-up note and the datasheet (`signoff sim CONFIG BENCH`)
+    views/CELL/         generated schematic, LEF, xschem symbol, behavioural Verilog model and datasheet
+                        with its plots (committed; do not edit)
     signoff/            configurations, the locked limits files, pending
     tests/              pytest; tests/cases (inputs written here), tests/fixtures, tests/faults, tests/misses
-    docs/               review table, design notes, and the layout pictures (docs/pictures)
-    doc/                the notes that the specification places there (crossings)
+    doc/                design notes, the review table (design_review.rst), the library page and the
+                        layout pictures (doc/pictures)
