@@ -89,8 +89,9 @@ Round 1
        section 9). Without the detector OUT reached 100.6 % (note "Power-up of ls18to33",
        run P1). ``tests/test_powerup.py::test_the_cell_holds_out_low_in_either_order_and_wakes``
        checks one point. The datasheet ``views/ls18to33_c1p2/datasheet.md`` states both orders
-       in its section "Power-up" (``make datasheet``, checked in ``make test`` against CI's
-       sign-off run by ``tests/test_datasheet.py``). Not built yet: the electrode drive
+       in its section "Power-up" (``make datasheet``). The stage ``datasheet`` of ``make test``
+       regenerates it from CI's own sign-off run and fails when a figure moves by more than
+       1 %, and ``tests/test_datasheet.py`` holds the generator. Not built yet: the electrode drive
        (signoff/pending row ``unbuilt:edrive4``), whose case is in the note "edrive4: the
        rules its build must keep", section "Power-up case".
    * - **6** Optimiser's supply settings overridden by the bench
@@ -195,8 +196,8 @@ Turn 2
        points on the hand-sized cell (note "Power-up of ls18to33", section 5), and
        ``tests/test_powerup.py::test_dropout_bench_reads_the_lowest_out_the_end_and_the_return``
        holds the bench's figures. The datasheet ``views/ls18to33_c1p2/datasheet.md`` states
-       the dropout in its section "Power-up" (``make datasheet``, checked in ``make test`` by
-       ``tests/test_datasheet.py``). Not built yet: the electrode drive's dropout rows
+       the dropout in its section "Power-up" (``make datasheet``), regenerated from CI's own
+       runs by the stage ``datasheet`` of ``make test``. Not built yet: the electrode drive's dropout rows
        (signoff/pending row ``unbuilt:edrive4``).
    * - **T2-3** The optimiser erodes the power-up margin
      - The search shrinks the latch imbalance to the least that passes without mismatch. A
@@ -294,7 +295,8 @@ Turn 3
        of 1,000 and 1,001 us, dropouts of 999 and 1,001 us) and
        ``tests/test_verilog.py::test_a_planted_fault_fails_the_comparison`` hold the limits
        and the two planted model faults. The datasheet ``views/ls18to33_c1p2/datasheet.md``
-       states the same limits in its section "Power-up" (``tests/test_datasheet.py``).
+       states the ramp limit shown by its own runs of the detector bench in its section
+       "Power-up", regenerated in CI by the stage ``datasheet`` of ``make test``.
    * - **T3-5** Rings that change were first checked long after
      - The rings change at step 5 of the order of work but were first checked at step 9. An
        open ring is invisible to DRC, LVS and extraction and would pass through three cells.

@@ -479,9 +479,9 @@ def powerup_lines(sheet):
         f"| VDDL ramping over 1 ms with VDDH up, IN low | VDDH current averaged over the ramp, {len(detector)} "
         f"points (no row) | {fmt(lramp_least)} to {fmt(lramp)} uA | greatest at {lramp_at} |",
         "",
-        f"The limit of every row above is 10 % of VDDH for OUT and 1000 nA for the current (rows powerup_out, "
-        f"powerup_out_mismatch and powerup_ivddh). The worst of both orders, {fmt(powerup_out.worst.value)} %, "
-        f"is at {value_point(powerup_out.worst)}, where the plot below is drawn.",
+        f"The rows powerup_out and powerup_out_mismatch allow OUT at most {fmt(powerup_out.row.max)} % of VDDH, "
+        f"and powerup_ivddh at most {fmt(ivddh.row.max)} nA. The worst of both orders, "
+        f"{fmt(powerup_out.worst.value)} %, is at {value_point(powerup_out.worst)}, where the plot below is drawn.",
         "",
         "VDDH ramp rates. The specification's ramps take 10 us. Slower VDDH ramps were run on the detector bench "
         "at 85 C, where leakage works hardest against the coupling, with VDDL 1.8 V and VDDH 3.0 V:",
@@ -564,10 +564,11 @@ def render(sheet, plots):
         "",
         "## Specification",
         "",
-        f"Each row over all its points after extraction: min, max and the worst point over the "
-        f"{max(summary.count for summary in sheet.summaries if not summary.row.samples)} points of the corners "
-        "and both supplies, typical at tt, 27 C, 1.8 V / 3.3 V. The margin is the worst value's distance from "
-        "the limit, as a share of the limit. Rows named stretch gate nothing.",
+        "The table gives each row's least and greatest value over its points after extraction (for most rows "
+        f"the {max(summary.count for summary in sheet.summaries if not summary.row.samples)} points of the "
+        "corners, temperatures and both supplies), its value at the typical point (tt, 27 C, 1.8 V / 3.3 V) "
+        "and the point of its worst value. The margin is the worst value's distance from the limit, as a share "
+        "of the limit. Stretch rows gate nothing.",
         "",
         *spec_table(sheet.summaries),
         "",
