@@ -142,11 +142,12 @@ Round 1
      - medium
      - Each bench saves only the nodes it measures. The delay bench writes v(in) and v(out)
        to delay.raw, which the project's parser reads again for the row ``parser_agree``.
-     - In a sign-off run of the margin-first cell each delay.raw took 9.1 to 10.5 kB, and the
-       files a run writes came to at most 34 kB (power-up). Each run folder also holds
-       signoff's 69 kB copy of the extracted netlist. The power-up bench's two raw files for
-       the datasheet add about 30 kB each, as its deck states. These sizes were read from
-       the run's folders and are not recorded in a note.
+     - In the sign-off run that the datasheet of ls18to33_c1p2 names (commit 415aef0), the
+       files a run writes came to at most 29 kB for the delay bench (delay.raw at most
+       10.4 kB), 17 kB for the power and fast benches and 95 kB for the power-up bench, whose
+       two raw files for the datasheet take up to 61 kB. Each run folder also holds
+       signoff's 69 kB copy of the extracted netlist, which is not counted. The sizes were
+       read from the run's folders.
    * - **11** Split-gate option read literally is a crowbar
      - Driving the last stage's PMOS and NMOS straight from the two latch nodes turns both
        on in one state (mA of crowbar) and leaves OUT floating in the other.
@@ -247,7 +248,8 @@ Turn 3
        (about 5,400 core-s), and a cell's sign-off gets at most 1,300 core-s.
      - On two cores ``.ci/run`` took 47 min 5 s on the compact floorplan (note "Floorplan of
        ls18to33_c1p2", section 8, run C2) and 15.2 min, 1,574 core-s, for the margin-first
-       cell (note "Cost of sign-off", section 6, run C3). That note scales the spec check after
+       cell (note "Cost of sign-off", section 6, run C3). With the datasheet stage it took
+       24.4 min and 2,479 core-s (same note and section, run C4). That note scales the spec check after
        the cut (run K1) to about 2,300 core-s on the CI machine, about 2.4 times slower, over
        the 1,300 budgeted. The budget is therefore shown only on the machine of those runs.
        The 0.5 and 5 pF cells stay out of CI (6,383 core-s together, note "Sizing of

@@ -8,7 +8,6 @@ import json
 import math
 import os
 import re
-import shutil
 import subprocess
 import sys
 import tempfile
@@ -375,8 +374,7 @@ def conditions(limits):
             keys["temp"].add(point.temp)
             keys["vdd"].add(point.vdd)
             keys["vddh"].add(point.param("vddh"))
-    cload = {str(corner.params.get("cload")) for corner in limits.corners}
-    return processes, {key: sorted(values) for key, values in keys.items()}, cload
+    return processes, {key: sorted(values) for key, values in keys.items()}
 
 
 def verdict_text(report):
@@ -522,7 +520,7 @@ def powerup_lines(sheet):
 
 
 def render(sheet, plots):
-    processes, ranges, cload = conditions(sheet.limits)
+    processes, ranges = conditions(sheet.limits)
     area = _summary(sheet, "area")
     iavg = _summary(sheet, "iavg")
     vddh = iavg.typical.at["vddh"] if iavg.typical else TYPICAL["vddh"]

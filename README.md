@@ -135,9 +135,9 @@ signoff/pending.
 
 | cell | load | verdict | run |
 |---|---|---|---|
-| ls18to33_c1p2 | 1.2 pF | SIGNOFF OPEN | CI's run of each commit; `signoff run signoff/ls18to33.toml -j 6` on commit 19d2d58 |
-| ls18to33_c0p5 | 0.5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c0p5.toml -j 4` after `make CELL=ls18to33_c0p5` (note "Sizing of ls18to33_c1p2", section 9, run L0s); not run in CI |
-| ls18to33_c5p0 | 5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c5p0.toml -j 6` after `make CELL=ls18to33_c5p0` (same note, section 9, run L5s); not run in CI |
+| ls18to33_c1p2 | 1.2 pF | SIGNOFF OPEN | CI's run of each commit; its datasheet's run, `signoff run signoff/ls18to33.toml -j 3` in a clean clone of commit 415aef0 |
+| ls18to33_c0p5 | 0.5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c0p5.toml -j 2` after `make CELL=ls18to33_c0p5` in a clean clone of commit 415aef0, the run its datasheet names (first signed off in run L0s, note "Sizing of ls18to33_c1p2", section 9); not run in CI |
+| ls18to33_c5p0 | 5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c5p0.toml -j 4` after `make CELL=ls18to33_c5p0` in the same clone, the run its datasheet names (first signed off in run L5s, same note, section 9); not run in CI |
 
 ls18to33_c1p2 meets every row of its specification, parser_agree included, and its run ends
 in `SIGNOFF OPEN` for one item alone: the planted fault `halve_latch_pulldown` is not caught,

@@ -214,6 +214,17 @@ C3), `.ci/run` took 15.2 min and 1,574 core-seconds: make 153 (84 s of trial loo
 69 s, the spec check 645 s of wall time (556 s in C1) and the faults 88 s. The spec check's
 core-seconds are not printed apart, and are at most twice its wall time, 1,290.
 
+The datasheets add a stage to `make test`. On a clean clone of commit 660f66e under
+`taskset -c 0,1` (run C4), `.ci/run` took 24.4 min and 2,479 core-seconds (user and system
+time of the whole run): make 168 s and 233 core-seconds, pytest 119 s, the spec check 852 s
+of wall time, the faults 166 s and the datasheet stage 160 s, at most 320 core-seconds. Most
+of that stage is the datasheet's own 70 runs of the detector and dropout benches by
+`signoff sim`, with three extractions. The same spec check took 645 s in C3, with the same
+decks apart from the two raw files that the powerup bench now writes. Writing them costs
+nothing that could be measured: the powerup deck of C4 at ff, -40 C, 1.62 / 3.0 V took 2.8 to
+3.6 s on one core with its write lines and without them alike (run N5), where the same point
+took 1.60 s on the day of C3. The difference is the machine's speed on the day.
+
 drc, lvs and pex took 7 s of wall time in both runs. The faults check's core-seconds are not
 printed apart, so their bound is twice its wall time on two cores. A `signoff run --only
 faults` runs the whole spec check again on a clean copy first, so it cannot stand in.
@@ -227,9 +238,11 @@ faults` runs the whole spec check again on a clean copy first, so it cannot stan
 | C0 | `.ci/run` on a clean clone of commit 8c0cc48 with the lock copied, HOME an empty folder, under `taskset -c 0,1`, timed by /usr/bin/time |
 | C1 | the same on a clean clone of this landing |
 | C3 | as C1 on a clean clone of commit 53aa007, the margin-first cell, timed by /usr/bin/time |
+| C4 | as C1 on a clean clone of commit 660f66e, the landing of the datasheets, timed by /usr/bin/time |
 | C2 | `signoff run signoff/ls18to33.toml -j 6` in the clone of C1 after C1, for the halved cell's figures of its faults check (C1's logs were overwritten by a later run in that clone) |
 | E0, E1 | `signoff extract signoff/ls18to33.toml` on the GDS of commit 8c0cc48 and of this landing, resistors and nodes of each net counted in the extracted netlist |
 | P0 to P3 | the benches of commit 8c0cc48 (P0, P2) and of this landing (P1, P3), each on E0 (P0, P3) or E1 (P1, P2), run by a scratch script (not committed) with `rusage all` after each analysis, built as `ingressdrive.bench` builds a run |
 | A0 | the delay bench of commit 8c0cc48 at tt, 85 C, 1.98 / 3.3 V on the netlist of each attempt, the best of three runs on one core. The attempts' GDS were drawn by scratch changes to the layout code and extracted as E0 |
 | N1 to N3 | each bench before and after its change, and at a quarter of its step, on E0 at six points by the same scratch script: the four of P0, sf at 85 C with 1.98 and 3.6 V, and fs at 85 C with 1.98 and 3.0 V |
 | N4 | the powerup bench with a hold step of 20, 10 and 5 us and with 50 ns throughout, on the extraction of the margin-first cell (run S8's sizes) at six points, by a scratch script built as `ingressdrive.bench` builds a run |
+| N5 | the powerup deck of C4's sign-off run at ff, -40 C, 1.62 / 3.0 V, run three times with and three times without its two write lines, alone on one core (taskset), timed by /usr/bin/time: 2.8 to 3.6 s both ways |
