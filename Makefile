@@ -1,8 +1,8 @@
 # ingressdrive: `make` sets up the project's Python (build/venv, from requirements.lock)
 # and builds every view of every cell from source into build/; `make test` runs its
-# stages in turn (build, pytest, guard rings, sign-off, datasheets), each one even when an earlier one failed,
-# prints each stage's duration and the pending list, and exits non-zero when any stage
-# failed. `make views` refreshes the committed views (views/CELL/) from the built ones
+# stages in turn (build, pytest, guard rings, sign-off, datasheets), each one even when an
+# earlier one failed, prints each stage's duration and the pending list, and exits non-zero
+# when any stage failed. `make views` refreshes the committed views (views/CELL/) from the built ones
 # after a change of sizes or layout code. `make size` runs the sizing step (search, full
 # sweep by signoff sim, rounds) and writes designs/ls18to33_c1p2/sizes.json, then the views;
 # `make` replays its search into build/sizes/ (no sweep), and signoff compares the two.
@@ -17,7 +17,7 @@
 #                                        collected, fails the stage like any non-zero exit)
 #   RINGS    the guard-ring check      (default: make rings)
 #   SIGNOFF  the sign-off command      (default: signoff, from the machine's PATH)
-#   DATASHEET the datasheets           (default: make datasheet-check)
+#   DATASHEET the datasheets          (default: make datasheet-check)
 # SIZE_JOBS sets the sizing's workers (ngspice runs and extractions at once; default 2).
 
 SYSTEM_PYTHON ?= python3

@@ -79,9 +79,13 @@ def spec_row(text, name):
     raise AssertionError(f"no row {name}")
 
 
-def test_the_typical_column_is_the_value_at_tt_27_c_1v8_3v3():
+def test_the_typical_column_is_the_value_at_tt_27_c_1v8_3v3(tmp_path):
     where = "tt temp=27 vdd=1.8 vddh=3.3"
-    values = made_up_values({("tplh", where): 1.4679})
+    path = tmp_path / "values.csv"
+    path.write_text(csv_text(made_up_values({("tplh", where): 1.4679})))
+    line = next(line for line in path.read_text().splitlines() if line.startswith(f"tplh,{where},"))
+    assert line.split(",")[2] == "1.4679"
+    values = datasheet.read_values(path)
     text = datasheet.render(made_up_sheet(values), {"delay": "d.svg", "powerup": "p.svg"})
     assert spec_row(text, "tplh")[3] == "1.468"
     typical = [value for value in values if value.row == "tplh" and value.where == where]

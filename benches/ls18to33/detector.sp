@@ -12,10 +12,10 @@ ls18to33 detector bench: the VDDL-absent detector's margins (no row; the power-u
 *   vddl_release_v VDDL when ABS falls through half of VDDH: the sense devices overcome the
 *                  keeper there, which must lie below the least VDDL, 1.62 V
 *   abs_on_pct     v(abs) at the end of the run, as a share of VDDH (about 0)
-*   lramp_ivddh_ua -I(VDDH) averaged over the VDDL ramp, in uA: while VDDL ramps the sense
-*                  devices pull ABS down against the keeper, which no row limits (the charge
+*   lramp_ivddh_ua -I(VDDH) averaged over the VDDL ramp, in uA (no row limits it): while VDDL
+*                  ramps, the sense devices pull ABS down against the keeper. It is the charge
 *                  of ngspice's trapezoidal integral between the ramp's ends, as in the powerup
-*                  bench)
+*                  bench
 * Numerics: trtol=1, a maximum step of 1/50 of the shorter ramp. signoff supplies the models,
 * temperature, seed, the cells and the corner's .param lines, which come after these defaults;
 * --at tramp=1m sets a slower VDDH ramp.

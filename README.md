@@ -105,8 +105,9 @@ from the committed one by more than 1 % or any other text differs (the commit it
 aside). CI does not run the sign-off of the 0.5 pF and 5 pF cells, so their datasheets come
 from recorded runs: the stage builds those cells and fails when a file that their run read
 (schematic, LEF, benches, sizes) has changed since. The layout code is not covered by that
-check beyond the LEF, since a GDS carries the time it was written. The stage also fails
-when `doc/library.md` differs from the committed datasheets.
+check beyond the LEF, since a GDS carries the time it was written. The plots are
+regenerated but not compared with the committed ones. The stage also fails when
+`doc/library.md` differs from the committed datasheets.
 
 ## Tools this project needs
 
