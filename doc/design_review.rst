@@ -2,10 +2,10 @@
 Design review findings
 ======================
 
-The plan "ingressdrive: architecture" was reviewed in "Design review of the plan, round 1",
-in "Review of the plan changes, turn 2", "turn 3" and "turn 4", and in the second review of
-the plan, an issue of this project. The tables below give each finding of those reviews with
-its failing case, its fix and the test or run that shows the fix holds. Where the part that
+The findings below are those of "Design review of the plan, round 1", of "Review of the plan
+changes, turn 2", "turn 3" and "turn 4", and of the second review of the plan, an issue of
+this project, all on "ingressdrive: architecture". The tables give each finding with its
+failing case, its fix and the test or run that shows the fix holds. Where the part that
 mends a finding is not built yet, the row names that part and its row on signoff/pending.
 
 CI's sign-off run is ``signoff run signoff/ls18to33.toml``, run whole by ``make test`` on the

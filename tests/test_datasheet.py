@@ -6,8 +6,9 @@ import re
 
 import pytest
 
-from ingressdrive import datasheet, loads
-from ingressdrive.datasheet import DatasheetError, Value
+from ingressdrive import datasheet, loads, values as signoff_values
+from ingressdrive.datasheet import DatasheetError
+from ingressdrive.values import Value
 
 CELL = "ls18to33_c1p2"
 LIMITS = datasheet.limits_of(CELL)
@@ -41,7 +42,7 @@ def made_up_values(override=None):
 
 
 def csv_text(values):
-    lines = [",".join(datasheet.HEADER)]
+    lines = [",".join(signoff_values.COLUMNS)]
     for value in values:
         row = LIMITS.row(value.row)
         lines.append(f"{value.row},{value.where},{value.value!r},{row.unit},layout")

@@ -142,10 +142,17 @@ def test_a_failing_point_joins_the_inner_set_with_its_seed(tmp_path):
         ("functional", "delay_ss_t85_l1.62_h3_s7"), ("tplh", "delay_fs_t-40_l1.62_h3.6")]
 
 
+HEADER = "row,where,value,unit,netlist\n"
+
+
 @pytest.mark.parametrize("text, says", [
-    ("row,where,value\ntplh,ss temp=85 vdd=1.62 vddh=3.0,1.2x\n", "no number"),
-    ("row,where,value\ntplh,somewhere odd,1.2\n", "garbled"),
-    ("row,where,value\nidle_low,ss temp=85 vdd=1.62 vddh=3.0,1.2\n", "none of the rows"),
+    (HEADER + "tplh,ss temp=85 vdd=1.62 vddh=3.0,1.2x,ns,layout\n", "no number"),
+    (HEADER + "tplh,somewhere odd,1.2,ns,layout\n", "garbled"),
+    (HEADER + "idle_low,ss temp=85 vdd=1.62 vddh=3.0,1.2,nA,layout\n", "none of the rows"),
+    # a garbled line of a row not asked for fails too: the file is read whole
+    (HEADER + "tplh,ss temp=85 vdd=1.62 vddh=3.0,1.2,ns,layout\nidle_low,ss temp=85,fast,nA,layout\n",
+     "no number"),
+    ("row,where,value\ntplh,ss temp=85 vdd=1.62 vddh=3.0,1.2\n", "not signoff's values"),
     ("nothing useful\n", "not signoff's values"),
 ])
 def test_garbled_values_fail(text, says, tmp_path):

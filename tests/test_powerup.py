@@ -149,6 +149,17 @@ def read_columns(path):
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
+def window_average(time, values, start, end):
+    """The trapezoidal average of sampled values from start to end, the points cut at the window's ends."""
+    area = 0.0
+    for (ta, va), (tb, vb) in zip(zip(time, values), zip(time[1:], values[1:])):
+        low, high = max(ta, start), min(tb, end)
+        if high > low:
+            slope = (vb - va) / (tb - ta)
+            area += (high - low) * (va + slope * (low - ta) + va + slope * (high - ta)) / 2
+    return area / (end - start)
+
+
 def test_figures_agree_with_a_reading_of_the_waveform(tmp_path):
     # the deck also writes run 1's waveform; its peak and the trapezoidal average of the VDDH current over
     # 0.915 to 1.015 ms are read here from the points themselves
@@ -166,14 +177,9 @@ def test_figures_agree_with_a_reading_of_the_waveform(tmp_path):
     tw = 1.04e-3
     peak = max(v for t, v in zip(time, out) if t <= tw)
     assert got["out_peak_hfirst_pct"] == pytest.approx(100 * peak / max(vddh), rel=1e-6)
-    area, t0, t1 = 0.0, 0.915e-3, 1.015e-3
-    for (ta, ia), (tb, ib) in zip(zip(time, ivh), zip(time[1:], ivh[1:])):
-        lo, hi = max(ta, t0), min(tb, t1)
-        if hi > lo:
-            slope = (ib - ia) / (tb - ta)
-            area += (hi - lo) * (ia + slope * (lo - ta) + ia + slope * (hi - ta)) / 2
-    assert not math.isclose(area, 0.0)
-    assert got["ivddh_off_na"] == pytest.approx(-area / (t1 - t0) * 1e9, rel=0.01)
+    average = window_average(time, ivh, 0.915e-3, 1.015e-3)
+    assert not math.isclose(average, 0.0)
+    assert got["ivddh_off_na"] == pytest.approx(-average * 1e9, rel=0.01)
 
 
 DROPOUT = ROOT / "benches/ls18to33/dropout.sp"
@@ -251,14 +257,9 @@ def test_the_vddl_ramp_current_agrees_with_a_reading_of_the_waveform(tmp_path):
     got = bench.run(deck, [SCHEMATIC], "tt", 27, {"vdd": 1.8, "vddh": 3.6, "cload": "1.2p"}, folder / "run",
                     wanted=["lramp_ivddh_ua"])
     wave = read_columns(folder / "run" / "lramp.txt")
-    area, t0, t1 = 0.0, 110e-6, 1.11e-3
-    for (ta, ia), (tb, ib) in zip(zip(wave["time"], wave["i(vh)"]), zip(wave["time"][1:], wave["i(vh)"][1:])):
-        lo, hi = max(ta, t0), min(tb, t1)
-        if hi > lo:
-            slope = (ib - ia) / (tb - ta)
-            area += (hi - lo) * (ia + slope * (lo - ta) + ia + slope * (hi - ta)) / 2
     assert got["lramp_ivddh_ua"] > 0.1
-    assert got["lramp_ivddh_ua"] == pytest.approx(-area / (t1 - t0) * 1e6, rel=0.01)
+    assert got["lramp_ivddh_ua"] == pytest.approx(-window_average(wave["time"], wave["i(vh)"], 110e-6, 1.11e-3) * 1e6,
+                                                  rel=0.01)
 
 
 @pytest.mark.xfail(strict=True, reason="listed miss (tests/misses): a 10 ms VDDH ramp at 85 C leaves the detector "

@@ -10,6 +10,7 @@ import sys
 from pathlib import Path
 
 from . import bench, ngspice, optimise, spec
+from .values import volts
 
 ROOT = Path(__file__).resolve().parents[2]
 CONFIG = "signoff/ls18to33.toml"
@@ -46,7 +47,7 @@ class Crossing:
 
     @property
     def conditions(self):
-        text = f"{self.process}, {self.temp:g} C, {_volts(self.vdd)} / {_volts(self.vddh)} V"
+        text = f"{self.process}, {self.temp:g} C, {volts(self.vdd)} / {volts(self.vddh)} V"
         scaled = [f"{name} x {factor:g}" for name, factor in (("R", self.r), ("C", self.c)) if factor != 1.0]
         if scaled:
             text += ", wiring " + " and ".join(scaled)
@@ -58,10 +59,6 @@ class Crossing:
     def key(self):
         text = f"{self.process}_t{self.temp:g}_l{self.vdd:g}_h{self.vddh:g}_r{self.r:g}_c{self.c:g}"
         return text + (f"_{self.rescap}" if self.rescap else "")
-
-
-def _volts(value):
-    return f"{value:.1f}" if round(value * 10) == value * 10 else f"{value:g}"
 
 
 # ---- wiring ---------------------------------------------------------------------------------------------------

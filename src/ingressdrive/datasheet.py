@@ -1,7 +1,6 @@
 """Datasheet of a level-shifter cell, generated from its sign-off run and from runs of its own."""
 
 import argparse
-import csv
 import dataclasses
 import hashlib
 import json
@@ -15,7 +14,8 @@ import tomllib
 from pathlib import Path
 
 from . import bench, loads, raw, spec
-from .optimise import points as sizing_points
+from .optimise.judging import margin
+from .values import Value, ValuesError, read as read_signoff_values, volts
 
 ROOT = Path(__file__).resolve().parents[2]
 CENTRAL = loads.cell_name(loads.CENTRAL)
@@ -23,7 +23,6 @@ TYPICAL = {"process": "tt", "temp": 27.0, "vdd": 1.8, "vddh": 3.3}
 SPEC_RAMP = 10e-6  # s: the VDDH ramp of the specification and of the detector bench
 FREQUENCY_HZ = 2e6  # the toggling rate of the power bench
 TOLERANCE = 0.01  # a regenerated figure may differ from the committed one by this share
-HEADER = ["row", "where", "value", "unit", "netlist"]
 LIBRARY = "doc/library.md"
 PLOTTED = ("tplh", "tphl", "trise", "tfall")
 
@@ -50,16 +49,6 @@ class DatasheetError(RuntimeError):
 
 
 @dataclasses.dataclass(frozen=True)
-class Value:
-    row: str
-    where: str
-    process: str | None
-    at: dict
-    sample: int | None
-    value: float
-
-
-@dataclasses.dataclass(frozen=True)
 class Summary:
     row: spec.Row
     least: Value
@@ -71,11 +60,7 @@ class Summary:
     @property
     def margin(self):
         """The worst value's distance from the limit as a share of the limit; None for a pass-or-fail row."""
-        if self.row.unit == "pass":
-            return None
-        if self.row.max is not None:
-            return (self.row.max - self.worst.value) / abs(self.row.max)
-        return (self.worst.value - self.row.min) / abs(self.row.min)
+        return None if self.row.unit == "pass" else margin(self.row, self.worst.value)
 
     @property
     def met(self):
@@ -123,35 +108,13 @@ def limits_of(cell):
 
 
 def read_values(path):
-    """Every value of signoff's spec/values.csv; a missing file, another header or any unparsed line fails."""
-    path = Path(path)
+    """Every value of signoff's spec/values.csv (ingressdrive.values); a missing file or an unread line fails."""
+    if not Path(path).exists():
+        raise DatasheetError(f"{path}: no values of a sign-off run (run `signoff run` first)")
     try:
-        text = path.read_text()
-    except OSError:
-        raise DatasheetError(f"{path}: no values of a sign-off run (run `signoff run` first)") from None
-    lines = text.splitlines()
-    if not lines or next(csv.reader(lines[:1])) != HEADER:
-        raise DatasheetError(f"{path}: line 1 is not signoff's header {','.join(HEADER)}")
-    found = []
-    for number, fields in enumerate(csv.reader(lines[1:]), 2):
-        if len(fields) != len(HEADER):
-            raise DatasheetError(f"{path}: line {number} is unparsed: {','.join(fields)!r}")
-        row, where, value = fields[:3]
-        try:
-            figure = float(value)
-        except ValueError:
-            figure = math.nan
-        if not math.isfinite(figure):
-            raise DatasheetError(f"{path}: line {number}: {row} has no finite value ({value!r})")
-        if where.startswith("the bounding box of "):
-            found.append(Value(row, where, None, {}, None, figure))
-            continue
-        try:
-            process, at, sample = sizing_points.parse_where(where)
-        except sizing_points.SizingError:
-            raise DatasheetError(f"{path}: line {number} is unparsed: the point {where!r}") from None
-        found.append(Value(row, where, process, at, sample, figure))
-    return found
+        return read_signoff_values(path)
+    except ValuesError as error:
+        raise DatasheetError(str(error)) from None
 
 
 def read_report(path):
@@ -314,10 +277,6 @@ def fmt(value, digits=4):
     if "e" in text:
         text = f"{value:.{max(digits - 1, 0)}e}"
     return text
-
-
-def volts(value):
-    return f"{value:.1f}" if abs(round(value, 1) - value) < 1e-9 else f"{value:g}"
 
 
 def point_text(process, at, sample=None):

@@ -1,84 +1,56 @@
 """Writes the behavioural Verilog model of ls18to33_c1p2 from the delays of a sign-off run."""
 
 import argparse
-import csv
-import math
 import sys
 from pathlib import Path
 
-from . import kit
-from .optimise.limits import SizingError
-from .optimise.points import parse_where
+from . import kit, values
+from .values import volts
 
 CELL = "ls18to33_c1p2"
-COLUMNS = ("row", "where", "value", "unit", "netlist")
 ROWS = ("tplh", "tphl")
 TYPICAL = ("tt", 27.0, 1.8, 3.3, None)
 
 
-class ValuesError(ValueError):
-    """A values file that does not give every delay the model needs."""
+# a values file that can't be read, or that does not give every delay the model needs
+ValuesError = values.ValuesError
 
 
 def point(where):
     """signoff's 'where' of a delay ('ss temp=85 vdd=1.62 vddh=3.0') as (process, temp, vdd, vddh, sample), or
-    None for a point off the grid; read by the sizing's own reader of signoff's values."""
+    None for a point off the grid (read by ingressdrive.values)."""
     try:
-        process, values, sample = parse_where(where)
-    except SizingError:
+        process, at, sample = values.parse_where(where)
+    except values.ValuesError:
         return None
-    if process not in kit.PROCESSES or set(values) != {"temp", "vdd", "vddh"}:
+    if process not in kit.PROCESSES or set(at) != {"temp", "vdd", "vddh"}:
         return None
-    return (process, values["temp"], values["vdd"], values["vddh"], sample)
-
-
-def _volts(value):
-    return f"{value:.1f}" if value == round(value, 1) else f"{value:g}"
+    return (process, at["temp"], at["vdd"], at["vddh"], sample)
 
 
 def label(key):
     process, temp, vdd, vddh, sample = key
-    text = f"{process}, {temp:g} C, VDDL {_volts(vdd)} V, VDDH {_volts(vddh)} V"
+    text = f"{process}, {temp:g} C, VDDL {volts(vdd)} V, VDDH {volts(vddh)} V"
     return text if sample is None else f"{text}, sample {sample}"
 
 
 def read(path):
-    """{row: {point: ns}} of the rows tplh and tphl of signoff's spec/values.csv at path.
-
-    Every line must be a record of five fields with a finite number, and every delay must stand at a point
-    of its own, so that a truncated or garbled file fails rather than giving a narrower range."""
-    path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ValuesError(f"{path} can't be read: {error.strerror}") from None
-    lines = text.splitlines()
-    if not lines or lines[0].strip() != ",".join(COLUMNS):
-        raise ValuesError(f"{path} is not signoff's values: its first line is not {','.join(COLUMNS)}")
-
+    """{row: {point: ns}} of the rows tplh and tphl of signoff's spec/values.csv at path, read whole by
+    ingressdrive.values. Every delay must stand at a point of the grid of its own, in ns and above 0."""
     found = {row: {} for row in ROWS}
-    for number, fields in enumerate(csv.reader(lines[1:]), 2):
-        if len(fields) != len(COLUMNS):
-            raise ValuesError(f"{path}, line {number}: {len(fields)} fields, not {len(COLUMNS)}")
-        row, where, value, unit, _netlist = fields
-        try:
-            figure = float(value)
-        except ValueError:
-            raise ValuesError(f"{path}, line {number}: the value {value!r} is no number") from None
-        if not math.isfinite(figure):
-            raise ValuesError(f"{path}, line {number}: the value {value!r} is not finite")
-        if row not in ROWS:
+    for entry in values.read(path):
+        if entry.row not in ROWS:
             continue
-        key = point(where)
+        key = point(entry.where)
         if key is None:
-            raise ValuesError(f"{path}, line {number}: {row} at {where!r}, which is no point of the grid")
-        if unit != "ns":
-            raise ValuesError(f"{path}, line {number}: {row} in {unit!r}, not ns")
-        if figure <= 0:
-            raise ValuesError(f"{path}, line {number}: {row} of {value} ns")
-        if key in found[row]:
-            raise ValuesError(f"{path}, line {number}: a second {row} at {where}")
-        found[row][key] = figure
+            raise ValuesError(f"{path}: {entry.row} at {entry.where!r}, which is no point of the grid")
+        if entry.unit != "ns":
+            raise ValuesError(f"{path}: {entry.row} in {entry.unit!r}, not ns")
+        if entry.value <= 0:
+            raise ValuesError(f"{path}: {entry.row} of {entry.value:g} ns")
+        if key in found[entry.row]:
+            raise ValuesError(f"{path}: a second {entry.row} at {entry.where}")
+        found[entry.row][key] = entry.value
 
     for row in ROWS:
         if not found[row]:

@@ -1,11 +1,8 @@
 """The inner points of a sizing: the bench and PVT point of each run, chosen from a sweep by behaviour."""
 
-import csv
 import dataclasses
-import re
-from pathlib import Path
 
-from .. import kit, spec
+from .. import kit, spec, values
 from .judging import MARGIN, margin, measured
 from .limits import SizingError
 from .runs import BENCHES
@@ -40,22 +37,6 @@ class Point:
             raise SizingError(f"an inner point is garbled: {entry!r}") from None
 
 
-_WHERE = re.compile(r"^(?P<process>\w+)(?P<rest>(?: \w+=[-\d.]+)*)(?: sample (?P<sample>\d+))?$")
-
-
-def parse_where(text):
-    """signoff's 'where' of a value ('fs temp=85 vdd=1.98 vddh=3.0 sample 16') as (process, {key: value}, seed)."""
-    match = _WHERE.match(text.strip())
-    if not match:
-        raise SizingError(f"a point of signoff's values is garbled: {text!r}")
-    values = {}
-    for item in match["rest"].split():
-        key, value = item.split("=")
-        values[key] = float(value)
-    sample = match["sample"]
-    return match["process"], values, None if sample is None else int(sample)
-
-
 # Figures of binding rows that a bench's post script prints: the sizing's runs call no post script.
 NOT_PRINTED = ("delay.parser_gap_ps",)
 
@@ -67,26 +48,13 @@ def bench_rows(limits):
 
 
 def read_values(path, rows):
-    """[(row, process, {temp, vdd, vddh}, seed, value)] of the named rows in signoff's spec/values.csv; a file
-    without any of them, or a garbled line of one, fails."""
-    path = Path(path)
+    """[(row, process, {temp, vdd, vddh}, seed, value)] of the named rows in signoff's spec/values.csv, read whole
+    by ingressdrive.values; a file without any of them, or any line that can't be read, fails."""
     try:
-        text = path.read_text()
-    except OSError as error:
-        raise SizingError(f"{path}: can't be read: {error.strerror}") from None
-    table = list(csv.DictReader(text.splitlines()))
-    if not table or not {"row", "where", "value"} <= set(table[0]):
-        raise SizingError(f"{path}: not signoff's values (row, where, value)")
-    found = []
-    for entry in table:
-        if entry["row"] not in rows:
-            continue
-        process, values, seed = parse_where(entry["where"])
-        try:
-            value = float(entry["value"])
-        except ValueError:
-            raise SizingError(f"{path}: row {entry['row']} at {entry['where']} has no number: {entry['value']!r}")
-        found.append((entry["row"], process, values, seed, value))
+        entries = values.read(path)
+    except values.ValuesError as error:
+        raise SizingError(str(error)) from None
+    found = [(entry.row, entry.process, entry.at, entry.sample, entry.value) for entry in entries if entry.row in rows]
     if not found:
         raise SizingError(f"{path}: none of the rows {', '.join(sorted(rows))}")
     return found

@@ -153,7 +153,8 @@ verdicts hold no fault check.
                         kitfigures (the kit's per-um figures, data/kit_figures.json), estimate (hand CV/I),
                         optimise (the sizing step), crossings (the crossings study), wiring (per-net
                         wiring capacitance of an extraction), raw, edges and post (the delay bench's raw
-                        file read again), symbol, verilog and datasheet (views),
+                        file read again), values (signoff's values.csv of a run), symbol, verilog and
+                        datasheet (views),
                         layout/ (tech, primitives, floorplan, cells, lef, picture), checks/ (guard rings)
     designs/NAME/       sizes.json of each design
     benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
