@@ -1,14 +1,4 @@
-# ingressdrive: `make` sets up the project's Python (build/venv, from requirements.lock)
-# and builds every view of every cell from source into build/; `make test` runs its
-# stages in turn (build, pytest, guard rings, sign-off, datasheets), each one even when an
-# earlier one failed, prints each stage's duration and the pending list, and exits non-zero
-# when any stage failed. `make views` refreshes the committed views (views/CELL/) from the built ones
-# after a change of sizes or layout code. `make size` runs the sizing step (search, full
-# sweep by signoff sim, rounds) and writes designs/ls18to33_c1p2/sizes.json, then the views;
-# `make` replays its search into build/sizes/ (no sweep), and signoff compares the two.
-# `make rings` runs the project's guard-ring check on every cell's GDS; `make pictures`
-# renders each cell's layout to doc/pictures/CELL.png (committed). `make datasheet` writes
-# views/CELL/datasheet.md from the last sign-off run, and doc/library.md from the datasheets.
+# ingressdrive: set-up, every cell's views, tests and sign-off (the README lists the targets)
 #
 # Each stage of `make test` is a command in a variable, so that one can be replaced on
 # the command line (tests/test_make.py does, with stand-ins that pass or fail):
@@ -37,7 +27,8 @@ TOP := $(CELL)
 SIZES := designs/$(CELL)/sizes.json
 SOURCES := $(wildcard src/ingressdrive/*.py src/ingressdrive/layout/*.py src/ingressdrive/optimise/*.py)
 BUILT := build/views/$(TOP)/$(TOP).spice build/gds/$(TOP).gds build/views/$(TOP)/$(TOP).lef
-SIGNOFF_CONFIGS := signoff/ls18to33.toml
+SIGNOFF_CONFIGS := signoff/ls18to33.toml signoff/edrive4.toml
+EDRIVE := build/views/edrive4/edrive4.spice
 # cells whose sign-off CI does not run: their datasheets come from recorded runs
 RECORDED := ls18to33_c0p5 ls18to33_c5p0
 SIZE_JOBS ?= 2
@@ -46,12 +37,12 @@ SIZING_INPUTS := $(wildcard benches/ls18to33/*.sp) src/ingressdrive/data/kit_fig
 
 GDS := build/gds/$(TOP).gds
 
-.PHONY: all venv views verilog size test pytest rings pictures crossings signoff datasheet datasheet-check clean
+.PHONY: all venv views verilog size test pytest rings pictures crossings standin signoff datasheet datasheet-check clean
 .DELETE_ON_ERROR:
 
 # Another cell's views are drawn on demand (make CELL=ls18to33_c5p0); CI builds and replays the central one.
 ifeq ($(CELL),$(CENTRAL))
-all: $(BUILT) $(SIZED)
+all: $(BUILT) $(SIZED) $(EDRIVE)
 else
 all: $(BUILT) build/benches/$(CELL)/delay.sp
 endif
@@ -71,14 +62,19 @@ $(VENV_STAMP): requirements.lock pyproject.toml
 build/views/$(TOP)/$(TOP).spice: $(VENV_STAMP) $(SIZES) $(SOURCES)
 	$(PYTHON) -m ingressdrive netlist ls18to33 --sizes $(SIZES) --out build/views
 
+# the electrode drive's schematic: its channels take the central cell's sizes
+$(EDRIVE): $(VENV_STAMP) designs/edrive4/sizes.json designs/$(CENTRAL)/sizes.json $(SOURCES)
+	$(PYTHON) -m ingressdrive netlist edrive4 --sizes designs/edrive4/sizes.json --out build/views
+
 build/gds/$(TOP).gds: $(VENV_STAMP) $(SIZES) $(SOURCES)
 	$(PYTHON) -m ingressdrive layout ls18to33 --sizes $(SIZES) --out build/gds
 
 build/views/$(TOP)/$(TOP).lef: build/gds/$(TOP).gds $(VENV_STAMP) $(SOURCES)
 	$(PYTHON) -m ingressdrive lef ls18to33 --sizes $(SIZES) --gds $< --out build/views
 
-views: $(BUILT)
+views: $(BUILT) $(EDRIVE)
 	cp build/views/$(TOP)/$(TOP).spice build/views/$(TOP)/$(TOP).lef views/$(TOP)/
+	mkdir -p views/edrive4 && cp $(EDRIVE) views/edrive4/
 	$(PYTHON) -m ingressdrive.symbol views/$(TOP)/$(TOP).spice --out views/$(TOP)/$(TOP).sym
 
 # The replay of the committed search: its time on SIZE_JOBS workers is printed as it goes.
@@ -102,6 +98,13 @@ verilog: $(VENV_STAMP)
 # The crossings study (outside CI) takes its points from the last sign-off run's values.
 crossings: $(GDS)
 	$(PYTHON) -m ingressdrive crossings ls18to33 -j $(SIZE_JOBS)
+
+# The electrode drive's cost before its layout (outside CI): four channels on shared rails, extracted, and the
+# replay and the sweep run on them at one point, one thread.
+STANDIN_POINT ?= tt,85,1.8,3.3
+standin: $(GDS) $(EDRIVE)
+	$(PYTHON) -m ingressdrive.layout.standin --extract
+	$(PYTHON) -m ingressdrive.layout.standin --time $(STANDIN_POINT)
 
 pictures: $(GDS)
 	$(PYTHON) -m ingressdrive.layout.picture $(GDS) doc/pictures/$(TOP).png

@@ -3,14 +3,17 @@ Design review findings
 ======================
 
 The findings below are those of "Design review of the plan, round 1", of "Review of the plan
-changes, turn 2", "turn 3" and "turn 4", and of the second review of the plan, an issue of
-this project, all on "ingressdrive: architecture". The tables give each finding with its
+changes, turn 2", "turn 3", "turn 4" and "turn 5", and of the second review of the plan, an
+issue of this project, all on "ingressdrive: architecture". The tables give each finding with its
 failing case, its fix and the test or run that shows the fix holds. Where the part that
 mends a finding is not built yet, the row names that part and its row on signoff/pending.
 
-CI's sign-off run is ``signoff run signoff/ls18to33.toml``, run whole by ``make test`` on the
-extracted cell (Magic R and C) at the 135 points of the specification. It ends in SIGNOFF
-OPEN, with the planted fault ``halve_latch_pulldown`` as its only open item.
+CI's sign-off runs are ``signoff run signoff/ls18to33.toml`` and ``signoff run
+signoff/edrive4.toml``, each run whole by ``make test``. The first judges the extracted
+central cell (Magic R and C) at the 135 points of the specification and ends in SIGNOFF OPEN,
+with the planted fault ``halve_latch_pulldown`` as its only open item. The second judges the
+electrode drive on its schematic, since its layout is not drawn yet, and ends in SIGNOFF OPEN
+with the layout and the detector's rows open.
 
 A finding is of high severity when, unmended, a signed-off figure, verdict or stated
 behaviour could be wrong or a fault could pass unseen. It is of medium severity when a run,
@@ -65,8 +68,9 @@ Round 1
        break-before-make time (at least 0 ns). The bench also prints ``seq.arrive_ns``.
      - ``tests/test_spec.py::test_edrive4_gives_40_points`` reads the locked rows (20
        samples at 4 points, ``seq.dead_ns`` bound by ``dead_time`` and
-       ``dead_time_mismatch``). Not built yet: the electrode drive's bench (signoff/pending
-       row ``unbuilt:edrive4``).
+       ``dead_time_mismatch``). CI's sign-off run of signoff/edrive4.toml measures
+       ``dead_ns`` in all 80 samples on the schematic, from 15.16 to 16.64 ns (note
+       "Electrode drive edrive4", section 5, run E1).
    * - **4** Interlock releases while the old channel is above 10 %
      - A VDDL sense inverter switches at 0.46 to 1.03 V, while an overlap counts from 0.30
        to 0.36 V. At ``fs``, 85 C, 1.98 / 3.0 V the margin is 0.05 ns before mismatch.
@@ -74,8 +78,13 @@ Round 1
      - A dead time after the sense, budgeted over corners and mismatch ("ingressdrive:
        architecture", section 3.2), with the locked rows ``dead_time`` and
        ``dead_time_mismatch`` and a fixed priority for requests that arrive together.
-     - Not built yet: the electrode drive (signoff/pending row ``unbuilt:edrive4``). No test
-       or run covers it so far.
+     - The grant bench finds the sense inverter flipping while the old electrode is still
+       above 10 % at 6 of 40 points (E at up to 0.455 V at ``fs``, 85 C, 1.98 / 3.0 V). The
+       release therefore also waits for a hold of at least 7.19 ns after the grant falls,
+       which outlasts the old channel's fall by at least 5.93 ns (note "Electrode drive
+       edrive4", sections 2 and 3, run G1). The least ``dead_ns`` is 6.616 ns over 40 points
+       and 15.16 ns over 80 samples (run E1), and a hand budget gives 6.580 ns at the worst
+       point. ``tests/test_circuit.py`` checks the grant's priority terms.
    * - **5** VDDH before VDDL raises all electrodes
      - With VDDL at 0 V while VDDH ramps, OUT ended at VDDH at five corners. All four
        channels would be high together, and the VDDL interlock cannot act.
@@ -91,9 +100,9 @@ Round 1
        checks one point. The datasheet ``views/ls18to33_c1p2/datasheet.md`` states both orders
        in its section "Power-up" (``make datasheet``). The stage ``datasheet`` of ``make test``
        regenerates it from CI's own sign-off run and fails when a figure moves by more than
-       1 %, and ``tests/test_datasheet.py`` holds the generator. Not built yet: the electrode drive
-       (signoff/pending row ``unbuilt:edrive4``), whose case is in the note "edrive4: the
-       rules its build must keep", section "Power-up case".
+       1 %, and ``tests/test_datasheet.py`` holds the generator. Not built yet: the electrode
+       drive's detector and power-up bench (signoff/pending row ``unbuilt:edrive4:detector``),
+       whose case is in the note "Electrode drive edrive4", section 9.
    * - **6** Optimiser's supply settings overridden by the bench
      - An ngspice deck keeps the last ``.param``, so settings placed before a bench that holds
        defaults are replaced, and the re-check runs at one supply.
@@ -122,9 +131,11 @@ Round 1
      - The locked rows run at the 40 extreme points, and the replay is the shortest covering
        sequence, saving only SEL and E with an explicit maximum step. The block is budgeted
        at 1,800 core-s, and a stand-in is timed before it is built.
-     - Not built yet: the electrode drive and its stand-in (signoff/pending row
-       ``unbuilt:edrive4``). ``.ci/run`` prints each stage's wall time and core-seconds, so
-       far for the central cell only.
+     - The replay visits each hand-over once (16 slots, 14 SEL changes) and saves E alone. On
+       the schematic the replay and the sweep take 9.2 s and 7.5 s a run, and on a stand-in of
+       four extracted channels 51.2 s and 32.4 s (note "Electrode drive edrive4", section 8,
+       runs T1 and Y1). ``.ci/run`` prints each stage's wall time and core-seconds, and its
+       sign-off stage now runs the electrode drive on its schematic.
    * - **9** Next release does not fit in CI
      - Central cell, electrode drive and fault come to 35 min on 2 cores, and two variants
        bring CI to about 75 min.
@@ -198,8 +209,9 @@ Turn 2
        ``tests/test_powerup.py::test_dropout_bench_reads_the_lowest_out_the_end_and_the_return``
        holds the bench's figures. The datasheet ``views/ls18to33_c1p2/datasheet.md`` states
        the dropout in its section "Power-up" (``make datasheet``), regenerated from CI's own
-       runs by the stage ``datasheet`` of ``make test``. Not built yet: the electrode drive's dropout rows
-       (signoff/pending row ``unbuilt:edrive4``).
+       runs by the stage ``datasheet`` of ``make test``. Not built yet: the electrode drive's
+       dropout rows (signoff/pending rows ``unbuilt:edrive4:detector`` and
+       ``edrive4:spec:dropout_release*``).
    * - **T2-3** The optimiser erodes the power-up margin
      - The search shrinks the latch imbalance to the least that passes without mismatch. A
        failing sample's point passes nominally, and the next round returns the same sizes,
@@ -332,10 +344,12 @@ Turn 4
      - The sequence bench must come to about 11 s a run through a supply network that
        extracts sparse, and the block's first issue times a stand-in with its own drawn
        supply network. The electrode drive is budgeted at 1,800 core-s.
-     - Not built yet: the electrode drive, and no stand-in has been timed (signoff/pending
-       row ``unbuilt:edrive4``). The central cell's supply network now extracts as two small
-       pieces a net, 296 resistors on VSS against 838 before (note "Cost of sign-off",
-       section 3, run E1).
+     - The replay and the sweep on a stand-in of four channels on shared rails, extracted by
+       signoff, take 51.2 s and 32.4 s a run on one core at tt, 85 C, on a day when the
+       central cell's spec check took 852 s on two cores (note "Electrode drive edrive4",
+       section 8, runs T1 and Y1). With each supply net one node they take 17.5 s and 11.4 s.
+       The 10 s target is missed, and the share is to be set from these figures before the
+       layout. VSS extracts as 1,442 resistors against 4 x 156 for four channels apart.
    * - **T4-2** The budget's "fewer runs" lever removes no run
      - The budget table added up to 5,900 core-s. The sign-off run runs each locked figure's
        bench at its rows' points (1,065 runs for the central cell), so no run can be saved by
@@ -354,8 +368,11 @@ Turn 4
      - The sequence writer marks the sweep's steps as hand-overs. Overlaps and ``dead_ns``
        count over everything, missed slots and ``arrive_ns`` only on the replay's slots and
        the sweep's last request.
-     - Not built yet: the electrode drive's sequence writer and bench (signoff/pending row
-       ``unbuilt:edrive4``). No test or run covers it so far.
+     - The sweep is a bench of its own (``benches/edrive4/sweep.sp``), judged by overlaps and by
+       the arrival of each step's last request, and its steps are never slots
+       (``tests/test_edrive4_measures.py``). In run E1 of the note "Electrode drive edrive4"
+       it has no overlap at any of the 40 points, and the last requests arrive within
+       20.90 ns.
    * - **T4-4** A detector armed by VDDL would break the central cell's idle rows
      - Sized to the block's 4 uA idle row, such a detector draws 1.59 uA at tt, 27 C, against
        the central cell's 1,000 nA rows.
@@ -365,7 +382,7 @@ Turn 4
        limit.
      - CI's sign-off run reads the central cell's idle current at most 8.31 nA with OUT high
        and 4.40 nA with OUT low (note "Sizing of ls18to33_c1p2", section 9). Not built yet:
-       the electrode drive's detector (signoff/pending row ``unbuilt:edrive4``).
+       the electrode drive's detector (signoff/pending row ``unbuilt:edrive4:detector``).
    * - **T4-5** The uncaught halved-pull-down fault blocks every release
      - The release bar of signoff allows nothing open, and ``out_of_reach`` exists only on
        spec rows.
@@ -399,6 +416,75 @@ Second review of the plan
        withdrawn, the slowest channel delay has passed and its output is sensed low, and the
        sequence bench sweeps closely spaced SEL changes ("ingressdrive: architecture",
        section 3.2).
-     - Not built yet: the rule and its bench (signoff/pending row
-       ``unbuilt:edrive4:one_grant_at_a_time``, note "edrive4: the rules its build must
-       keep"). The case rests on reasoning and was not simulated.
+     - The grant logic of ``edrive4`` holds every other grant for a hold time after a grant
+       falls, at least 7.19 ns (note "Electrode drive edrive4", sections 1 and 2, run G1).
+       ``tests/test_edrive4.py`` plants a grant on the sensed outputs alone
+       (``tests/faults/grant_on_sense_alone.patch``) and sees the sweep overlap at ff, -40 C,
+       1.98 V / 3.6 V, where the block does not. CI's sign-off run holds ``overlap_sweep`` on
+       the schematic at all 40 points. The committed sweep shows the planted case at one of 8
+       points tried, a finer scratch sweep at 7 of 8 (run P1).
+
+Turn 5
+======
+
+.. list-table:: Review of the plan changes, turn 5 (electrode drive, variants, budgets)
+   :header-rows: 1
+   :widths: 14 22 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - **T5-1** The sweep's last request judged as a slot
+     - Where the release lets a channel be granted 0.5 to 0.75 ns before SEL moves on, its E
+       reaches 38 to 66 % of VDDH inside the next request's window. That is no overlap, but
+       it counted as a missed slot.
+     - medium
+     - The sweep is judged by overlaps and by ``arrive_ns`` from each step's last SEL change,
+       missed slots only on the replay's slots.
+     - The post script's sweep figures are overlaps and arrival alone
+       (``tests/test_edrive4_measures.py``, the sweep cases). At the fastest point the
+       sweep's 8 ns step has its channel granted about 0.5 ns before SEL moves on, and run E1
+       of the note "Electrode drive edrive4" finds no overlap there or anywhere.
+   * - **T5-2** VDDH first at sf, -40 C raises all four electrodes
+     - With each channel's coupled detector replaced by a reset from a pull-up of hundreds
+       of nA, all four E reached 48 to 57 % of VDDH together on a 10 us VDDH ramp.
+     - high
+     - Each channel keeps the central cell's coupled detector and gains a thick NMOS from Y to
+       VSS gated by RST, and the detector armed by VDDL drives RST.
+     - The channel is built so (``tests/test_circuit.py``, the electrode drive's cases), with
+       RST tied to VSS. Not built yet: the detector and the power-up bench that runs the
+       10 us ramp at sf, -40 C (signoff/pending rows ``unbuilt:edrive4:detector`` and
+       ``edrive4:spec:powerup_overlap*``), the next issue of the electrode drive.
+   * - **T5-3** The variants could never stand as open
+     - The locked pending list had no ``ls18to50:*`` or ``ls12to18:*`` row, and a thin-oxide
+       variant has no HV well to cut and no thick ring to delete.
+     - medium
+     - The lock gained both rows. A variant carries only the faults that apply to it, and the
+       ring check reads thick-oxide groups from the layout.
+     - Not built yet: the variants (signoff/pending rows ``unbuilt:ls18to50`` and
+       ``unbuilt:ls12to18``), which their own issue builds after the cost cuts of the plan's
+       section 8. The lock's copy, with both rows, passes ``signoff lock``.
+   * - **T5-4** The sequence bench cannot reach 10 s a run
+     - The supply rails cut the central cell's runs by about a fifth, so a stand-in of four
+       channels would take 17 to 31 s a run.
+     - medium
+     - The block's first issue times the replay and the sweep on four extracted channels with
+       tolerances chosen for ns figures and shown at a quarter step, each hand-over visited
+       once, and the share is set from that figure.
+     - Note "Electrode drive edrive4", sections 6 and 8: 51.2 s and 32.4 s as extracted,
+       17.5 s and 11.4 s with each supply net one node (runs T1 and Y1). Each bench's figures
+       agree within 1 % with a run at a quarter of its step, maximum step and tolerance
+       (``tests/test_edrive4.py``). The replay visits each of its 14 hand-overs once
+       (``tests/test_sequence.py``).
+   * - **T5-5** A landing timed on a fast day could take twice as long on a slow one
+     - The budget's lines added to 4,450 core-s, not 5,450, and the same work took up to 2.4
+       times longer on some days.
+     - medium
+     - Every cost figure comes with the day's yardstick, the central cell's spec check of the
+       same run, and no release is cut while the time scaled to the slowest day passes
+       60 min.
+     - Not built yet as a gate: ``.ci/run`` prints each stage's core-seconds and signoff's
+       report gives the spec check's seconds, and each landing's closing note states its
+       2-core time with that yardstick. The release itself waits for the variants' issue.

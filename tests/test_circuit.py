@@ -96,3 +96,69 @@ def test_missing_entry_and_garbled_or_absent_file_fail(tmp_path):
         circuit.read_sizes(tmp_path / "bad.json")
     with pytest.raises(circuit.SizesError, match="can't be read"):
         circuit.read_sizes(tmp_path / "absent.json")
+
+
+# the electrode drive
+
+EDRIVE = circuit.read_sizes("designs/edrive4/sizes.json")
+
+
+def test_the_electrode_drive_has_four_instances_of_one_channel():
+    block = circuit.edrive4(EDRIVE)
+    assert block.ports == ["SEL0", "SEL1", "SEL2", "SEL3", "E0", "E1", "E2", "E3", "VDDL", "VDDH", "VSS"]
+    assert [instance.name for instance in block.instances] == ["XCH0", "XCH1", "XCH2", "XCH3"]
+    assert len({id(instance.cell) for instance in block.instances}) == 1
+    for k, instance in enumerate(block.instances):
+        assert instance.nets == (f"G{k}", f"E{k}", "VDDL", "VDDH", "VSS", "VSS")  # RST tied inactive
+    channel = block.instances[0].cell
+    central = circuit.ls18to33(circuit.read_sizes(EDRIVE["channel"]["sizes"]))
+    assert channel.devices[:-1] == central.devices
+    reset = channel.devices[-1]
+    assert (reset.d, reset.g, reset.s, reset.polarity, reset.thick) == ("Y", "RST", "VSS", "n", True)
+
+
+def test_each_grant_waits_for_every_other_channel_and_gives_way_to_lower_requests():
+    block = circuit.edrive4(EDRIVE)
+
+    def inputs(net, polarity):
+        return sorted(device.g for device in block.devices if device.polarity == polarity and
+                      device.d == net and device.s == "VSS")
+
+    for k in range(4):
+        # the grant's NOR: every NMOS from GN[k] to VSS, one a term
+        expected = [f"SB{k}", *(f"PB{j}" for j in range(k)), *(f"RB{j}" for j in range(k + 1, 4))]
+        assert inputs(f"GN{k}", "n") == sorted(expected)
+        hold = block.device(f"MPH{k}")
+        assert (hold.d, hold.g, hold.l) == (f"D{k}", f"G{k}", 4.0)
+        sense = block.device(f"MNS{k}")
+        assert (sense.d, sense.g, sense.thick) == (f"L{k}", f"E{k}", True)
+    for k in range(1, 4):
+        stack = [device.g for device in block.devices if device.name.startswith(f"MNR{k}_")]
+        assert stack == [f"D{k}", f"L{k}"]
+    for k in range(3):
+        stack = [device.g for device in block.devices if device.name.startswith(f"MNP{k}_")]
+        assert stack == [f"D{k}", f"L{k}", f"SB{k}"]
+
+
+def test_the_netlist_defines_the_channel_once_before_the_block():
+    text = netlist.subckt(circuit.edrive4(EDRIVE))
+    lines = text.splitlines()
+    heads = [line.split()[1] for line in lines if line.startswith(".subckt")]
+    assert heads == ["edrive4_channel", "edrive4"]
+    assert sum(line.startswith("XCH") and line.endswith(" edrive4_channel") for line in lines) == 4
+    assert "XMRST Y RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 " in text
+
+
+def test_a_block_without_its_channel_sizes_is_refused(tmp_path):
+    sizes = copy.deepcopy(EDRIVE)
+    del sizes["channel"]["sizes"]
+    with pytest.raises(circuit.SizesError, match="channel needs sizes"):
+        circuit.edrive4(sizes)
+    sizes = copy.deepcopy(EDRIVE)
+    sizes["channel"]["sizes"] = str(tmp_path / "absent.json")
+    with pytest.raises(circuit.SizesError, match="can't be read"):
+        circuit.edrive4(sizes)
+    sizes = copy.deepcopy(EDRIVE)
+    del sizes["logic"]["hold"]["cap"]
+    with pytest.raises(circuit.SizesError, match="logic.hold.cap is missing"):
+        circuit.edrive4(sizes)

@@ -10,7 +10,6 @@ from ingressdrive import bench, edges, post, raw
 
 ROOT = Path(__file__).resolve().parents[1]
 RAMP = ROOT / "tests/cases/raw/ramp.sp"
-FIXTURE = ROOT / "tests/fixtures/raw/ramp_binary.raw"
 SCHEMATIC = ROOT / "views/ls18to33_c1p2/ls18to33_c1p2.spice"
 
 
@@ -39,15 +38,15 @@ def test_binary_and_ascii_files_of_one_run_agree(ramp_files):
         assert ascii_[name] == pytest.approx(binary[name], rel=1e-9, abs=1e-18)
 
 
-def test_the_committed_fixture_reads_as_its_deck_says():
-    plot = raw.read(FIXTURE)[0]
+def test_the_binary_file_reads_as_its_deck_says(ramp_files):
+    plot = raw.read(ramp_files["binary"])[0]
     assert plot["plotname"].lower().startswith("transient") and set(plot["vectors"]) == {"time", "v(a)"}
-    waves = raw.vectors(FIXTURE, ["v(a)"])
+    waves = raw.vectors(ramp_files["binary"], ["v(a)"])
     assert max(waves["v(a)"]) == pytest.approx(1.0) and waves["time"][-1] == pytest.approx(3e-9)
 
 
-def test_a_file_cut_in_the_middle_of_a_point_fails(tmp_path):
-    data = FIXTURE.read_bytes()
+def test_a_file_cut_in_the_middle_of_a_point_fails(ramp_files, tmp_path):
+    data = ramp_files["binary"].read_bytes()
     cut = tmp_path / "cut.raw"
     cut.write_bytes(data[:-12])
     with pytest.raises(raw.RawError, match="cut short"):
@@ -63,8 +62,8 @@ def test_an_ascii_file_cut_in_the_middle_of_a_point_fails(ramp_files, tmp_path):
 
 
 @pytest.mark.parametrize("change", [+1, -1])
-def test_a_point_count_that_disagrees_with_the_data_fails(change, tmp_path):
-    data = FIXTURE.read_bytes()
+def test_a_point_count_that_disagrees_with_the_data_fails(ramp_files, change, tmp_path):
+    data = ramp_files["binary"].read_bytes()
     head, _sep, rest = data.partition(b"No. Points: ")
     count, _newline, tail = rest.partition(b"\n")
     wrong = tmp_path / "wrong.raw"
@@ -84,11 +83,11 @@ def test_a_garbled_header_fails(text, says, tmp_path):
         raw.read(path)
 
 
-def test_a_missing_file_or_vector_fails(tmp_path):
+def test_a_missing_file_or_vector_fails(ramp_files, tmp_path):
     with pytest.raises(raw.RawError, match="can't be read"):
         raw.read(tmp_path / "absent.raw")
     with pytest.raises(raw.RawError, match=r"no vector v\(out\)"):
-        raw.vectors(FIXTURE, ["v(out)"])
+        raw.vectors(ramp_files["binary"], ["v(out)"])
 
 
 # crossings
@@ -144,7 +143,7 @@ def test_the_post_script_prints_the_gap(delay_run, capsys):
 
 @pytest.mark.parametrize("damage", ["no raw file", "garbled raw file", "no v(out)", "no crossing", "no log",
                                     "no folder", "no vddh"])
-def test_the_post_script_fails_loudly(damage, delay_run, tmp_path, capsys, monkeypatch):
+def test_the_post_script_fails_loudly(ramp_files, damage, delay_run, tmp_path, capsys, monkeypatch):
     for name in ("SIGNOFF_DIR", "SIGNOFF_VDD", "SIGNOFF_VDDH"):
         monkeypatch.delenv(name, raising=False)
     folder = tmp_path / "run"
@@ -155,7 +154,7 @@ def test_the_post_script_fails_loudly(damage, delay_run, tmp_path, capsys, monke
     elif damage == "garbled raw file":
         (folder / "delay.raw").write_bytes(b"\x00\x01 not a raw file\n")
     elif damage == "no v(out)":
-        shutil.copy(FIXTURE, folder / "delay.raw")
+        shutil.copy(ramp_files["binary"], folder / "delay.raw")
     elif damage == "no crossing":
         args[-1] = "9.9"  # OUT never reaches half of a 9.9 V supply
     elif damage == "no log":

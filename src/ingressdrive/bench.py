@@ -77,6 +77,28 @@ def deck(bench_text, process, temp, params, title="run", cells="cells.spice", se
                       *(f".param {name}={value}" for name, value in params.items()), ".end", ""])
 
 
+def read_bench(path):
+    """The text of a bench with its own .include files read in, as signoff reads them: a relative path is taken
+    from the bench's folder, and an include that is missing fails."""
+    path = Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise BenchError(f"{path}: can't be read: {error.strerror}") from None
+    lines = []
+    for line in text.splitlines():
+        match = re.match(r"""\.inc\w*\s+['"]?([^'"\s]+)""", line.strip(), re.I)
+        if not match:
+            lines.append(line)
+            continue
+        included = path.parent / match[1]
+        try:
+            lines += [f"* {line.strip()}", *included.read_text().splitlines()]
+        except OSError as error:
+            raise BenchError(f"{path}: {line.strip()}: {included} can't be read: {error.strerror}") from None
+    return "\n".join(lines) + "\n"
+
+
 def allowed(may_fail):
     """The error patterns that a failed measure of one of the names may_fail matches (a bench's may_fail)."""
     return [rf"^\s*Error: measure\s+{re.escape(name)}\s" for name in may_fail]
@@ -88,7 +110,7 @@ def run(bench_path, netlists, process, temp, params, folder, wanted=(), may_fail
     bench_path = Path(bench_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    bench_text = bench_path.read_text()
+    bench_text = read_bench(bench_path)
     cells = [Path(path).read_text() for path in netlists]
     (folder / "cells.spice").write_text("\n".join([*cells, hd_cells(bench_text)]) + "\n")
     allow = allowed(may_fail)

@@ -44,12 +44,26 @@ class Device:
         return "g5v0d10v5" in self.model
 
 
+@dataclasses.dataclass(frozen=True)
+class Instance:
+    """One instance of a subcircuit: its name (X...), the cell, and the nets on the cell's ports in order."""
+    name: str
+    cell: "Circuit"
+    nets: tuple
+
+
 @dataclasses.dataclass
 class Circuit:
+    """A cell: its ports, its own devices and its instances of other cells. core is the drawn cell whose devices
+    this one extends (the electrode drive's channel extends the central cell), and floorplan says whether the
+    level-shifter floorplan draws the cell, so that the schematic takes its fingers from it."""
     name: str
     ports: list
     devices: list
     about: str = ""
+    instances: list = dataclasses.field(default_factory=list)
+    core: "Circuit" = None
+    floorplan: bool = True
 
     def device(self, name):
         for device in self.devices:
@@ -68,7 +82,18 @@ class Circuit:
         found = dict.fromkeys(self.ports)
         for device in self.devices:
             found.update(dict.fromkeys((device.d, device.g, device.s, device.b)))
+        for instance in self.instances:
+            found.update(dict.fromkeys(instance.nets))
         return list(found)
+
+    def cells(self):
+        """The cells this one instantiates, deepest first, each once."""
+        found = {}
+        for instance in self.instances:
+            for cell in instance.cell.cells():
+                found.setdefault(cell.name, cell)
+            found.setdefault(instance.cell.name, instance.cell)
+        return list(found.values())
 
 
 def read_sizes(path):
@@ -169,7 +194,89 @@ def _detector(sizes):
     return devices
 
 
-BUILDERS = {"ls18to33": ls18to33}
+CHANNELS = 4
+
+
+def edrive4(sizes, name=None):
+    """The electrode drive: four channels, each the central cell with a reset device, and the grant logic on
+    VDDL that lets one channel at a time rise.
+
+    Channel k is granted (G[k] high) only while SEL[k] is high and every other channel j is released: G[j] has
+    been low for the hold time and E[j] is sensed low (L[j] high). Requests that arrive together go to the lowest
+    index, since a lower channel's request (SB[j] low) also withholds its release from the channels above it.
+
+    Per channel: the sense inverter on E[k] (thick oxide, on VDDL), the request inverter SB[k], the hold stage
+    D[k] (falls at once when G[k] rises, rises through a weak PMOS into a MOS capacitor after G[k] falls),
+    RB[k] = NAND(D, L) and PB[k] = NAND(D, L, SB), low when released, and the grant NOR of SB[k] and the others'
+    RB (above) or PB (below), buffered twice to G[k]. The channels' reset inputs are tied to VSS until the
+    VDDL-absent detector drives them."""
+    name = name or sizes.get("cell", "edrive4")
+    channel_entry = sizes.get("channel")
+    if not isinstance(channel_entry, dict) or not isinstance(channel_entry.get("sizes"), str):
+        raise SizesError("sizes: channel needs sizes, the path of the central cell's sizes file")
+    core = ls18to33(read_sizes(channel_entry["sizes"]))
+    w, l, nf = _size(sizes, ["channel", "reset"], True)
+    reset = Device("MRST", kit.NFET_HV, "Y", "RST", "VSS", "VSS", w, l, nf, "detect_n")
+    channel = Circuit(f"{name}_channel", [*core.ports, "RST"], [*core.devices, reset],
+                      f"a channel of {name}: {core.name} with a reset device", core=core, floorplan=False)
+
+    devices = []
+
+    def add(device_name, model, d, g, s, where, group):
+        thick = "g5v0d10v5" in model
+        dw, dl, dnf = _size(sizes, where, thick)
+        body = "VSS" if model in (kit.NFET_LV, kit.NFET_HV) else "VDDL"
+        devices.append(Device(device_name, model, d, g, s, body, dw, dl, dnf, group))
+
+    def inverter(stem, out, inp, where):
+        add(f"MN{stem}", kit.NFET_LV, out, inp, "VSS", [*where, "n"], "grant_n")
+        add(f"MP{stem}", kit.PFET_LV, out, inp, "VDDL", [*where, "p"], "grant_p")
+
+    def gate(stem, out, inputs, where, series):
+        """A NAND (series "n") or a NOR (series "p") of inputs: the series stack from out to its rail, the
+        parallel devices from out to the other rail."""
+        parallel = "p" if series == "n" else "n"
+        rails, models = {"n": "VSS", "p": "VDDL"}, {"n": kit.NFET_LV, "p": kit.PFET_LV}
+        node = out
+        for index, inp in enumerate(inputs):
+            end = rails[series] if index == len(inputs) - 1 else f"{out}_{index + 1}"
+            add(f"M{series.upper()}{stem}{index + 1}", models[series], node, inp, end, [*where, series],
+                f"grant_{series}")
+            add(f"M{parallel.upper()}{stem}{index + 1}", models[parallel], out, inp, rails[parallel],
+                [*where, parallel], f"grant_{parallel}")
+            node = end
+
+    for k in range(CHANNELS):
+        # sense and request
+        add(f"MNS{k}", kit.NFET_HV, f"L{k}", f"E{k}", "VSS", ["sense", "n"], "sense_n")
+        add(f"MPS{k}", kit.PFET_HV, f"L{k}", f"E{k}", "VDDL", ["sense", "p"], "sense_p")
+        inverter(f"Q{k}", f"SB{k}", f"SEL{k}", ["logic", "request"])
+
+        # hold after the grant falls
+        add(f"MNH{k}", kit.NFET_LV, f"D{k}", f"G{k}", "VSS", ["logic", "hold", "n"], "grant_n")
+        add(f"MPH{k}", kit.PFET_LV, f"D{k}", f"G{k}", "VDDL", ["logic", "hold", "p"], "grant_p")
+        add(f"MCH{k}", kit.PFET_LV, "VDDL", f"D{k}", "VDDL", ["logic", "hold", "cap"], "grant_p")
+
+        # released, for the channels above and below
+        if k > 0:
+            gate(f"R{k}_", f"RB{k}", [f"D{k}", f"L{k}"], ["logic", "nand2"], "n")
+        if k < CHANNELS - 1:
+            gate(f"P{k}_", f"PB{k}", [f"D{k}", f"L{k}", f"SB{k}"], ["logic", "nand3"], "n")
+
+    for k in range(CHANNELS):
+        # grant, lowest index first
+        others = [f"PB{j}" for j in range(k)] + [f"RB{j}" for j in range(k + 1, CHANNELS)]
+        gate(f"G{k}_", f"GN{k}", [f"SB{k}", *others], ["logic", "nor4"], "p")
+        inverter(f"B{k}_1", f"GX{k}", f"GN{k}", ["logic", "buffer", 0])
+        inverter(f"B{k}_2", f"G{k}", f"GX{k}", ["logic", "buffer", 1])
+
+    instances = [Instance(f"XCH{k}", channel, (f"G{k}", f"E{k}", "VDDL", "VDDH", "VSS", "VSS"))
+                 for k in range(CHANNELS)]
+    ports = [*(f"SEL{k}" for k in range(CHANNELS)), *(f"E{k}" for k in range(CHANNELS)), "VDDL", "VDDH", "VSS"]
+    return Circuit(name, ports, devices, sizes.get("about", ""), instances=instances, floorplan=False)
+
+
+BUILDERS = {"ls18to33": ls18to33, "edrive4": edrive4}
 
 
 def build(design, sizes_path=None):

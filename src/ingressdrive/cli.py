@@ -9,6 +9,7 @@
                                          searches, sweeps and writes designs/CELL/sizes.json (make size)
     crossings ls18to33 [-j N]            runs the crossings study and writes its table (make crossings)
     datasheet CELL ... [--check] [-j N]  writes views/CELL/datasheet.md from the sign-off run (make datasheet)
+    sequence [--check]                   writes edrive4's SEL sources and marks from its slot tables
 
 CELL follows the load (ls18to33_c1p2 at 1.2 pF, the default; ls18to33_c5p0 at 5 pF).
 """
@@ -28,6 +29,9 @@ def main(argv=None):
     if argv[:1] == ["datasheet"]:
         from . import datasheet
         return datasheet.main(argv[1:])
+    if argv[:1] == ["sequence"]:
+        from . import sequence
+        return sequence.main(argv[1:])
     parser = argparse.ArgumentParser(prog="python -m ingressdrive")
     parser.add_argument("command", choices=["netlist", "layout", "lef", "size"])
     parser.add_argument("design")

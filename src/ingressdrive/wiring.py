@@ -1,4 +1,4 @@
-"""Wiring capacitance of each net of an extracted netlist, in fF."""
+"""Wiring capacitance of each net of an extracted netlist, in fF, and the size of a net's R and C network."""
 
 import argparse
 import re
@@ -14,6 +14,8 @@ SCALES = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "mil": 25.4e-6, "m": 1e-3, 
 _VALUE = re.compile(r"([+-]?(?:\d+\.?\d*|\.\d+)(?:e[+-]?\d+)?)(meg|mil|[tgkmunpfa])?(f)?", re.I)
 
 Capacitor = namedtuple("Capacitor", "name first second femtofarads")
+Resistor = namedtuple("Resistor", "name first second ohms")
+Network = namedtuple("Network", "resistors nodes capacitors")
 
 
 class WiringError(ValueError):
@@ -53,24 +55,66 @@ def _lines(path):
     return joined
 
 
-def capacitors(path):
-    """Every capacitor of the netlist at path, with its nets and its value in fF."""
+def _elements(path, letters, kind):
+    """(line number, name, node, node, value) of each element of the netlist whose name starts with one of
+    letters: exactly two nodes and a number."""
     found = []
     for number, line in _lines(path):
-        if line[0] not in "Cc":
+        if line[0] not in letters:
             continue
         fields = line.split()
         if len(fields) < 4:
-            raise WiringError(f"{path}:{number}: capacitor {fields[0]} has {len(fields)} fields, not name, two nodes and value")
+            raise WiringError(f"{path}:{number}: {kind} {fields[0]} has {len(fields)} fields, not name, two nodes "
+                              f"and value")
         if len(fields) > 4:
-            raise WiringError(f"{path}:{number}: capacitor {fields[0]} has more than a value ({' '.join(fields[4:])})")
+            raise WiringError(f"{path}:{number}: {kind} {fields[0]} has more than a value ({' '.join(fields[4:])})")
         value = farads(fields[3])
         if value is None:
-            raise WiringError(f"{path}:{number}: capacitor {fields[0]} has the value {fields[3]!r}, which is no number")
-        found.append(Capacitor(fields[0], net(fields[1]), net(fields[2]), value * 1e15))
+            raise WiringError(f"{path}:{number}: {kind} {fields[0]} has the value {fields[3]!r}, which is no number")
+        found.append((number, fields[0], fields[1], fields[2], value))
+    return found
+
+
+def capacitors(path):
+    """Every capacitor of the netlist at path, with its nets and its value in fF."""
+    found = [Capacitor(name, net(first), net(second), value * 1e15)
+             for _number, name, first, second, value in _elements(path, "Cc", "capacitor")]
     if not found:
         raise WiringError(f"{path}: no capacitor, so no wiring capacitance was extracted")
     return found
+
+
+def resistors(path):
+    """Every resistor of the netlist at path, with its nodes as written and its value in ohms."""
+    found = []
+    for number, name, first, second, value in _elements(path, "Rr", "resistor"):
+        if net(first) != net(second):
+            raise WiringError(f"{path}:{number}: resistor {name} joins {net(first)} and {net(second)}, "
+                              f"which an extraction never does")
+        found.append(Resistor(name, first, second, value))
+    return found
+
+
+def networks(path, names):
+    """{net: Network} for each of names: the resistors among the net's pieces, the distinct nodes they join,
+    and the capacitors that touch a piece (one between two pieces of the net counts once).
+
+    A netlist without resistors, or one where a named net has neither resistor nor capacitor, is no R and C
+    extraction of that net and fails."""
+    found = resistors(path)
+    if not found:
+        raise WiringError(f"{path}: no resistor, so no resistance was extracted")
+    every = capacitors(path)
+    counted = {}
+    for name in names:
+        name = name.upper()
+        mine = [resistor for resistor in found if net(resistor.first) == name]
+        nodes = {node for resistor in mine for node in (resistor.first, resistor.second)}
+        touching = [capacitor for capacitor in every if name in (capacitor.first, capacitor.second)]
+        if not mine and not touching:
+            raise WiringError(f"{path}: no resistor or capacitor on {name}")
+        counted[name] = Network(len(mine), len(nodes), len(touching))
+    return counted
 
 
 def capacitance(source):

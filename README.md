@@ -14,12 +14,19 @@ ls18to33_c1p2", and the same circuit sized for 0.5 pF and 5 pF (`ls18to33_c0p5`,
 (`signoff/ls18to33.limits.toml` for the central cell), and each has a datasheet,
 `views/CELL/datasheet.md`. The library page `doc/library.md` sets the cells side by side.
 
+The electrode drive `edrive4` is being built (note "Electrode drive edrive4" in doc/). Four
+channels of the central cell, each with a reset device, are granted one at a time by logic on
+VDDL, so that no two electrodes are ever above 10 % of VDDH together. It exists as a schematic
+(`views/edrive4/edrive4.spice`, written by `make` from `designs/edrive4/sizes.json`), and CI
+holds it to the rows of the replay and the sweep on that schematic. Its VDDL-absent detector,
+layout and views are not built yet.
+
 ## Two commands
 
     make          # sets up the project's Python, then builds every view of every cell into build/
     make test     # stages in turn: build, pytest, the guard-ring check, `signoff run` of every
-                  # configuration whole, the datasheets; prints signoff/pending (what is not met
-                  # or not built yet)
+                  # configuration whole (signoff/ls18to33.toml and signoff/edrive4.toml), the
+                  # datasheets; prints signoff/pending (what is not met or not built yet)
 
 On a fresh machine the first `make` makes a venv of its own, `build/venv`, with the
 system's `python3` (3.11 or newer) and installs into it the pinned packages of
@@ -34,9 +41,10 @@ collected, is a failure). The stages are commands in the variables `BUILD`, `PYT
 pass or fail.
 
 `make views` copies the built schematic and LEF into `views/CELL/`, where they are
-committed, and writes the cell's xschem symbol from that schematic
-(`ingressdrive.symbol`); sign-off compares the committed schematic and LEF with the ones
-just built, and `tests/test_symbol.py` has xschem netlist the symbol.
+committed, and the electrode drive's schematic into `views/edrive4/`. It also writes the cell's
+xschem symbol from its schematic (`ingressdrive.symbol`). Sign-off compares the committed
+schematics and LEF with the ones just built, and `tests/test_symbol.py` has xschem netlist the
+symbol.
 
 `make rings` runs the project's guard-ring check (`ingressdrive.checks.guard_ring`) on each
 cell's GDS: every thick-oxide device must sit in a closed tap ring of the right type, with
@@ -57,6 +65,23 @@ ls18to33_c0p5 and ls18to33_c5p0). `make CELL=ls18to33_c5p0` draws that cell from
 designs/ls18to33_c5p0/sizes.json and writes its schematic, LEF and benches under build/, and
 `signoff run signoff/ls18to33_c5p0.toml` then signs it off against its locked limits. CI
 builds and signs off the central cell alone, since the budget has no room for the others yet.
+
+## Electrode drive
+
+The replay and the sweep of the electrode drive are written from two slot tables,
+`benches/edrive4/replay.toml` and `sweep.toml`, by the sequence writer
+(`python -m ingressdrive sequence`). It writes the PWL sources of SEL[3:0] that the benches
+include and the marks (slots, hand-overs, mode changes, sweep steps) that their post script
+(`python -m ingressdrive.post seq` and `sweep`) counts overlaps, missed slots, dead time and
+arrival against. The written files are committed, and `tests/test_sequence.py` fails when
+they differ from the tables. A Verilog model of the front-end's sequencer
+(`tests/cases/sequence/`) gives the same SEL edges under Icarus.
+
+`make standin` (outside CI) draws four channels side by side on shared supply straps
+(`ingressdrive.layout.standin`), extracts them with `signoff extract`, prints each supply net's
+resistors and nodes against one channel's times four, and runs the replay and the sweep on them
+at one point on one thread (`STANDIN_POINT`, default `tt,85,1.8,3.3`), printing where each run's
+time goes.
 
 ## Sizing
 
@@ -138,6 +163,7 @@ signoff/pending.
 |---|---|---|---|
 | ls18to33_c1p2 | 1.2 pF | SIGNOFF OPEN | CI's run of each commit; its datasheet's run, `signoff run signoff/ls18to33.toml -j 3` in a clean clone of commit 415aef0 |
 | ls18to33_c0p5 | 0.5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c0p5.toml -j 2` after `make CELL=ls18to33_c0p5` in a clean clone of commit 415aef0, the run its datasheet names (first signed off in run L0s, note "Sizing of ls18to33_c1p2", section 9); not run in CI |
+| edrive4 | 1.2 pF a channel | SIGNOFF OPEN | CI's run of each commit, on the schematic: every row of the replay and the sweep met, the layout and the detector's rows on signoff/pending |
 | ls18to33_c5p0 | 5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c5p0.toml -j 4` after `make CELL=ls18to33_c5p0` in the same clone, the run its datasheet names (first signed off in run L5s, same note, section 9); not run in CI |
 
 ls18to33_c1p2 meets every row of its specification, parser_agree included, and its run ends
@@ -154,11 +180,12 @@ verdicts hold no fault check.
                         optimise (the sizing step), crossings (the crossings study), wiring (per-net
                         wiring capacitance of an extraction), raw, edges and post (the delay bench's raw
                         file read again), values (signoff's values.csv of a run), symbol, verilog and
-                        datasheet (views),
-                        layout/ (tech, primitives, floorplan, cells, lef, picture), checks/ (guard rings)
+                        datasheet (views), sequence (the electrode drive's SEL sources and marks),
+                        layout/ (tech, primitives, floorplan, cells, lef, picture, standin), checks/ (guard rings)
     designs/NAME/       sizes.json of each design
     benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
-                        print figures for the power-up note and the datasheet (`signoff sim CONFIG BENCH`)
+                        print figures for the power-up note and the datasheet (`signoff sim CONFIG BENCH`);
+                        benches/edrive4: seq and sweep carry rows, grant prints a hand-over's timing
     views/CELL/         generated schematic, LEF, xschem symbol, behavioural Verilog model and datasheet
                         with its plots (committed; do not edit)
     signoff/            configurations, the locked limits files, pending

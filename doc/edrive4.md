@@ -1,31 +1,266 @@
-# edrive4: the rules its build must keep (not built yet)
+# Electrode drive edrive4
 
-The four-channel electrode drive (`SEL[3:0]` one-hot on VDDL, `E[3:0]` on VDDH, each
-into 1.2 pF) is not built yet; its specification is the locked
-`signoff/edrive4.limits.toml`. This note holds the rules that its circuit and benches
-must keep, beyond the plan's section 3.2 ("Electrode drive"), so that the build starts
-from them. Nothing here has been simulated.
+The electrode drive lifts the front-end's one-hot mass select SEL[3:0] from VDDL to the four
+electrode drives E[3:0] on VDDH, each into 1.2 pF, and lets only one electrode be up at a
+time. Each channel is the central cell ls18to33_c1p2 as signed off, with one more device. A
+small grant logic on VDDL in front of the channels grants one channel at a time. A channel is
+granted only once every other channel's grant has been low for a hold time and its output is
+sensed low. The block exists as a schematic (`views/edrive4/edrive4.spice`, written from
+`designs/edrive4/sizes.json`), and every row of the replay and the sweep is met on it at all
+40 points and 80 mismatch samples (run E1). The VDDL-absent detector that drives the
+channels' reset, its benches and the layout come next, so those rows stand on
+signoff/pending.
 
-| rule | why | source |
+| port | direction | domain | description |
+|---|---|---|---|
+| SEL0 to SEL3 | input | VDDL | one-hot mass select from sky130_fd_sc_hd logic; SEL[k] selects mass k+1 |
+| E0 to E3 | output | VDDH | electrode drives, E[k] in phase with its grant |
+| VDDL | supply | VDDL | 1.62 to 1.98 V |
+| VDDH | supply | VDDH | 3.0 to 3.6 V |
+| VSS | ground | both | common ground, p-substrate and every NMOS body |
+
+## 1. Circuit
+
+**Channel.** `edrive4_channel` (ports IN OUT VDDL VDDH VSS RST) holds the devices of
+ls18to33_c1p2 at the sizes of `designs/ls18to33_c1p2/sizes.json`, folded as that cell's
+floorplan folds them, with its coupled VDDL-absent detector kept. One thick NMOS, MRST
+(1.78 / 0.5 um, as the detector's MDR), pulls Y low while RST is high, which holds E low. The
+block instantiates this one subcircuit four times. RST is tied to VSS until the detector armed
+by VDDL is built (design review, turn 5, finding T5-2).
+
+**Grant logic.** Everything here is thin oxide on VDDL except the sense inverter. Per channel
+k:
+
+| net | function | devices (w / l, um) |
 |---|---|---|
-| One grant at a time: the next channel is granted only after the previous grant is withdrawn, the slowest channel delay (5 ns, the central cell's tplh and tphl limit) has passed since it was withdrawn, and that channel's output is sensed low; only then does the dead time start | a channel that is granted but whose output has not yet risen is invisible to an interlock that senses outputs alone: SEL moving 1 -> 0 two ns after channel 1 was granted would launch channel 0 while E1 is still to rise, and both sit above 10% of VDDH for up to the fall time | second review of the plan, case 1 (an issue of this project) |
-| The sequence bench adds closely spaced SEL changes, swept in spacing from 0 ns up to past the slowest channel delay, besides the replay from settled states | the replay changes SEL only from settled states, so every counted row passes even when the rule above is broken | as above |
+| L[k] | high when E[k] is sensed low: an inverter on VDDL with E[k] on both gates | thick oxide, N 0.42 / 0.5, P 0.84 / 0.5 |
+| SB[k] | not SEL[k] | N 0.42 / 0.15, P 0.84 / 0.15 |
+| D[k] | the hold: falls at once when G[k] rises, rises after G[k] falls through a weak PMOS into a MOS capacitor | N 1.0 / 0.15, P 0.42 / 4.0, capacitor PMOS 2.0 / 2.0 |
+| RB[k] | NAND(D, L): low when channel k is released (k = 1 to 3) | N 0.84, P 0.84, l 0.15 |
+| PB[k] | NAND(D, L, SB): low when channel k is released and not requesting (k = 0 to 2) | N 1.26, P 0.84, l 0.15 |
+| GN[k] | NOR(SB[k], PB[j] for j < k, RB[j] for j > k) | N 0.42, P 1.68, l 0.15 |
+| G[k] | GN[k] buffered twice, the channel's IN | N 0.42 / P 0.84, then N 1.0 / P 2.0, l 0.15 |
 
-The case stands as the pending row `unbuilt:edrive4:one_grant_at_a_time` until the block
-and its bench are built.
+So G[k] is high only while SEL[k] is high and every other channel is released. A lower
+channel's request withholds its release from the channels above it (PB carries SB), so two
+requests that arrive together go to the lower index, and the logic has no loop that could
+hold two grants. The logic holds no state, so it cannot power up wrong. With SEL one-hot, the
+grant follows SEL after the old channel has been released.
 
-## Power-up case (design review of the plan, round 1, finding 5)
+The hold is what keeps a granted channel visible before its output rises (second review of
+the plan, case 1). D[k] falls within a gate delay of any pulse on G[k], because MNH is a
+1 um device against a 0.42 / 4 um pull-up, so a grant that is withdrawn before its channel
+has risen still blocks every other grant for the hold time. The channel's latch needs a much
+longer pulse than D[k] does to respond at all. The weak PMOS was sized by its length. At
+L = 1 um the least hold was 2.0 ns, at 3 um 5.2 ns, and at 4 um 7.0 ns, at the fastest point
+(ff, -40 C, VDDL 1.98 V), in scratch runs at seven points.
 
-VDDH ramps 0 to 3.0-3.6 V in 10 us while VDDL is absent (0 V), held for at least 1 ms, then
-VDDL ramps in 10 us; and the other order. Every E[3:0] must stay below 10% of VDDH
-throughout, and no two together above it; the VDDL-side interlock cannot act while VDDL is
-absent, so the hold must come from the VDDH side. What the central cell shows for this
-case (note "Power-up of ls18to33"):
+## 2. Timing of a hand-over
 
-| case | central cell with its VDDL-absent detector | what the electrode drive still needs |
-|---|---|---|
-| VDDH first, VDDL absent for 1 ms | OUT at most 0.90% of VDDH at 60 points, 1.04% over 240 mismatch samples, after extraction | four channels built on the cell hold at power-up; the block's own power-up bench (both orders, E[3:0] and the overlap count) confirms it for the block |
-| VDDL falls to 0 V while a channel is high | OUT stays at VDDH for the whole 1 ms (the detector does not arm on a dropout) | a detector that also arms when VDDL falls, and a locked row for the dropout written before the block's work starts (architecture, section 3.2) |
-| VDDH ramp of 10 ms at 85 C | the detector powers up unarmed (a listed miss in tests/misses) | the same, or a ramp rate stated as a condition of use |
+The grant bench (`benches/edrive4/grant.sp`, no row) moves SEL from channel 0 to channel 1 and
+times each step, at the 40 points of the rows (run G1, schematic).
 
-Nothing in this section was simulated on the electrode drive, which is not built.
+| figure | from | to | least | greatest |
+|---|---|---|---|---|
+| withdraw_ns | SEL1 at VDDL / 2 | G0 falls through VDDL / 2 | 0.187 (ff, -40 C, 1.98 V / 3.0 V) | 0.415 (ss, -40 C, 1.62 V / 3.6 V) |
+| old_fall_ns | G0 falls | E0 falls through 10 % of VDDH | 1.119 (ff, -40 C, 1.98 V / 3.6 V) | 1.992 (ss, 85 C, 1.62 V / 3.0 V) |
+| sensed_ns | G0 falls | L0 rises through VDDL / 2 | 1.184 (ff, -40 C, 1.98 V / 3.6 V) | 2.185 (ss, 85 C, 1.62 V / 3.0 V) |
+| hold_ns | G0 falls | G1 rises through VDDL / 2 | 7.187 (ff, -40 C, 1.98 V / 3.6 V) | 17.29 (ss, 85 C, 1.62 V / 3.6 V) |
+| new_rise_ns | G1 rises | E1 rises through 10 % of VDDH | 0.586 (ff, -40 C, 1.98 V / 3.6 V) | 1.109 (ss, 85 C, 1.62 V / 3.0 V) |
+| dead_ns | E0 through 10 % | E1 through 10 % | 6.617 (ff, -40 C, 1.98 V / 3.0 V) | 16.48 (ss, 85 C, 1.62 V / 3.6 V) |
+| sense_v | | E0 when L0 crosses VDDL / 2 | 0.023 V (sf, -40 C, 1.62 V / 3.6 V) | 0.455 V (fs, 85 C, 1.98 V / 3.0 V) |
+
+At six of the 40 points, all with VDDL at 1.98 V, the sense inverter flips while E0 is still
+above 10 % of VDDH (sense_v up to 0.455 V against 0.30 V at fs, 85 C). The sense alone would
+then release the next channel too early, as finding 4 of the first design review predicted.
+The hold outlasts the old channel's fall by at least 5.93 ns at every point.
+
+## 3. Dead time by hand
+
+The dead time of a hand-over is the hold, plus the new channel's delay from its grant to 10 %
+of VDDH, less the old channel's delay from the withdrawal of its grant to 10 % of VDDH. From
+the central cell's extracted figures (50 % delays and 10-90 % transitions, spec check Y1), the
+old channel reaches 10 % about tphl + tfall / 2 after its input falls, and the new one about
+tplh - trise / 2 after its input rises.
+
+| point | old channel (ns) | new channel (ns) | hold, G1 (ns) | dead time by hand (ns) | dead_ns, E1 (ns) |
+|---|---|---|---|---|---|
+| ff, -40 C, 1.98 V / 3.0 V | 1.180 + 0.694 / 2 = 1.527 | 1.278 - 0.722 / 2 = 0.917 | 7.190 | 6.580 | 6.616 |
+
+The hand figure is within 0.6 % of the bench's at the block's worst point, although the bench
+runs the channels on the schematic and the hand figures are of the extracted cell. The sense
+path alone, with no hold, would leave at the worst corners the new channel's least
+delay to 10 % (about 0.79 ns, from tplh 1.094 ns and trise 0.613 ns at their least in Y1) plus
+the logic's delay (withdraw_ns, 0.19 ns at least), against the old channel's fall from the
+sense threshold to 10 %. At sense_v 0.455 V and VDDH 3.0 V that fall is about
+(0.455 - 0.30) / 2.4 x tfall, 0.07 ns at tfall 1.04 ns, and the margin would be about 0.9 ns
+before mismatch. The hold adds at least 7.19 ns, so no added delay is needed after the sense.
+The least dead_ns under mismatch is 15.16 ns (ss, -40 C, 1.62 V / 3.0 V, sample 20, run E1).
+
+## 4. Sequence
+
+The sequence writer (`python -m ingressdrive sequence`) turns two committed tables into the
+PWL sources of the benches and the marks that their post script reads. Each SEL change moves
+the falling and the rising line at the same instant, over 0.1 ns, at the inputs of four
+sky130_fd_sc_hd__buf_2 on VDDL.
+
+The replay (`benches/edrive4/replay.toml`) is 16 slots of 1 us, starting from the sequencer's
+reset state (mass 1). Each of its 14 SEL changes is one hand-over.
+
+| segment | mode | masses | what it visits |
+|---|---|---|---|
+| 1 | 4 | 1 2 3 | 1-2, 2-3 |
+| 2 | 2 | 4 3 4 | mode 4 to 2 (3-4), then 4-3, 3-4 of the z pair |
+| 3 | 1 | 1 | mode 2 to 1 (4-1) |
+| 4 | 4 | 2 | mode 1 to 4 (1-2) |
+| 5 | 1 | 1 1 | mode 4 to 1 (2-1), and a slot boundary with no change |
+| 6 | 2 | 2 1 2 | mode 1 to 2 (1-2), then 2-1, 1-2 of the y pair |
+| 7 | 4 | 3 4 1 | mode 2 to 4 (2-3), then 3-4, 4-1 |
+
+The sweep (`benches/edrive4/sweep.toml`) is 8 steps of 1 us, each from a settled state. In
+each, SEL moves at 100 ns from the resting mass to a second and, a spacing later, to a third.
+
+| spacing (ns) | 0 | 1 | 2 | 4 | 8 | 12 | 16 | 24 |
+|---|---|---|---|---|---|---|---|---|
+| masses | 1-2-1 | 1-2-3 | 3-2-1 | 1-4-1 | 1-3-4 | 4-3-4 | 4-3-1 | 1-2-4 |
+
+A spacing of 0 ns is a glitch of mass 2 that peaks at half of VDDL. The spacings of 8, 12 and
+16 ns fall near the hold, where a request is withdrawn just before or just after its grant.
+At the fastest point the grant of step 5 comes about 0.5 ns before SEL moves on (hold_ns
+7.19 ns plus withdraw_ns 0.19 ns, against 8 ns), the case of findings T4-3 and T5-1. The
+sweep is judged by overlaps and by the arrival of each step's last request, never by slots.
+
+A Verilog model of the front-end's sequencer (`tests/cases/sequence/sequencer.v`) steps a mass
+counter at each reset phase by the mode's rule. Under Icarus, on the replay's segment list
+(mode, first mass, slot count), it gives the same masses and SEL change times as the writer,
+slot by slot (`tests/test_sequence.py`).
+
+## 5. Figures on the schematic
+
+Run E1 is the whole sign-off run of signoff/edrive4.toml on the schematic, as CI runs it. It
+ends in SIGNOFF OPEN, every open item on signoff/pending. Each row holds at all its points and
+samples on the schematic.
+
+| row | limit | worst | at |
+|---|---|---|---|
+| overlap_4mass, overlap_2mass, overlap_1mass, overlap_mode_change | 0 | 0 at every point | |
+| missed_slots | 0 | 0 at every point | |
+| dead_time | at least 0 ns | 6.616 ns | ff, -40 C, 1.98 V / 3.0 V |
+| arrival | at most 500 ns | 21.05 ns | ss, 85 C, 1.62 V / 3.0 V |
+| overlap_sweep | 0 | 0 at every point | |
+| sweep_arrival | at most 500 ns | 20.90 ns | ss, 85 C, 1.62 V / 3.0 V |
+| dead_time_mismatch (20 samples at 4 points, ss) | at least 0 ns | 15.16 ns | ss, -40 C, 1.62 V / 3.0 V, sample 20 |
+
+The post script's dead time of the first hand-over agrees with ngspice's own `.meas` of it
+within 1 ps (`tests/test_edrive4.py`, tt, 27 C). Each bench's figures at a quarter of its
+transient step, maximum step and relative tolerance agree with the bench within 1 %.
+
+## 6. Numerics
+
+The hold node ramps slowly for 7 to 17 ns, and then the grant and its channel switch within
+a fraction of a nanosecond. At ngspice's default reltol of 1e-3 the step grows to 3 ns on the
+ramp and passes over the whole grant, and the dead time of the first hand-over reads 7.79 ns
+against 10.69 ns at tight settings (run N1, tt, 27 C, schematic). The benches run at reltol
+1e-4 with a 100 ns maximum step.
+
+| setting (run N1) | timepoints | iterations | first dead time (ns) | arrival (ns) |
+|---|---|---|---|---|
+| reltol 1e-3, maximum step 20 ns | | | 7.790 | 15.888 |
+| reltol 2.5e-4 | | | 9.114 | 13.407 |
+| reltol 1e-4, maximum step 100 ns (the benches) | 3,134 | 13,181 | 10.654 | 13.970 |
+| reltol 1e-3, trtol 1 | 2,587 | 10,773 | 10.616 | 14.000 |
+| reltol 2.5e-5, steps a quarter (the test's reference) | 5,508 | 19,745 | 10.689 | 13.987 |
+| reltol 1e-5, trtol 1, step 10 ps, maximum step 2 ns | | | 10.690 | 13.985 |
+
+reltol 1e-3 with trtol 1 takes 18 % fewer iterations and agrees with its own quarter-step
+run within 0.66 %, closer to the 1 % bar than reltol 1e-4 (0.34 %), so it was not taken.
+
+## 7. Planted case
+
+`tests/faults/grant_on_sense_alone.patch` drops D[k] from RB[k] and PB[k], so that a channel
+is granted as soon as the others are sensed low. `tests/test_edrive4.py` applies it to a copy,
+runs the sweep at ff, -40 C, 1.98 V / 3.6 V on both schematics, and sees at least one overlap
+in the planted copy and none in the block. Its overlaps come from spacings of 2 to 3.5 ns,
+where the request is withdrawn just after the grant and before the channel has risen. In a
+scratch sweep of spacings from 1 to 8 ns in 0.5 ns steps (run P1) the planted copy overlapped
+at 7 of 8 points and not at sf, 85 C, 1.98 V / 3.0 V. The committed sweep, with its coarser
+spacings, shows the overlap at 1 of those 8 points, the one the test uses.
+
+## 8. Cost before the layout
+
+A stand-in of four channels on shared rails (`ingressdrive.layout.standin`, `make standin`)
+takes the central cell's layout four times, side by side, 2.0 um apart (nwell.8). VDDH and VSS
+run on 1 um met2 straps above and below, and VDDL on a met1 strap below. Each channel's rail
+meets its strap in one place, and each strap carries its label at its centre. The stand-in is
+134.24 x 13.675 um. `signoff extract` matches it (LVS), and the grant logic is added from the
+block's schematic. Counts after extraction (Magic R and C):
+
+| net | resistors | nodes | capacitors | resistors, 4 x one channel | nodes, 4 x | capacitors, 4 x |
+|---|---|---|---|---|---|---|
+| VDDH | 1800 | 265 | 168 | 2488 | 300 | 192 |
+| VSS | 1442 | 211 | 140 | 624 | 172 | 164 |
+| VDDL | 18 | 13 | 120 | 84 | 28 | 96 |
+
+VSS grows to 2.3 times four channels'. The four channels' P-tap rings share one substrate in
+Magic's extraction, so the net joins across channels. Removing the VSS strap and labelling
+each channel's VSS apart left VSS at 1,493 resistors (a scratch variant of the drawing).
+
+The replay and the sweep, each on one thread at tt, 85 C, 1.8 V / 3.3 V (run T1, `make
+standin`), while the central cell's spec check ran on two other cores and took 852 s
+(run Y1, as in run C4 of the note "Cost of sign-off"):
+
+| netlist | replay (s) | sweep (s) | replay timepoints | iterations | load (s) | factor (s) | equations |
+|---|---|---|---|---|---|---|---|
+| stand-in, R and C as extracted | 51.2 | 32.4 | 3,285 | 13,114 | 27.0 | 17.3 | 2,628 |
+| the same with each supply net one node | 17.5 | 11.4 | 3,141 | 12,562 | 10.8 | 2.9 | 2,142 |
+| stand-in, capacitance alone | 14.8 | 10.2 | 3,209 | 12,926 | 10.0 | 1.5 | 1,678 |
+| the block's schematic | 9.2 | 7.5 | 3,143 | 13,153 | 6.1 | 1.0 | 1,198 |
+
+The replay's figures hardly depend on the netlist: dead_ns is 11.00 to 11.08 ns on all four,
+and arrive_ns 15.07 to 15.22 ns on the three extracted ones and 14.69 ns on the schematic. Every netlist takes about the same timepoints and
+iterations, so the cost is in each iteration. As extracted, the supply networks take two
+thirds of it: the shorted copy loads and factors its matrix three times faster.
+
+The target of 10 s a run is missed by both benches as extracted, by a factor of 5.1 and 3.2.
+Scaled to a day like run K1 of the note "Cost of sign-off" (the spec check at 950 core-s,
+against 1,704 here), the replay would take about 29 s as extracted and 9.8 s with each supply
+net one node.
+The levers tried, and what each gave:
+
+| lever | result |
+|---|---|
+| the replay's length | each hand-over visited once: 16 slots and 14 SEL changes; a scratch search over the tables that the writer accepts found none shorter |
+| tolerances for ns figures | reltol 1e-3 misreads the dead time by 27 %; reltol 1e-3 with trtol 1 saves 18 % of the iterations on the schematic, at 0.66 % from its quarter-step run; reltol 1e-4 kept |
+| the maximum step | 20 ns to 100 ns saved quiet-time points and changed no figure (N1) |
+| the supply network | with each supply net one node the replay takes 17.5 s and the sweep 11.4 s, the best any drawing of the supplies can give |
+
+So the replay and the sweep of the block's sign-off after extraction cost, on this day, about 120 x 51.2 + 40 x 32.4 =
+7,440 core-s as the stand-in extracts, and about 2,560 core-s with supplies that extract as
+one node. The layout must draw the supply networks sparse, VSS first, and the share in the
+plan's section 8 should be set from these figures.
+
+## 9. Not built yet
+
+The detector armed by VDDL and the power-up, dropout, idle and detector benches come next,
+then the layout with its sign-off after extraction, and the block's views. Their rows stand
+on signoff/pending with their reasons.
+
+The power-up and dropout cases that the detector must cover are known from the central cell
+(note "Power-up of ls18to33"). With VDDH ramping while VDDL is absent, the cell's coupled
+detector holds OUT at most 0.98 % of VDDH after extraction, so the four channels, which keep
+that detector, should hold at power-up too. A ramp of 10 ms at 85 C leaves that detector
+unarmed (a listed miss in tests/misses). After a VDDL dropout with IN high, OUT stays at VDDH
+for the whole 1 ms, because the coupled detector does not arm on a dropout. The block's
+detector armed by VDDL must pull every channel's RST high in both cases, whatever the ramp
+rate.
+
+## Runs
+
+| run | what was run |
+|---|---|
+| E1 | `signoff run signoff/edrive4.toml -j 6` in the work tree of this change, on the schematic (the same figures as a run with `-j 3` before signoff/pending was narrowed) |
+| G1 | `signoff sim signoff/edrive4.toml grant -j 3 --out build/signoff/edrive4_grant --at temp=-40,85 --at vdd=1.62,1.98 --at vddh=3.0,3.6` |
+| N1 | the replay at tt, 27 C on the schematic with its tolerance, step and maximum step changed, by scratch copies of the deck run through `ingressdrive.bench` (not committed) |
+| P1 | the planted copy's sweep at 8 points, with the committed sweep and with a scratch sweep of 24 steps (spacings 1 to 8 ns in 0.5 ns steps, not committed) |
+| T1 | `python -m ingressdrive.layout.standin --extract`, then `taskset -c 2 python -m ingressdrive.layout.standin --time tt,85,1.8,3.3` |
+| Y1 | `taskset -c 0,1 signoff run signoff/ls18to33.toml --only spec`, at the same time as T1 |

@@ -156,7 +156,7 @@ keeps X low on leakage. VDDH current over the last 100 us of the dropout: at mos
 (5.47 nA without the detector), both at sf, 85 C. The cell therefore holds OUT low at
 power-up but not after a dropout; the datasheet, once it exists, states both. The electrode
 drive, whose electrodes must not stay high, needs a detector that arms on a dropout too (note
-"edrive4: the rules its build must keep").
+"Electrode drive edrive4", section 9).
 
 ## 6. The bench and its numerics
 
