@@ -2,6 +2,7 @@
 benches' numerics at a quarter of their steps."""
 
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -11,7 +12,7 @@ from pathlib import Path
 
 import pytest
 
-from ingressdrive import bench, circuit, edges, netlist, post, raw
+from ingressdrive import bench, edges, post, raw
 
 ROOT = Path(__file__).resolve().parents[1]
 BENCHES = ROOT / "benches/edrive4"
@@ -26,14 +27,9 @@ def schematic(folder, source=ROOT / "src"):
     """The block's schematic written by the library in source (a copy may carry a patch) into folder."""
     done = subprocess.run([sys.executable, "-m", "ingressdrive", "netlist", "edrive4", "--sizes", str(SIZES),
                            "--out", str(folder)], cwd=ROOT, capture_output=True, text=True,
-                          env={"PYTHONPATH": str(source), "PATH": "/usr/bin:/bin", "PDK_ROOT": _pdk()})
+                          env={**os.environ, "PYTHONPATH": str(source)})
     assert done.returncode == 0, done.stderr
     return folder / "edrive4/edrive4.spice"
-
-
-def _pdk():
-    import os
-    return os.environ["PDK_ROOT"]
 
 
 def figures(deck, cells, point, folder):

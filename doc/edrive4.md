@@ -159,18 +159,19 @@ transient step, maximum step and relative tolerance agree with the bench within 
 
 The hold node ramps slowly for 7 to 17 ns, and then the grant and its channel switch within
 a fraction of a nanosecond. At ngspice's default reltol of 1e-3 the step grows to 3 ns on the
-ramp and passes over the whole grant, and the dead time of the first hand-over reads 7.79 ns
-against 10.69 ns at tight settings (run N1, tt, 27 C, schematic). The benches run at reltol
-1e-4 with a 100 ns maximum step.
+ramp and passes over the whole grant, and dead_ns reads 7.79 ns against 10.69 ns at tight
+settings (run N1, the replay at tt, 27 C on the schematic). The benches run at reltol 1e-4
+with a 100 ns maximum step.
 
-| setting (run N1) | timepoints | iterations | first dead time (ns) | arrival (ns) |
+| setting (run N1) | timepoints | iterations | dead_ns (ns) | arrive_ns (ns) |
 |---|---|---|---|---|
-| reltol 1e-3, maximum step 20 ns | | | 7.790 | 15.888 |
-| reltol 2.5e-4 | | | 9.114 | 13.407 |
+| reltol 1e-3, maximum step 20 ns | 1,670 | 6,471 | 7.791 | 15.888 |
+| reltol 2.5e-4, maximum step 20 ns | 2,331 | 9,251 | 8.819 | 13.407 |
+| reltol 1e-4, maximum step 20 ns | 3,716 | 14,324 | 10.654 | 13.970 |
 | reltol 1e-4, maximum step 100 ns (the benches) | 3,134 | 13,181 | 10.654 | 13.970 |
-| reltol 1e-3, trtol 1 | 2,587 | 10,773 | 10.616 | 14.000 |
-| reltol 2.5e-5, steps a quarter (the test's reference) | 5,508 | 19,745 | 10.689 | 13.987 |
-| reltol 1e-5, trtol 1, step 10 ps, maximum step 2 ns | | | 10.690 | 13.985 |
+| reltol 1e-3, trtol 1, maximum step 100 ns | 2,587 | 10,773 | 10.616 | 14.000 |
+| reltol 2.5e-5, step and maximum step a quarter (the test's reference) | 5,508 | 19,745 | 10.689 | 13.987 |
+| reltol 1e-5, trtol 1, step 10 ps, maximum step 2 ns | 20,303 | 56,716 | 10.690 | 13.985 |
 
 reltol 1e-3 with trtol 1 takes 18 % fewer iterations and agrees with its own quarter-step
 run within 0.66 %, closer to the 1 % bar than reltol 1e-4 (0.34 %), so it was not taken.
@@ -182,9 +183,10 @@ is granted as soon as the others are sensed low. `tests/test_edrive4.py` applies
 runs the sweep at ff, -40 C, 1.98 V / 3.6 V on both schematics, and sees at least one overlap
 in the planted copy and none in the block. Its overlaps come from spacings of 2 to 3.5 ns,
 where the request is withdrawn just after the grant and before the channel has risen. In a
-scratch sweep of spacings from 1 to 8 ns in 0.5 ns steps (run P1) the planted copy overlapped
-at 7 of 8 points and not at sf, 85 C, 1.98 V / 3.0 V. The committed sweep, with its coarser
-spacings, shows the overlap at 1 of those 8 points, the one the test uses.
+scratch sweep of spacings from 1 to 5 ns in 0.5 ns steps and of 6, 7 and 8 ns, each step once
+withdrawn and once moved on (run P1), the planted copy overlapped at 7 of 8 points and not at
+sf, 85 C, 1.98 V / 3.0 V. The committed sweep, with its coarser spacings, shows the overlap at
+1 of those 8 points, the one the test uses.
 
 ## 8. Cost before the layout
 
@@ -217,27 +219,32 @@ standin`), while the central cell's spec check ran on two other cores and took 8
 | the block's schematic | 9.2 | 7.5 | 3,143 | 13,153 | 6.1 | 1.0 | 1,198 |
 
 The replay's figures hardly depend on the netlist: dead_ns is 11.00 to 11.08 ns on all four,
-and arrive_ns 15.07 to 15.22 ns on the three extracted ones and 14.69 ns on the schematic. Every netlist takes about the same timepoints and
-iterations, so the cost is in each iteration. As extracted, the supply networks take two
+and arrive_ns 15.07 to 15.22 ns on the three extracted ones and 14.69 ns on the schematic.
+Every netlist takes about the same timepoints and iterations, so the cost is in each
+iteration. As extracted, the supply networks take two
 thirds of it: the shorted copy loads and factors its matrix three times faster.
 
 The target of 10 s a run is missed by both benches as extracted, by a factor of 5.1 and 3.2.
 Scaled to a day like run K1 of the note "Cost of sign-off" (the spec check at 950 core-s,
 against 1,704 here), the replay would take about 29 s as extracted and 9.8 s with each supply
-net one node.
-The levers tried, and what each gave:
+net one node. The levers tried, and what each gave:
 
 | lever | result |
 |---|---|
 | the replay's length | each hand-over visited once: 16 slots and 14 SEL changes; a scratch search over the tables that the writer accepts found none shorter |
 | tolerances for ns figures | reltol 1e-3 misreads the dead time by 27 %; reltol 1e-3 with trtol 1 saves 18 % of the iterations on the schematic, at 0.66 % from its quarter-step run; reltol 1e-4 kept |
-| the maximum step | 20 ns to 100 ns saved quiet-time points and changed no figure (N1) |
+| the maximum step | 100 ns in place of 20 ns takes 3,134 timepoints in place of 3,716 and changes no figure (N1) |
 | the supply network | with each supply net one node the replay takes 17.5 s and the sweep 11.4 s, the best any drawing of the supplies can give |
 
-So the replay and the sweep of the block's sign-off after extraction cost, on this day, about 120 x 51.2 + 40 x 32.4 =
-7,440 core-s as the stand-in extracts, and about 2,560 core-s with supplies that extract as
-one node. The layout must draw the supply networks sparse, VSS first, and the share in the
-plan's section 8 should be set from these figures.
+So the replay and the sweep of the block's sign-off after extraction cost, on this day, about
+120 x 51.2 + 40 x 32.4 = 7,440 core-s as the stand-in extracts, and about 2,560 core-s with
+supplies that extract as one node. The layout must draw the supply networks sparse, VSS
+first, and the block's share in section 8 of "ingressdrive: architecture" is to be set from
+these figures.
+
+On the schematic, as CI runs it now, the block's sign-off took 687 s of wall time on two cores
+(run C5), the whole `.ci/run` 36.6 min and 3,929 core-s, with the central cell's spec check
+at 884 s in the same run.
 
 ## 9. Not built yet
 
@@ -260,7 +267,8 @@ rate.
 |---|---|
 | E1 | `signoff run signoff/edrive4.toml -j 6` in the work tree of this change, on the schematic (the same figures as a run with `-j 3` before signoff/pending was narrowed) |
 | G1 | `signoff sim signoff/edrive4.toml grant -j 3 --out build/signoff/edrive4_grant --at temp=-40,85 --at vdd=1.62,1.98 --at vddh=3.0,3.6` |
-| N1 | the replay at tt, 27 C on the schematic with its tolerance, step and maximum step changed, by scratch copies of the deck run through `ingressdrive.bench` (not committed) |
-| P1 | the planted copy's sweep at 8 points, with the committed sweep and with a scratch sweep of 24 steps (spacings 1 to 8 ns in 0.5 ns steps, not committed) |
+| N1 | the replay at tt, 27 C on the schematic with its tolerance, step and maximum step changed, by scratch copies of the deck with `rusage all` added, run through `ingressdrive.bench` (not committed) |
+| P1 | the planted copy's sweep at 8 points (tt, 27 C, 1.8 V / 3.3 V and seven extreme points), with the committed sweep and with a scratch sweep of 24 steps of 800 ns (not committed) |
 | T1 | `python -m ingressdrive.layout.standin --extract`, then `taskset -c 2 python -m ingressdrive.layout.standin --time tt,85,1.8,3.3` |
 | Y1 | `taskset -c 0,1 signoff run signoff/ls18to33.toml --only spec`, at the same time as T1 |
+| C5 | `.ci/run` on a clean clone of commit 36c94bc with ../shared beside it, an empty HOME and CI=true, under `taskset -c 0,1` |
