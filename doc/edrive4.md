@@ -232,7 +232,7 @@ net one node. The levers tried, and what each gave:
 | lever | result |
 |---|---|
 | the replay's length | each hand-over visited once: 16 slots and 14 SEL changes; a scratch search over the tables that the writer accepts found none shorter |
-| tolerances for ns figures | reltol 1e-3 misreads the dead time by 27 %; reltol 1e-3 with trtol 1 saves 18 % of the iterations on the schematic, at 0.66 % from its quarter-step run; reltol 1e-4 kept |
+| tolerances for ns figures | reltol 1e-3 reads the dead time 27 % short. With trtol 1 it saves 18 % of the iterations on the schematic but lies 0.66 % from its quarter-step run, so reltol 1e-4 was kept |
 | the maximum step | 100 ns in place of 20 ns takes 3,134 timepoints in place of 3,716 and changes no figure (N1) |
 | the supply network | with each supply net one node the replay takes 17.5 s and the sweep 11.4 s, the best any drawing of the supplies can give |
 
