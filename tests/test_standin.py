@@ -121,7 +121,7 @@ def test_an_empty_channel_fails():
 @pytest.fixture(scope="module")
 def drawn(tmp_path_factory):
     folder = tmp_path_factory.mktemp("standin")
-    paths, facts = standin.write(folder, ROOT / standin.SIZES, CENTRAL)
+    paths, facts = standin.write(folder, ROOT / standin.SIZES)
     layout = db.Layout()
     layout.read(str(paths["gds"]))
     return layout, layout.top_cell(), facts, paths
@@ -186,8 +186,9 @@ def test_the_schematic_holds_the_central_cell_and_four_instances(drawn):
     lines = paths["spice"].read_text().splitlines()
     central = CENTRAL.read_text().splitlines()
     block = central[[line.split()[:1] for line in central].index([".subckt"]):]
-    assert lines[1:1 + len(block)] == block
-    assert lines[1 + len(block):] == [
+    first = lines.index(block[0])
+    assert lines[first:first + len(block)] == block  # the central cell as its committed schematic holds it
+    assert lines[first + len(block):] == [
         ".subckt edrive4_standin IN0 IN1 IN2 IN3 OUT0 OUT1 OUT2 OUT3 VDDL VDDH VSS",
         "XCH0 IN0 OUT0 VDDL VDDH VSS ls18to33_c1p2", "XCH1 IN1 OUT1 VDDL VDDH VSS ls18to33_c1p2",
         "XCH2 IN2 OUT2 VDDL VDDH VSS ls18to33_c1p2", "XCH3 IN3 OUT3 VDDL VDDH VSS ls18to33_c1p2",
@@ -204,25 +205,12 @@ def test_the_configuration_is_valid(drawn):
 
 # ---- schematic and extraction inputs
 
-def test_instances_follow_the_central_cells_port_order():
-    text = ".subckt cell VSS VDDH VDDL\n+ OUT IN\nX1 a b c d e model\n.ends cell\n"
-    lines = standin.schematic(text, "cell").splitlines()
-    assert "XCH2 VSS VDDH VDDL OUT2 IN2 cell" in lines
-
-
-@pytest.mark.parametrize("text, says", [
-    (".subckt other IN OUT VDDL VDDH VSS\n.ends other\n", "no .subckt cell"),
-    (".subckt cell IN OUT VDDL VDDH VSS\nX1 a b c d e model\n", "has no .ends"),
-    (".subckt cell IN OUT VDDH VSS\n.ends cell\n", "has no port VDDL"),
-])
-def test_a_central_schematic_that_is_no_such_cell_fails(text, says):
-    with pytest.raises(standin.StandinError, match=says):
-        standin.schematic(text, "cell")
-
-
-def test_a_missing_central_schematic_fails(tmp_path):
-    with pytest.raises(standin.StandinError, match="cannot be read"):
-        standin.write_schematic(tmp_path / "out.spice", tmp_path / "absent.spice")
+def test_missing_or_garbled_sizes_fail(tmp_path):
+    with pytest.raises(circuit.SizesError, match="can't be read"):
+        standin.schematic(tmp_path / "absent.json")
+    (tmp_path / "garbled.json").write_text("{\"latch\": ")
+    with pytest.raises(circuit.SizesError, match="not JSON"):
+        standin.schematic(tmp_path / "garbled.json")
 
 
 def test_an_extraction_that_signoff_refuses_fails(tmp_path):

@@ -23,8 +23,7 @@ def crossing(times, values, level, rising, after=0.0, count=1):
         passes = start < level <= end if rising else start > level >= end
         if not passes:
             continue
-        time = times[index] if end == level else \
-            times[index - 1] + (level - start) / (end - start) * (times[index] - times[index - 1])
+        time = _between(times, values, index, level)
         if time < after:
             continue
         seen += 1
@@ -74,25 +73,6 @@ def level_at(times, values, time):
     """The value at time, interpolated linearly between the samples around it."""
     _check(times, values)
     return _level_at(times, values, time)
-
-
-def levels_at(times, values, moments):
-    """level_at for each of moments, the waveform checked once."""
-    _check(times, values)
-    return [_level_at(times, values, time) for time in moments]
-
-
-def first_crossing(times, values, level, rising, start, stop):
-    """The time of the first crossing of level in [start, stop), in `crossing`'s manner, or None."""
-    _check(times, values)
-    return _first_crossing(times, values, level, rising, start, stop)
-
-
-def arrival(times, values, level, start, stop):
-    """The time at which values come to be above level, searched in [start, stop): start itself when they are
-    above there and never fall through level before stop, else the first rising crossing; None when neither."""
-    _check(times, values)
-    return _arrival(times, values, level, start, stop)
 
 
 def dead_time(times, old, new, level, at, stop):

@@ -11,6 +11,7 @@ from pathlib import Path
 
 import klayout.db as db
 
+from .. import bench as B
 from .. import circuit as C
 from .. import netlist, wiring
 from . import cells
@@ -22,7 +23,6 @@ NM = tech.nm
 NAME = "edrive4_standin"
 CHANNELS = 4
 SIZES = Path("designs/ls18to33_c1p2/sizes.json")
-CENTRAL_SCHEMATIC = Path("views/ls18to33_c1p2/ls18to33_c1p2.spice")
 CENTRAL_CONFIG = Path("signoff/ls18to33.toml")
 OUT = Path("build/standin")
 EXTRACTED = Path("build/extracted")
@@ -225,50 +225,14 @@ def write_gds(path, sizes=SIZES):
 
 # ---- schematic and configuration ---------------------------------------------------------------------------------
 
-def central_subckt(text, name):
-    """(lines of the .subckt name ... .ends block, its ports) in a SPICE text."""
-    lines = text.splitlines()
-    words = [line.split() for line in lines]
-    start = next((index for index, line in enumerate(words) if line[:1] and line[0].lower() == ".subckt"
-                  and line[1:2] == [name]), None)
-    if start is None:
-        raise StandinError(f"no .subckt {name}")
-    end = next((index for index in range(start, len(lines)) if words[index][:1] and words[index][0].lower() == ".ends"),
-               None)
-    if end is None:
-        raise StandinError(f".subckt {name} has no .ends")
-    header = lines[start].split()
-    for line in lines[start + 1:end]:
-        if not line.startswith("+"):
-            break
-        header += line[1:].split()
-    ports = [word for word in header[2:] if "=" not in word]
-    if missing := [port for port in (*SIGNALS, *SUPPLIES) if port not in ports]:
-        raise StandinError(f".subckt {name} has no port {', '.join(missing)}")
-    return lines[start:end + 1], ports
-
-
-def schematic(central_text, name):
-    """The stand-in's SPICE text: the central cell's subcircuit, then four instances of it."""
-    block, ports = central_subckt(central_text, name)
-    lines = [f"* {NAME}: {CHANNELS} channels of {name} on shared supplies, written by ingressdrive.layout.standin",
-             *block, f".subckt {NAME} {' '.join(PORTS)}"]
-    for k in range(CHANNELS):
-        nets = [f"{port}{k}" if port in SIGNALS else port for port in ports]
-        lines.append(f"XCH{k} {' '.join(nets)} {name}")
-    lines.append(f".ends {NAME}")
-    return "\n".join(lines) + "\n"
-
-
-def write_schematic(path, central=CENTRAL_SCHEMATIC, name="ls18to33_c1p2"):
-    try:
-        text = Path(central).read_text()
-    except OSError as error:
-        raise StandinError(f"{central}: cannot be read ({error.strerror})") from None
-    path = Path(path)
-    path.parent.mkdir(parents=True, exist_ok=True)
-    path.write_text(schematic(text, name))
-    return path
+def schematic(sizes=SIZES):
+    """The stand-in's SPICE text, as ingressdrive.netlist writes it: the central cell's subcircuit, then four
+    instances of it on shared supplies."""
+    central = C.ls18to33(C.read_sizes(sizes))
+    instances = [C.Instance(f"XCH{k}", central, tuple(f"{port}{k}" if port in SIGNALS else port
+                                                      for port in central.ports)) for k in range(CHANNELS)]
+    return netlist.subckt(C.Circuit(NAME, PORTS, [], instances=instances, floorplan=False),
+                          source=Path(sizes).as_posix())
 
 
 def config(gds, spice, parasitics="rc"):
@@ -279,11 +243,12 @@ def config(gds, spice, parasitics="rc"):
             f'ports = "{" ".join(PORTS)}"\nparasitics = "{parasitics}"\n')
 
 
-def write(out=OUT, sizes=SIZES, central=CENTRAL_SCHEMATIC):
+def write(out=OUT, sizes=SIZES):
     """GDS, schematic and configuration of the stand-in in out; returns their paths and the drawing's facts."""
     out = Path(out)
     gds, facts = write_gds(out / f"{NAME}.gds", sizes)
-    spice = write_schematic(out / f"{NAME}.spice", central)
+    spice = out / f"{NAME}.spice"
+    spice.write_text(schematic(sizes))
     toml = out / f"{NAME}.toml"
     toml.write_text(config(gds, spice))
     capacitance = out / f"{NAME}_c.toml"
@@ -381,7 +346,6 @@ def time_benches(extracted, point, out, benches=BENCHES, sizes=BLOCK_SIZES):
     """Runs each bench of the electrode drive on the extracted stand-in at point (process, temp, vdd, vddh), one
     after the other on one thread, with `rusage all` added; returns {bench: (figures, rusage, seconds)}.
     extracted None runs the block's own schematic."""
-    from .. import bench as B
     process, temp, vdd, vddh = point
     block = C.edrive4(C.read_sizes(sizes))
     out = Path(out)
