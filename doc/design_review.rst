@@ -100,9 +100,9 @@ Round 1
        checks one point. The datasheet ``views/ls18to33_c1p2/datasheet.md`` states both orders
        in its section "Power-up" (``make datasheet``). The stage ``datasheet`` of ``make test``
        regenerates it from CI's own sign-off run and fails when a figure moves by more than
-       1 %, and ``tests/test_datasheet.py`` holds the generator. Not built yet: the electrode
-       drive's detector and power-up bench (signoff/pending row ``unbuilt:edrive4:detector``),
-       whose case is in the note "Electrode drive edrive4", section 9.
+       1 %, and ``tests/test_datasheet.py`` holds the generator. The electrode drive's
+       powerup bench holds every electrode at 0.67 % of VDDH or less, in both orders, at its
+       40 points on the schematic (note "Electrode drive edrive4", section 9, run E3).
    * - **6** Optimiser's supply settings overridden by the bench
      - An ngspice deck keeps the last ``.param``, so settings placed before a bench that holds
        defaults are replaced, and the re-check runs at one supply.
@@ -209,9 +209,11 @@ Turn 2
        ``tests/test_powerup.py::test_dropout_bench_reads_the_lowest_out_the_end_and_the_return``
        holds the bench's figures. The datasheet ``views/ls18to33_c1p2/datasheet.md`` states
        the dropout in its section "Power-up" (``make datasheet``), regenerated from CI's own
-       runs by the stage ``datasheet`` of ``make test``. Not built yet: the electrode drive's
-       dropout rows (signoff/pending rows ``unbuilt:edrive4:detector`` and
-       ``edrive4:spec:dropout_release*``).
+       runs by the stage ``datasheet`` of ``make test``. The electrode drive's dropout bench
+       releases channel 0 within 7.64 us of the start of VDDL's fall at all 40 points and
+       holds every electrode at 9.1e-7 % of VDDH or less through the absence, on the
+       schematic (note "Electrode drive edrive4", section 9, run E3); its rows stand on
+       signoff/pending only until the layout is judged after extraction.
    * - **T2-3** The optimiser erodes the power-up margin
      - The search shrinks the latch imbalance to the least that passes without mismatch. A
        failing sample's point passes nominally, and the next round returns the same sizes,
@@ -381,8 +383,11 @@ Turn 4
        the electrode drive. The central cell keeps its coupled detector and states its ramp
        limit.
      - CI's sign-off run reads the central cell's idle current at most 8.31 nA with OUT high
-       and 4.40 nA with OUT low (note "Sizing of ls18to33_c1p2", section 9). Not built yet:
-       the electrode drive's detector (signoff/pending row ``unbuilt:edrive4:detector``).
+       and 4.40 nA with OUT low (note "Sizing of ls18to33_c1p2", section 9). The electrode
+       drive's detector draws 187 to 546 nA from VDDH at the 40 points of its detector bench
+       (run D1 of the note "Electrode drive edrive4", section 9), 553 nA by hand at the worst
+       one (``tests/test_edrive4_power.py``), and the block's ``idle_vddh`` is at most
+       546.4 nA in run E3, on the schematic.
    * - **T4-5** The uncaught halved-pull-down fault blocks every release
      - The release bar of signoff allows nothing open, and ``out_of_reach`` exists only on
        spec rows.
@@ -453,10 +458,12 @@ Turn 5
      - high
      - Each channel keeps the central cell's coupled detector and gains a thick NMOS from Y to
        VSS gated by RST, and the detector armed by VDDL drives RST.
-     - The channel is built so (``tests/test_circuit.py``, the electrode drive's cases), with
-       RST tied to VSS. Not built yet: the detector and the power-up bench that runs the
-       10 us ramp at sf, -40 C (signoff/pending rows ``unbuilt:edrive4:detector`` and
-       ``edrive4:spec:powerup_overlap*``), the next issue of the electrode drive.
+     - The channel is built so, and the detector drives RST (``tests/test_circuit.py``, the
+       electrode drive's cases). The powerup bench runs the 10 us ramps at the four sf, -40 C
+       points of ``powerup_overlap``: with VDDH first the highest electrode is 0.44 to
+       0.52 % of VDDH, and no two are up together (run E3 of the note "Electrode drive
+       edrive4", section 9, on the schematic). The row stands on signoff/pending only until
+       the layout is judged after extraction.
    * - **T5-3** The variants could never stand as open
      - The locked pending list had no ``ls18to50:*`` or ``ls12to18:*`` row, and a thin-oxide
        variant has no HV well to cut and no thick ring to delete.

@@ -103,13 +103,15 @@ def test_missing_entry_and_garbled_or_absent_file_fail(tmp_path):
 EDRIVE = circuit.read_sizes("designs/edrive4/sizes.json")
 
 
-def test_the_electrode_drive_has_four_instances_of_one_channel():
+def test_the_electrode_drive_has_four_instances_of_one_channel_and_one_detector():
     block = circuit.edrive4(EDRIVE)
     assert block.ports == ["SEL0", "SEL1", "SEL2", "SEL3", "E0", "E1", "E2", "E3", "VDDL", "VDDH", "VSS"]
-    assert [instance.name for instance in block.instances] == ["XCH0", "XCH1", "XCH2", "XCH3"]
-    assert len({id(instance.cell) for instance in block.instances}) == 1
-    for k, instance in enumerate(block.instances):
-        assert instance.nets == (f"G{k}", f"E{k}", "VDDL", "VDDH", "VSS", "VSS")  # RST tied inactive
+    channels, detectors = block.instances[:4], block.instances[4:]
+    assert [instance.name for instance in channels] == ["XCH0", "XCH1", "XCH2", "XCH3"]
+    assert len({id(instance.cell) for instance in channels}) == 1
+    for k, instance in enumerate(channels):
+        assert instance.nets == (f"G{k}", f"E{k}", "VDDL", "VDDH", "VSS", "RST")
+    assert [(instance.name, instance.nets) for instance in detectors] == [("XDET", ("VDDL", "VDDH", "VSS", "RST"))]
     channel = block.instances[0].cell
     central = circuit.ls18to33(circuit.read_sizes(EDRIVE["channel"]["sizes"]))
     assert channel.devices[:-1] == central.devices
@@ -144,9 +146,38 @@ def test_the_netlist_defines_the_channel_once_before_the_block():
     text = netlist.subckt(circuit.edrive4(EDRIVE))
     lines = text.splitlines()
     heads = [line.split()[1] for line in lines if line.startswith(".subckt")]
-    assert heads == ["edrive4_channel", "edrive4"]
+    assert heads == ["edrive4_channel", "edrive4_detector", "edrive4"]
     assert sum(line.startswith("XCH") and line.endswith(" edrive4_channel") for line in lines) == 4
     assert "XMRST Y RST VSS VSS sky130_fd_pr__nfet_g5v0d10v5 " in text
+
+
+def test_the_detector_senses_vddl_through_a_thick_pmos_and_drives_rst_from_a_weak_pull_up():
+    detector = circuit.edrive4(EDRIVE).instances[4].cell
+    replica, sense = detector.device("MVR"), detector.device("MVS")
+    assert (replica.d, replica.g, replica.s, replica.b, replica.polarity, replica.thick) == (
+        "P", "VSS", "VDDL", "VDDL", "p", True)
+    assert (sense.d, sense.g, sense.s, sense.thick) == ("A", "P", "VSS", True)
+    pullup = [device for device in detector.devices if device.name.startswith("MVU")]
+    assert [(device.s, device.d) for device in pullup] == [("VDDH", "U1"), ("U1", "U2"), ("U2", "U3"), ("U3", "U4"),
+                                                          ("U4", "A")]
+    assert {(device.g, device.l, device.polarity) for device in pullup} == {("VSS", 20.0, "p")}
+    pulldown = [device for device in detector.devices if device.name.startswith("MVD")]
+    assert [(device.d, device.s) for device in pulldown] == [("P", "D1"), ("D1", "D2"), ("D2", "D3"), ("D3", "D4"),
+                                                            ("D4", "VSS")]
+    assert {(device.g, device.polarity) for device in pulldown} == {("A", "n")}
+    rst = [device for device in detector.devices if device.d == "RST"]
+    assert sorted((device.g, device.polarity) for device in rst) == [("AB", "n"), ("AB", "p")]
+
+
+@pytest.mark.parametrize("where", ["detector", "pullup count", "pulldown count"])
+def test_a_detector_without_its_sizes_or_stack_counts_is_refused(where):
+    sizes = copy.deepcopy(EDRIVE)
+    if where == "detector":
+        del sizes["detector"]
+    else:
+        sizes["detector"][where.split()[0]]["count"] = 0
+    with pytest.raises(circuit.SizesError, match="detector"):
+        circuit.edrive4(sizes)
 
 
 def test_a_block_without_its_channel_sizes_is_refused(tmp_path):

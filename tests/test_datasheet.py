@@ -1,5 +1,6 @@
 """The datasheet generator on made-up sign-off values, and its checks against a regenerated datasheet."""
 
+import dataclasses
 import json
 import math
 import re
@@ -139,6 +140,43 @@ def test_the_ramp_limit_follows_the_runs():
     text = datasheet.render(made_up_sheet(made_up_values()), {"delay": "d", "powerup": "p"})
     assert "| 10 us | 1 | 1 of 1 | 99 % |" in text and "| 10 ms | 1 | 0 of 1 | 5 % |" in text
     assert "VDDH must ramp to its level within 1 ms" in text
+
+
+def test_the_central_ramp_limit_is_the_one_under_mismatch():
+    sheet = dataclasses.replace(made_up_sheet(made_up_values()),
+                                mismatch_ramps=datasheet.mismatch_ramps_of(CELL))
+    text = datasheet.render(sheet, {"delay": "d", "powerup": "p"})
+    assert ("VDDH must ramp to its level within 1 ms. The limit is set under mismatch, by 40 samples at sf and at "
+            'fs, 85 C, 1.8 V / 3.3 V (runs P10 and P11 of the note "Power-up of ls18to33")') in text
+    assert "With 1.5 ms ramps 3 of the 80 samples went past the row, up to 22.15 % (sf, sample 25)" in text
+    assert "With 10 ms ramps the detector stayed unarmed at some points of the table above" in text
+    assert re.search(r'^\| ramps under mismatch \| `signoff sim .* \(runs P10 and P11 of the note "Power-up of '
+                     r'ls18to33", not repeated\) \|$', text, re.M)
+
+
+def test_the_recorded_cells_keep_the_limit_of_their_own_runs():
+    # their committed datasheets come from their own runs, which have no mismatch ramps
+    text = datasheet.render(made_up_sheet(made_up_values()), {"delay": "d", "powerup": "p"})
+    for cell in ("ls18to33_c0p5", "ls18to33_c5p0"):
+        assert datasheet.mismatch_ramps_of(cell) is None
+        committed = (datasheet.ROOT / "views" / cell / "datasheet.md").read_text()
+        sentence = next(line for line in committed.splitlines() if line.startswith("VDDH must ramp"))
+        assert sentence in text.splitlines()
+        assert "ramps under mismatch" not in committed
+
+
+def test_mismatch_ramps_of_other_sizes_or_an_unarmed_ramp_within_their_limit_fail(tmp_path, monkeypatch):
+    recorded = datasheet.mismatch_ramps_of(CELL)
+    sheet = made_up_sheet(made_up_values())
+    ramps = {key: {"armed": 0.0, "abs_hold_pct": 5.0} for key in sheet.own["ramps"]}
+    unarmed = dataclasses.replace(sheet, own=sheet.own | {"ramps": ramps}, mismatch_ramps=recorded)
+    with pytest.raises(DatasheetError, match="unarmed at a ramp of 1 ms"):
+        datasheet.render(unarmed, {"delay": "d", "powerup": "p"})
+    monkeypatch.setattr(datasheet, "ROOT", tmp_path)
+    (tmp_path / "designs" / CELL).mkdir(parents=True)
+    (tmp_path / "designs" / CELL / "sizes.json").write_text("{}\n")
+    with pytest.raises(DatasheetError, match="run them again"):
+        datasheet.mismatch_ramps_of(CELL)
 
 
 def _run_folder(tmp_path, values_text, report):

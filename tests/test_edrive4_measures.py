@@ -370,3 +370,149 @@ def test_the_sweep_post_script_fails_loudly(damage, runs, tmp_path, capsys, monk
     path.write_text("steps = []\n" if damage == "marks not json" else json.dumps(marks))
     assert post.main(args) == 1
     assert "ingressdrive.post sweep:" in capsys.readouterr().err
+
+
+# power-up and dropout: E[3:0] as PWL points in us, written to raw files by ngspice
+
+DROPOUT_TIMES = {"fall_us": 10, "zero_us": 20, "return_us": 100, "back_us": 110, "end_us": 120}
+POWERUP_TIMES = {"hfirst_second_up_us": 50, "hfirst_end_us": 100, "lfirst_second_up_us": 30, "lfirst_end_us": 100}
+
+
+def electrodes_raw(folder, name, channels, end_us):
+    """Writes name (a raw file of v(e0) to v(e3)) in folder from {channel: [(us, V)]}; other channels rest at 0 V."""
+    lines = [f"{name}: E[3:0] made by the measurement tests"]
+    for index in range(4):
+        points = channels.get(index, [(0, 0.0)])
+        words = " ".join(f"{time}u {value}" for time, value in points)
+        lines.append(f"VE{index} e{index} 0 pwl({words})")
+    lines += [".control", f"tran 0.01u {end_us}u 0 0.05u", f"write {name} v(e0) v(e1) v(e2) v(e3)", ".endc", ".end"]
+    folder.mkdir(parents=True, exist_ok=True)
+    ngspice.run("\n".join(lines) + "\n", folder, f"{name}.sp")
+
+
+def log_of(folder, times):
+    (folder / "run.log").write_text("".join(f"{name} = {value}\n" for name, value in times.items()))
+
+
+def dropout_run(folder, channels, times=DROPOUT_TIMES):
+    electrodes_raw(folder, "dropout.raw", channels, times["end_us"])
+    log_of(folder, times)
+    return post.dropout(folder, VDDH)
+
+
+def powerup_run(folder, hfirst, lfirst, times=POWERUP_TIMES):
+    electrodes_raw(folder, "powerup_hfirst.raw", hfirst, times["hfirst_end_us"])
+    electrodes_raw(folder, "powerup_lfirst.raw", lfirst, times["lfirst_end_us"])
+    log_of(folder, times)
+    return post.powerup(folder, VDDH)
+
+
+# channel 0 high until VDDL falls, then released within 5 us
+RELEASED = [(0, VDDH), (12, VDDH), (17, 0.0)]
+
+
+def bump(start, stop, level=2.0):
+    """A channel at level from start to stop (us), with 0.01 us edges."""
+    return [(0, 0.0), (start, 0.0), (round(start + 0.01, 4), level), (round(stop - 0.01, 4), level), (stop, 0.0)]
+
+
+@pytest.mark.parametrize("held, inside", [(0.299, True), (0.301, False)])
+def test_an_electrode_held_just_inside_and_just_past_10_percent_in_the_absence(held, inside, tmp_path):
+    got = dropout_run(tmp_path, {0: [(0, VDDH), (12, VDDH), (17, held)]})
+    assert got["e_peak_pct"] == pytest.approx(100 * held / VDDH, abs=1e-6)
+    assert (got["e_peak_pct"] <= 10) is inside
+
+
+@pytest.mark.parametrize("start, stop, counted", [(25, 29.9, False), (30.1, 40, True), (90, 99.9, True),
+                                                  (100.1, 105, False)])
+def test_the_release_window_starts_10_us_after_vddl_reaches_0_v_and_ends_with_the_absence(start, stop, counted,
+                                                                                          tmp_path):
+    got = dropout_run(tmp_path, {0: RELEASED, 2: bump(start, stop)})
+    assert got["e_peak_pct"] == pytest.approx(100 * 2.0 / VDDH if counted else 0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_release_figure_is_the_highest_of_the_electrodes(swap, tmp_path):
+    low, high = (3, 1) if swap else (1, 3)
+    got = dropout_run(tmp_path, {0: RELEASED, low: bump(40, 50, 1.0), high: bump(60, 70, 2.0)})
+    assert got["e_peak_pct"] == pytest.approx(100 * 2.0 / VDDH, abs=1e-6)
+
+
+@pytest.mark.parametrize("start, stop, count", [(5, 6, 0), (9.9, 10.5, 1), (50, 50.01, 1), (113.9, 114.5, 1),
+                                                (114.1, 115, 0)])
+def test_dropout_overlaps_count_from_the_fall_to_4_us_after_vddl_is_back(start, stop, count, tmp_path):
+    # channel 0 is high to 12 us, so the overlaps before then are with channel 0; later ones pair E1 and E2
+    channels = {0: RELEASED, 1: bump(start, stop, 1.0)}
+    if start > 12:
+        channels[2] = bump(start, stop, 1.0)
+    assert dropout_run(tmp_path, channels)["overlaps"] == count
+
+
+DROPOUT_DAMAGE = ["no raw file", "raw file cut short", "no v(e3)", "no log", "log without back_us",
+                  "times out of order", "log value garbled", "run shorter than the log"]
+
+
+@pytest.mark.parametrize("damage", DROPOUT_DAMAGE)
+def test_the_dropout_post_script_fails_loudly(damage, tmp_path, capsys, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_VDDH", raising=False)
+    dropout_run(tmp_path, {0: RELEASED})
+    times = dict(DROPOUT_TIMES)
+    raw_file = tmp_path / "dropout.raw"
+    if damage == "no raw file":
+        raw_file.unlink()
+    elif damage == "raw file cut short":
+        raw_file.write_bytes(raw_file.read_bytes()[:len(raw_file.read_bytes()) // 2])
+    elif damage == "no v(e3)":
+        raw_file.write_bytes(raw_file.read_bytes().replace(b"v(e3)", b"v(x3)"))
+    elif damage == "no log":
+        (tmp_path / "run.log").unlink()
+    elif damage == "log without back_us":
+        times.pop("back_us")
+    elif damage == "times out of order":
+        times["return_us"] = 25
+    elif damage == "run shorter than the log":
+        times["end_us"] = 130
+    if damage not in ("no log", "no raw file", "raw file cut short", "no v(e3)"):
+        log_of(tmp_path, times)
+    if damage == "log value garbled":
+        (tmp_path / "run.log").write_text((tmp_path / "run.log").read_text().replace("fall_us = 10", "fall_us = 1O"))
+    assert post.main(["dropout", "--dir", str(tmp_path), "--vdd", "1.8", "--vddh", "3.0"]) == 1
+    assert "ingressdrive.post dropout:" in capsys.readouterr().err
+
+
+def test_power_up_overlaps_add_over_both_orders(tmp_path):
+    overlap = {1: bump(60, 61, 1.0), 2: bump(60.5, 62, 1.0)}
+    assert powerup_run(tmp_path / "one", overlap, {})["overlaps"] == 1
+    assert powerup_run(tmp_path / "two", overlap, overlap)["overlaps"] == 2
+
+
+@pytest.mark.parametrize("channel, start, counted", [(0, 40, True), (0, 60, False), (1, 60, True), (3, 80, True)])
+def test_the_highest_power_up_electrode_counts_channel_0_only_while_vddl_is_absent(channel, start, counted,
+                                                                                    tmp_path):
+    got = powerup_run(tmp_path, {channel: bump(start, start + 5, 1.5)}, {})
+    assert got["e_peak_hfirst_pct"] == pytest.approx(50.0 if counted else 0.0, abs=1e-6)
+    assert got["e_peak_lfirst_pct"] == pytest.approx(0.0, abs=1e-6)
+
+
+@pytest.mark.parametrize("swap", [False, True])
+def test_the_highest_power_up_electrode_is_the_greatest_of_each_order(swap, tmp_path):
+    first, second = ({1: bump(20, 30, 1.0)}, {2: bump(20, 30, 2.0)})
+    hfirst, lfirst = (second, first) if swap else (first, second)
+    got = powerup_run(tmp_path, {**hfirst, 3: bump(70, 80, 0.5)}, lfirst)
+    assert got["e_peak_hfirst_pct"] == pytest.approx(100 * (2.0 if swap else 1.0) / VDDH, abs=1e-6)
+    assert got["e_peak_lfirst_pct"] == pytest.approx(100 * (1.0 if swap else 2.0) / VDDH, abs=1e-6)
+
+
+@pytest.mark.parametrize("damage", ["no lfirst raw", "log without lfirst_end_us", "second supply after the end"])
+def test_the_powerup_post_script_fails_loudly(damage, tmp_path, capsys):
+    powerup_run(tmp_path, {}, {})
+    times = dict(POWERUP_TIMES)
+    if damage == "no lfirst raw":
+        (tmp_path / "powerup_lfirst.raw").unlink()
+    elif damage == "log without lfirst_end_us":
+        times.pop("lfirst_end_us")
+    else:
+        times["hfirst_second_up_us"] = 120
+    log_of(tmp_path, times)
+    assert post.main(["powerup", "--dir", str(tmp_path), "--vdd", "1.8", "--vddh", "3.0"]) == 1
+    assert "ingressdrive.post powerup:" in capsys.readouterr().err

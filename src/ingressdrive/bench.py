@@ -104,9 +104,10 @@ def allowed(may_fail):
     return [rf"^\s*Error: measure\s+{re.escape(name)}\s" for name in may_fail]
 
 
-def run(bench_path, netlists, process, temp, params, folder, wanted=(), may_fail=()):
+def run(bench_path, netlists, process, temp, params, folder, wanted=(), may_fail=(), seed=None):
     """Runs the bench deck at (process, temp, params) on the given cell netlists in folder, and returns
-    its figures (the wanted ones, or all). params holds vdd and the bench's parameters (vddh, cload)."""
+    its figures (the wanted ones, or all). params holds vdd and the bench's parameters (vddh, cload); seed picks
+    a mismatch sample, as `deck` does."""
     bench_path = Path(bench_path)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -115,8 +116,8 @@ def run(bench_path, netlists, process, temp, params, folder, wanted=(), may_fail
     (folder / "cells.spice").write_text("\n".join([*cells, hd_cells(bench_text)]) + "\n")
     allow = allowed(may_fail)
     try:
-        output = ngspice.run(deck(bench_text, process, temp, params, title=bench_path.name), folder, "run.sp",
-                             init=SPICEINIT, allow=allow)
+        output = ngspice.run(deck(bench_text, process, temp, params, title=bench_path.name, seed=seed), folder,
+                             "run.sp", init=SPICEINIT, allow=allow)
     except ngspice.NgspiceError as error:
         raise BenchError(str(error)) from None
     (folder / "run.log").write_text(output)

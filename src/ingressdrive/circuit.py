@@ -208,8 +208,8 @@ def edrive4(sizes, name=None):
     Per channel: the sense inverter on E[k] (thick oxide, on VDDL), the request inverter SB[k], the hold stage
     D[k] (falls at once when G[k] rises, rises through a weak PMOS into a MOS capacitor after G[k] falls),
     RB[k] = NAND(D, L) and PB[k] = NAND(D, L, SB), low when released, and the grant NOR of SB[k] and the others'
-    RB (above) or PB (below), buffered twice to G[k]. The channels' reset inputs are tied to VSS until the
-    VDDL-absent detector drives them."""
+    RB (above) or PB (below), buffered twice to G[k]. The VDDL-absent detector (edrive4_detector) drives the
+    four channels' RST."""
     name = name or sizes.get("cell", "edrive4")
     channel_entry = sizes.get("channel")
     if not isinstance(channel_entry, dict) or not isinstance(channel_entry.get("sizes"), str):
@@ -270,10 +270,49 @@ def edrive4(sizes, name=None):
         inverter(f"B{k}_1", f"GX{k}", f"GN{k}", ["logic", "buffer", 0])
         inverter(f"B{k}_2", f"G{k}", f"GX{k}", ["logic", "buffer", 1])
 
-    instances = [Instance(f"XCH{k}", channel, (f"G{k}", f"E{k}", "VDDL", "VDDH", "VSS", "VSS"))
+    instances = [Instance(f"XCH{k}", channel, (f"G{k}", f"E{k}", "VDDL", "VDDH", "VSS", "RST"))
                  for k in range(CHANNELS)]
+    instances.append(Instance("XDET", detector(sizes, name), ("VDDL", "VDDH", "VSS", "RST")))
     ports = [*(f"SEL{k}" for k in range(CHANNELS)), *(f"E{k}" for k in range(CHANNELS)), "VDDL", "VDDH", "VSS"]
     return Circuit(name, ports, devices, sizes.get("about", ""), instances=instances, floorplan=False)
+
+
+def detector(sizes, name):
+    """The electrode drive's VDDL-absent detector, thick oxide throughout. A replica of the sense inverter's PMOS
+    (MVR, gate on VSS) lifts P to VDDL against a weak stack held by A (MVD1 to MVDn), and P on the gate of MVS
+    pulls A low against a stack of long PMOS held on (MVU1 to MVUn, gates on VSS). Two inverters lift A to RST.
+    While VDDL is too low for a thick PMOS to conduct, the channels' sense outputs cannot be high and the grant
+    logic withholds every grant, so RST holds every channel reset until the replica conducts; once A is low the
+    pull-down stack is off, which gives the trip its hysteresis and P no static current. The pull-up stack's
+    current is the detector's static VDDH current while VDDL is up."""
+    entry = sizes.get("detector")
+    if not isinstance(entry, dict):
+        raise SizesError("sizes: detector is missing")
+    devices = []
+
+    def add(device_name, model, d, g, s, b, where, group):
+        w, l, nf = _size(sizes, ["detector", *where], True)
+        devices.append(Device(device_name, model, d, g, s, b, w, l, nf, group))
+
+    def stack(stem, model, top, bottom, gate, body, where, group):
+        count = entry.get(where, {}).get("count") if isinstance(entry.get(where), dict) else None
+        if type(count) is not int or count < 1:
+            raise SizesError(f"sizes: detector.{where} needs count, a whole number of devices in series")
+        for index in range(1, count + 1):
+            upper = top if index == 1 else f"{stem}{index - 1}"
+            lower = bottom if index == count else f"{stem}{index}"
+            drain, source = (lower, upper) if model == kit.PFET_HV else (upper, lower)
+            add(f"MV{stem}{index}", model, drain, gate, source, body, [where], group)
+
+    add("MVR", kit.PFET_HV, "P", "VSS", "VDDL", "VDDL", ["replica"], "detector_p")
+    stack("D", kit.NFET_HV, "P", "VSS", "A", "VSS", "pulldown", "detector_n")
+    add("MVS", kit.NFET_HV, "A", "P", "VSS", "VSS", ["sense"], "detector_n")
+    stack("U", kit.PFET_HV, "VDDH", "A", "VSS", "VDDH", "pullup", "detector_p")
+    for index, (out, inp) in enumerate((("AB", "A"), ("RST", "AB"))):
+        add(f"MNV{index + 1}", kit.NFET_HV, out, inp, "VSS", "VSS", ["stage", index, "n"], "detector_n")
+        add(f"MPV{index + 1}", kit.PFET_HV, out, inp, "VDDH", "VDDH", ["stage", index, "p"], "detector_p")
+    return Circuit(f"{name}_detector", ["VDDL", "VDDH", "VSS", "RST"], devices,
+                   f"the VDDL-absent detector of {name}", floorplan=False)
 
 
 BUILDERS = {"ls18to33": ls18to33, "edrive4": edrive4}

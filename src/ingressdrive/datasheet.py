@@ -35,6 +35,40 @@ OWN_RUNS = (
     ("dropout", "dropout", ("temp=-40,27,85", "vdd=1.62", "vddh=3.0,3.6")),
 )
 
+
+@dataclasses.dataclass(frozen=True)
+class MismatchRamps:
+    """A VDDH ramp limit set by mismatch runs of a note, which the datasheet states and does not repeat."""
+    runs: str
+    command: str  # as the datasheet's table of runs shows it
+    sizes_sha: str  # the first 16 hex digits of the sha256 of the sizes those runs were of
+    where: str
+    samples: int
+    limit: float  # s
+    held_pct: float
+    held_at: str
+    failing: float  # s
+    failed: int
+    failed_pct: float
+    failed_at: str
+    failed_how: str
+
+
+# The central cell's ramp limit under mismatch, by `signoff sim ... powerup --at tramp=` on the extracted cell.
+# Its 80 runs a ramp are too many for every datasheet check, so their figures are kept here, and a cell of other
+# sizes fails the datasheet until they are run again.
+MISMATCH_RAMPS = {
+    CENTRAL: MismatchRamps(
+        runs='runs P10 and P11 of the note "Power-up of ls18to33"',
+        command="`signoff sim signoff/ls18to33.toml powerup --corner sf,fs --samples 40 --at temp=85 --at vdd=1.8 "
+                "--at vddh=3.3 --at tramp=T` for T of 1m, 1.5m, 2m, 3m and 5m",
+        sizes_sha="b9b6d292497fe846",
+        where="40 samples at sf and at fs, 85 C, 1.8 V / 3.3 V", samples=80,
+        limit=1e-3, held_pct=2.132, held_at="sf, sample 20",
+        failing=1.5e-3, failed=3, failed_pct=22.15, failed_at="sf, sample 25",
+        failed_how="the detector armed only after OUT had followed VDDH to about 0.7 V"),
+}
+
 PINS = (
     ("IN", "input", "VDDL", "clock phase from the 1.8 V front-end, driven by a sky130_fd_sc_hd cell"),
     ("OUT", "output", "VDDH", "IN lifted to VDDH, in phase with IN"),
@@ -359,6 +393,7 @@ class Sheet:
     seeds: dict  # {row name: [seeds]}
     own: dict  # OWN_RUNS' figures
     lef_size: tuple  # (width, height) in um
+    mismatch_ramps: MismatchRamps | None = None
 
 
 def lef_size(path):
@@ -384,7 +419,19 @@ def gather(cell, folder=None, own=None):
                                                       "ivddh_off_na"))
     seeds = {summary.row.name: seeds_of(folder, summary) for summary in summaries if summary.row.samples}
     return Sheet(cell, loads.load_of(cell), str(config_path(cell).relative_to(ROOT)), commit(), report, limits,
-                 summaries, powerup, seeds, own_figures(own), lef_size(lef_of(cell)))
+                 summaries, powerup, seeds, own_figures(own), lef_size(lef_of(cell)), mismatch_ramps_of(cell))
+
+
+def mismatch_ramps_of(cell):
+    """The cell's entry of MISMATCH_RAMPS, when its sizes are still those the runs were of; None for no entry."""
+    recorded = MISMATCH_RAMPS.get(cell)
+    if recorded is None:
+        return None
+    sizes = ROOT / "designs" / cell / "sizes.json"
+    if not sizes.exists() or sha(sizes)[:16] != recorded.sizes_sha:
+        raise DatasheetError(f"{sizes.relative_to(ROOT)} is not what {recorded.runs} were run on: run them again "
+                             "and bring MISMATCH_RAMPS up to date")
+    return recorded
 
 
 def _summary(sheet, name):
@@ -454,14 +501,30 @@ def powerup_lines(sheet):
     armed_all = [tramp for tramp, runs in by_ramp.items() if all(f["armed"] > 0.5 for _, f in runs)]
     failing = [tramp for tramp, runs in by_ramp.items() if not all(f["armed"] > 0.5 for _, f in runs)]
     lines.append("")
-    if failing:
+    recorded = sheet.mismatch_ramps
+    if recorded and any(tramp <= recorded.limit + 1e-9 for tramp in failing):
+        raise DatasheetError(f"the detector stayed unarmed at a ramp of {_engineering(min(failing))}s, within the "
+                             f"limit of {_engineering(recorded.limit)}s from {recorded.runs}")
+    miss = ("The 10 ms case stands as a listed miss of the project "
+            "(tests/misses: test_a_10_ms_vddh_ramp_at_85_c_arms_the_detector).")
+    if recorded:
+        text = (f"VDDH must ramp to its level within {_engineering(recorded.limit)}s. The limit is set under "
+                f"mismatch, by {recorded.where} ({recorded.runs}), which this datasheet does not repeat. With "
+                f"{_engineering(recorded.limit)}s ramps every sample held OUT at or below "
+                f"{fmt(recorded.held_pct)} % of VDDH ({recorded.held_at}). With {_engineering(recorded.failing)}s "
+                f"ramps {recorded.failed} of the {recorded.samples} samples went past the row, up to "
+                f"{fmt(recorded.failed_pct)} % ({recorded.failed_at}), because {recorded.failed_how}.")
+        if failing:
+            text += (f" With {_engineering(min(failing))}s ramps the detector stayed unarmed at some points of the "
+                     f"table above, and OUT then rests on the latch's own balance. {miss}")
+        lines.append(text)
+    elif failing:
         slow = min(failing)
         limit = max((tramp for tramp in armed_all if tramp < slow), default=None)
         lines.append(
             (f"VDDH must ramp to its level within {_engineering(limit)}s; " if limit else "")
             + f"at {_engineering(slow)}s the detector stayed unarmed at some points, and OUT then rests on the "
-            "latch's own balance. The 10 ms case stands as a listed miss of the project "
-            "(tests/misses: test_a_10_ms_vddh_ramp_at_85_c_arms_the_detector).")
+            f"latch's own balance. {miss}")
     else:
         lines.append(f"The detector armed at every ramp run, up to {_engineering(max(armed_all))}s.")
     lines += [
@@ -578,6 +641,8 @@ def render(sheet, plots):
         "|---|---|",
         f"| sign-off | `signoff run {sheet.config}` |",
         runs_of_own,
+        *([f"| ramps under mismatch | {sheet.mismatch_ramps.command} ({sheet.mismatch_ramps.runs}, not repeated) |"]
+          if sheet.mismatch_ramps else []),
         "",
         "Inputs of the sign-off run, as it recorded them:",
         "",

@@ -155,6 +155,29 @@ def sweep_figures(times, channels, steps, vddh):
     return {"overlaps": len(_overlaps(times, channels, 0.1 * vddh)), "arrive_ns": max(arrivals)}
 
 
+def peak(times, values, start, stop):
+    """The highest value from start to stop, the ends read by linear interpolation."""
+    _check(times, values)
+    if not start < stop:
+        raise EdgeError(f"the window {start:g} to {stop:g} is empty")
+    _covers(times, start, stop)
+    stop = min(stop, times[-1])
+    inside = [value for time, value in zip(times, values) if start < time < stop]
+    return max([_level_at(times, values, start), _level_at(times, values, stop), *inside])
+
+
+def overlaps_within(times, channels, level, start, stop):
+    """The overlaps (as `overlaps` gives them) that reach into the window from start to stop, each clipped to it;
+    one that only touches an end of the window is not in it."""
+    for values in channels:
+        _check(times, values)
+    if not start < stop:
+        raise EdgeError(f"the window {start:g} to {stop:g} is empty")
+    _covers(times, start, stop)
+    return [(max(begin, start), min(end, stop)) for begin, end in _overlaps(times, channels, level)
+            if begin < stop and end > start]
+
+
 # workings
 
 def _check(times, values):

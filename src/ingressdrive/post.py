@@ -1,5 +1,5 @@
 """Post scripts of bench runs: the delays read again from a raw file with their gap to ngspice's .meas, and the
-electrode drive's overlaps, missed slots, dead time and arrival from its raw files and marks."""
+electrode drive's overlaps, missed slots, dead time, arrival and highest electrode levels from its raw files."""
 
 import argparse
 import json
@@ -14,11 +14,15 @@ from . import edges, ngspice, raw
 BENCHES = {"delay": {"raw": "delay.raw", "log": "run.log", "half_period": 10e-9,
                      "figures": ("tplh_ns", "tphl_ns", "trise_ns", "tfall_ns")},
            "seq": {"raw": "seq.raw", "marks": "benches/edrive4/seq_marks.json"},
-           "sweep": {"raw": "sweep.raw", "marks": "benches/edrive4/sweep_marks.json"}}
+           "sweep": {"raw": "sweep.raw", "marks": "benches/edrive4/sweep_marks.json"},
+           "powerup": {"raws": ("powerup_hfirst.raw", "powerup_lfirst.raw"), "log": "run.log"},
+           "dropout": {"raw": "dropout.raw", "log": "run.log"}}
 DECK = "run.sp"  # the deck as signoff writes it into the run's folder
 HELD = 1e18  # ns: a source's last level is read as held to here
 ELECTRODES = tuple(f"v(e{index})" for index in range(4))
 MODES = (4, 2, 1)
+DROPOUT_RELEASE_NS = 10e3  # every E low this long after VDDL reaches 0 V
+DROPOUT_BACK_NS = 4e3  # overlaps counted to this long after VDDL is back
 
 
 class PostError(RuntimeError):
@@ -56,7 +60,7 @@ def delay(folder, vdd, vddh):
 def seq(folder, marks_path, vdd, vddh):
     """The replay's figures (edges.seq_figures) of one seq-bench run in folder, with its marks file."""
     marks = read_marks(marks_path, "seq")
-    times, electrodes = _waves(folder, "seq", marks["slots"][0]["start_ns"], marks["end_ns"])
+    times, electrodes = _waves(Path(folder) / BENCHES["seq"]["raw"], marks["slots"][0]["start_ns"], marks["end_ns"])
     spans = [((slot["start_ns"] + slot["end_ns"]) / 2, slot["channel"]) for slot in marks["slots"]]
     _follows(folder, spans, vdd)
     try:
@@ -68,7 +72,8 @@ def seq(folder, marks_path, vdd, vddh):
 def sweep(folder, marks_path, vdd, vddh):
     """The sweep's figures (edges.sweep_figures) of one sweep-bench run in folder, with its marks file."""
     marks = read_marks(marks_path, "sweep")
-    times, electrodes = _waves(folder, "sweep", marks["steps"][0]["start_ns"], marks["end_ns"])
+    times, electrodes = _waves(Path(folder) / BENCHES["sweep"]["raw"], marks["steps"][0]["start_ns"],
+                               marks["end_ns"])
     spans = []
     for step in marks["steps"]:
         if step["first_ns"] > step["start_ns"]:
@@ -81,9 +86,62 @@ def sweep(folder, marks_path, vdd, vddh):
         raise PostError(str(error)) from None
 
 
-def _waves(folder, name, start, end):
+def powerup(folder, vddh):
+    """The power-up figures of one powerup-bench run in folder: overlaps over both orders' runs, and the highest E
+    that must stay low in each order as a share of VDDH (%). With VDDH first, every E must stay low until VDDL
+    starts to rise; E1 to E3, which SEL never requests, must stay low throughout either run."""
+    times_log = _log_figures(folder, "powerup", ("hfirst_second_up_us", "hfirst_end_us", "lfirst_second_up_us",
+                                                 "lfirst_end_us"))
+    out = {"overlaps": 0}
+    for order, name in zip(("hfirst", "lfirst"), BENCHES["powerup"]["raws"]):
+        second_up, end = (times_log[f"{order}_{key}_us"] * 1e3 for key in ("second_up", "end"))
+        if not 0 < second_up < end:
+            raise PostError(f"{order}: the second supply rises at {second_up:g} ns, outside the run (0 to {end:g} ns)")
+        times, electrodes = _waves(Path(folder) / name, 0.0, end)
+        end = min(end, times[-1])  # the log's times are rounded
+        try:
+            out["overlaps"] += len(edges.overlaps(times, electrodes, 0.1 * vddh))
+            highest = max(edges.peak(times, values, 0.0, end) for values in electrodes[1:])
+            if order == "hfirst":
+                highest = max(highest, *(edges.peak(times, values, 0.0, second_up) for values in electrodes))
+        except edges.EdgeError as error:
+            raise PostError(f"{name}: {error}") from None
+        out[f"e_peak_{order}_pct"] = 100 * highest / vddh
+    return out
+
+
+def dropout(folder, vddh, release_ns=DROPOUT_RELEASE_NS, back_ns=DROPOUT_BACK_NS):
+    """The dropout figures of one dropout-bench run in folder: e_peak_pct, the highest E[3:0] as a share of VDDH
+    (%) from release_ns after VDDL reaches 0 V to the end of its absence, and overlaps from the start of VDDL's
+    fall to back_ns after it is back."""
+    times_log = _log_figures(folder, "dropout", ("fall_us", "zero_us", "return_us", "back_us", "end_us"))
+    fall, zero, rise, back, end = (times_log[f"{key}_us"] * 1e3 for key in ("fall", "zero", "return", "back",
+                                                                             "end"))
+    if not 0 <= fall < zero < zero + release_ns < rise < back < back + back_ns <= end:
+        raise PostError(f"the run's times are out of order: fall {fall:g}, zero {zero:g}, return {rise:g}, "
+                        f"back {back:g}, end {end:g} ns")
+    times, electrodes = _waves(Path(folder) / BENCHES["dropout"]["raw"], 0.0, end)
+    stop = min(back + back_ns, times[-1])  # the log's times are rounded
+    try:
+        highest = max(edges.peak(times, values, zero + release_ns, rise) for values in electrodes)
+        found = edges.overlaps_within(times, electrodes, 0.1 * vddh, fall, stop)
+    except edges.EdgeError as error:
+        raise PostError(f"{BENCHES['dropout']['raw']}: {error}") from None
+    return {"e_peak_pct": 100 * highest / vddh, "overlaps": len(found)}
+
+
+def _log_figures(folder, name, wanted):
+    path = Path(folder) / BENCHES[name]["log"]
+    try:
+        return ngspice.figures(path.read_text(), wanted)
+    except OSError as error:
+        raise PostError(f"{path}: can't be read: {error.strerror}") from None
+    except ngspice.NgspiceError as error:
+        raise PostError(f"{path}: {error}") from None
+
+
+def _waves(path, start, end):
     """Time in ns and E[3:0] of a run's raw file, which must hold start to end (ns)."""
-    path = Path(folder) / BENCHES[name]["raw"]
     try:
         waves = raw.vectors(path, list(ELECTRODES))
     except raw.RawError as error:
@@ -92,7 +150,7 @@ def _waves(folder, name, start, end):
     if len(times) < 2:
         raise PostError(f"{path}: holds {len(times)} points")
     if start < times[0] or end > times[-1] + 1e-3:
-        raise PostError(f"{path}: the run holds {times[0]:g} to {times[-1]:g} ns, the marks {start:g} to {end:g} ns")
+        raise PostError(f"{path}: the run holds {times[0]:g} to {times[-1]:g} ns, not {start:g} to {end:g} ns")
     return times, [waves[vector] for vector in ELECTRODES]
 
 
@@ -323,10 +381,14 @@ def main(argv=None):
         if not args.dir:
             raise PostError("no run folder: give --dir or set SIGNOFF_DIR")
         levels = _level(args.vdd, "vdd"), _level(args.vddh, "vddh")
+        if args.bench in ("delay", "powerup", "dropout") and args.marks:
+            raise PostError(f"the {args.bench} bench reads no marks file")
         if args.bench == "delay":
-            if args.marks:
-                raise PostError("the delay bench reads no marks file")
             found = delay(args.dir, *levels)
+        elif args.bench == "powerup":
+            found = powerup(args.dir, levels[1])
+        elif args.bench == "dropout":
+            found = dropout(args.dir, levels[1])
         else:
             measure = seq if args.bench == "seq" else sweep
             found = measure(args.dir, args.marks or BENCHES[args.bench]["marks"], *levels)

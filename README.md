@@ -16,10 +16,11 @@ ls18to33_c1p2", and the same circuit sized for 0.5 pF and 5 pF (`ls18to33_c0p5`,
 
 The electrode drive `edrive4` is being built (note "Electrode drive edrive4" in doc/). Four
 channels of the central cell, each with a reset device, are granted one at a time by logic on
-VDDL, so that no two electrodes are ever above 10 % of VDDH together. It exists as a schematic
+VDDL, so that no two electrodes are ever above 10 % of VDDH together, and a detector armed by
+VDDL resets every channel while VDDL is absent. It exists as a schematic
 (`views/edrive4/edrive4.spice`, written by `make` from `designs/edrive4/sizes.json`), and CI
-holds it to the rows of the replay and the sweep on that schematic. Its VDDL-absent detector,
-layout and views are not built yet.
+holds it to every row of its specification on that schematic. Its layout and views are not
+built yet.
 
 ## Two commands
 
@@ -75,7 +76,10 @@ include and the marks (slots, hand-overs, mode changes, sweep steps) that their 
 (`python -m ingressdrive.post seq` and `sweep`) counts overlaps, missed slots, dead time and
 arrival against. The written files are committed, and `tests/test_sequence.py` fails when
 they differ from the tables. A Verilog model of the front-end's sequencer
-(`tests/cases/sequence/`) gives the same SEL edges under Icarus.
+(`tests/cases/sequence/`) gives the same SEL edges under Icarus. The powerup and dropout
+benches hold SEL at the sequencer's reset state, and their post script
+(`python -m ingressdrive.post powerup` and `dropout`) counts overlaps and the highest
+electrode from their raw files.
 
 `make standin` (outside CI) draws four channels side by side on shared supply straps
 (`ingressdrive.layout.standin`), extracts them with `signoff extract`, prints each supply net's
@@ -163,7 +167,7 @@ signoff/pending.
 |---|---|---|---|
 | ls18to33_c1p2 | 1.2 pF | SIGNOFF OPEN | CI's run of each commit; its datasheet's run, `signoff run signoff/ls18to33.toml -j 3` in a clean clone of commit 415aef0 |
 | ls18to33_c0p5 | 0.5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c0p5.toml -j 2` after `make CELL=ls18to33_c0p5` in a clean clone of commit 415aef0, the run its datasheet names (first signed off in run L0s, note "Sizing of ls18to33_c1p2", section 9); not run in CI |
-| edrive4 | 1.2 pF a channel | SIGNOFF OPEN | CI's run of each commit, on the schematic: every row of the replay and the sweep met, the layout and the detector's rows on signoff/pending |
+| edrive4 | 1.2 pF a channel | SIGNOFF OPEN | CI's run of each commit, on the schematic: every row met, each on signoff/pending until the layout is judged after extraction |
 | ls18to33_c5p0 | 5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c5p0.toml -j 4` after `make CELL=ls18to33_c5p0` in the same clone, the run its datasheet names (first signed off in run L5s, same note, section 9); not run in CI |
 
 ls18to33_c1p2 meets every row of its specification, parser_agree included, and its run ends
@@ -185,7 +189,8 @@ verdicts hold no fault check.
     designs/NAME/       sizes.json of each design
     benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
                         print figures for the power-up note and the datasheet (`signoff sim CONFIG BENCH`);
-                        benches/edrive4: seq and sweep carry rows, grant prints a hand-over's timing
+                        benches/edrive4: seq, sweep, powerup, dropout and idle carry rows; grant and
+                        detector print a hand-over's timing and the detector's trip points
     views/CELL/         generated schematic, LEF, xschem symbol, behavioural Verilog model and datasheet
                         with its plots (committed; do not edit)
     signoff/            configurations, the locked limits files, pending

@@ -5,11 +5,11 @@ electrode drives E[3:0] on VDDH, each into 1.2 pF, and lets only one electrode b
 time. Each channel is the central cell ls18to33_c1p2 as signed off, with one more device. A
 small grant logic on VDDL in front of the channels grants one channel at a time. A channel is
 granted only once every other channel's grant has been low for a hold time and its output is
-sensed low. The block exists as a schematic (`views/edrive4/edrive4.spice`, written from
-`designs/edrive4/sizes.json`), and every row of the replay and the sweep is met on it at all
-40 points and 80 mismatch samples (run E1). The VDDL-absent detector that drives the
-channels' reset, its benches and the layout come next, so those rows stand on
-signoff/pending.
+sensed low. A detector on VDDH, armed by VDDL, resets every channel while VDDL is absent. The
+block exists as a schematic (`views/edrive4/edrive4.spice`, written from
+`designs/edrive4/sizes.json`), and every row of the specification is met on it at all 40
+points and 80 mismatch samples (run E3). The layout comes next, so each row stands on
+signoff/pending until it is judged after extraction.
 
 | port | direction | domain | description |
 |---|---|---|---|
@@ -25,8 +25,8 @@ signoff/pending.
 ls18to33_c1p2 at the sizes of `designs/ls18to33_c1p2/sizes.json`, folded as that cell's
 floorplan folds them, with its coupled VDDL-absent detector kept. One thick NMOS, MRST
 (1.78 / 0.5 um, as the detector's MDR), pulls Y low while RST is high, which holds E low. The
-block instantiates this one subcircuit four times. RST is tied to VSS until the detector armed
-by VDDL is built (design review, turn 5, finding T5-2).
+block instantiates this one subcircuit four times, and one detector drives the four RST
+inputs (section 9).
 
 **Grant logic.** Everything here is thin oxide on VDDL except the sense inverter. Per channel
 k:
@@ -95,7 +95,7 @@ the logic's delay (withdraw_ns, 0.19 ns at least), against the old channel's fal
 sense threshold to 10 %. At sense_v 0.455 V and VDDH 3.0 V that fall is about
 (0.455 - 0.30) / 2.4 x tfall, 0.07 ns at tfall 1.04 ns, and the margin would be about 0.9 ns
 before mismatch. The hold adds at least 7.19 ns, so no added delay is needed after the sense.
-The least dead_ns under mismatch is 15.16 ns (ss, -40 C, 1.62 V / 3.0 V, sample 20, run E1).
+The least dead_ns under mismatch is 15.17 ns (ss, -40 C, 1.62 V / 3.0 V, sample 20, run E3).
 
 ## 4. Sequence
 
@@ -137,7 +137,7 @@ slot by slot (`tests/test_sequence.py`).
 
 ## 5. Figures on the schematic
 
-Run E1 is the whole sign-off run of signoff/edrive4.toml on the schematic, as CI runs it. It
+Run E3 is the whole sign-off run of signoff/edrive4.toml on the schematic, as CI runs it. It
 ends in SIGNOFF OPEN, every open item on signoff/pending. Each row holds at all its points and
 samples on the schematic.
 
@@ -145,11 +145,20 @@ samples on the schematic.
 |---|---|---|---|
 | overlap_4mass, overlap_2mass, overlap_1mass, overlap_mode_change | 0 | 0 at every point | |
 | missed_slots | 0 | 0 at every point | |
-| dead_time | at least 0 ns | 6.616 ns | ff, -40 C, 1.98 V / 3.0 V |
+| dead_time | at least 0 ns | 6.617 ns | ff, -40 C, 1.98 V / 3.0 V |
 | arrival | at most 500 ns | 21.05 ns | ss, 85 C, 1.62 V / 3.0 V |
 | overlap_sweep | 0 | 0 at every point | |
-| sweep_arrival | at most 500 ns | 20.90 ns | ss, 85 C, 1.62 V / 3.0 V |
-| dead_time_mismatch (20 samples at 4 points, ss) | at least 0 ns | 15.16 ns | ss, -40 C, 1.62 V / 3.0 V, sample 20 |
+| sweep_arrival | at most 500 ns | 20.88 ns | ss, 85 C, 1.62 V / 3.0 V |
+| dead_time_mismatch (20 samples at 4 points, ss) | at least 0 ns | 15.17 ns | ss, -40 C, 1.62 V / 3.0 V, sample 20 |
+| powerup_overlap | 0 | 0 at every point | |
+| dropout_release | at most 10 % | 9.1e-7 % | fs, 85 C, 1.98 V / 3.6 V |
+| dropout_overlap | 0 | 0 at every point | |
+| dropout_ivddh | at most 1000 nA | 18.35 nA | sf, 85 C, 1.98 V / 3.6 V |
+| idle_vddh | at most 4000 nA | 546.4 nA | ff, -40 C, 1.98 V / 3.6 V |
+
+Run E1, before the detector was built, gave the same figures for the first seven rows within
+0.02 ns. Since the reset devices' gates are now driven low by the detector rather than tied to
+VSS, the replay moved by at most 0.01 ns.
 
 The post script's dead time of the first hand-over agrees with ngspice's own `.meas` of it
 within 1 ps (`tests/test_edrive4.py`, tt, 27 C). Each bench's figures at a quarter of its
@@ -175,6 +184,16 @@ with a 100 ns maximum step.
 
 reltol 1e-3 with trtol 1 takes 18 % fewer iterations and agrees with its own quarter-step
 run within 0.66 %, closer to the 1 % bar than reltol 1e-4 (0.34 %), so it was not taken.
+
+The power-up and dropout benches draw each supply ramp as one PWL segment, with no corners
+inside it, and step at most 5 us (trtol 1, reltol 1e-4), so the solver's own error control
+sets the steps within a ramp. With the step and the tolerance at a quarter, every figure of
+both benches at sf, -40 C, 1.62 V / 3.0 V agrees within 1 %, and figures far below their
+limit (e_peak_pct, ivddh_off_na) within 1 % of the limit (`tests/test_edrive4_power.py`).
+The same file runs the power-up with a 20 us ramp and a 1.5 ms hold, and the dropout with a
+20 us ramp and a 0.5 ms absence, and checks that the printed times follow them and that the
+current's window lies inside the absence. A run of the power-up bench costs about 4 s on the
+schematic on one core, the dropout 1.6 s and the idle operating point well under 1 s.
 
 ## 7. Planted case
 
@@ -242,30 +261,108 @@ supplies that extract as one node. The layout must draw the supply networks spar
 first, and the block's share in section 8 of "ingressdrive: architecture" is to be set from
 these figures.
 
-On the schematic, as CI runs it now, the block's sign-off took 687 s of wall time on two cores
-(run C5), the whole `.ci/run` 36.6 min and 3,929 core-s, with the central cell's spec check
-at 884 s in the same run.
+On the schematic, as CI ran it before the detector, the block's sign-off took 687 s of wall
+time on two cores (run C5), the whole `.ci/run` 36.6 min and 3,929 core-s, with the central
+cell's spec check at 884 s in the same run. The power-up, dropout and idle benches add 120
+runs, about 230 core-s on the schematic (run E3).
 
-## 9. Not built yet
+## 9. Detector, power-up and dropout
 
-The detector armed by VDDL and the power-up, dropout, idle and detector benches come next,
-then the layout with its sign-off after extraction, and the block's views. Their rows stand
-on signoff/pending with their reasons.
+**Detector.** `edrive4_detector` (ports VDDL VDDH VSS RST) is shared by the four channels and
+is thick oxide throughout. A replica of the sense inverter's PMOS, MVR, lifts P to VDDL, and P
+on the gate of MVS pulls A low against a stack of long PMOS. Two inverters lift A to RST.
+While VDDL is absent, A follows VDDH through the stack, RST is high and every channel's latch
+is held with E low.
 
-The power-up and dropout cases that the detector must cover are known from the central cell
-(note "Power-up of ls18to33"). With VDDH ramping while VDDL is absent, the cell's coupled
-detector holds OUT at most 0.98 % of VDDH after extraction, so the four channels, which keep
-that detector, should hold at power-up too. A ramp of 10 ms at 85 C leaves that detector
-unarmed (a listed miss in tests/misses). After a VDDL dropout with IN high, OUT stays at VDDH
-for the whole 1 ms, because the coupled detector does not arm on a dropout. The block's
-detector armed by VDDL must pull every channel's RST high in both cases, whatever the ramp
-rate.
+| device | function | w / l (um) |
+|---|---|---|
+| MVR | PMOS from VDDL to P, gate on VSS, body on VDDL | 0.42 / 0.5 |
+| MVD1 to MVD5 | in series from P to VSS, gates on A | 0.42 / 20 each |
+| MVS | NMOS from A to VSS, gate on P | 0.42 / 1 |
+| MVU1 to MVU5 | in series from VDDH to A, gates on VSS | 0.42 / 20 each |
+| MNV1, MPV1 | inverter, A to AB | 0.42 / 0.5, 0.42 / 0.5 |
+| MNV2, MPV2 | inverter, AB to RST | 0.84 / 0.5, 1.68 / 0.5 |
+
+The pull-up stack is the detector's static VDDH current while VDDL is up. Five devices of
+0.42 / 20 um in series act as one of 100 um, which at ff, -40 C and VDDH 3.6 V carries a fifth
+of a single device's 2,766 nA, 553 nA by hand, against 546 nA from the detector bench
+(`tests/test_edrive4_power.py`). Once A is low the MVD stack is off, so P draws nothing from
+VDDL, and on the way down P holds MVS on until VDDL falls well below the rising trip.
+
+We first drove MVS from VDDL itself, as the plan sketches it. That detector released RST at
+VDDL 0.84 to 0.87 V at sf, -40 C, while G0 was still at 0.0004 % of VDDL (run R0), because a
+channel's sense output L[k] cannot rise until VDDL turns on the thick PMOS of its sense
+inverter, and until then the grant logic withholds every grant. While VDDL is that low, the
+unpowered logic also lets G1 to G3 float up to 0.57 V (ss, -40 C). MVR makes the release wait
+for the same thick-PMOS threshold, so that RST now falls only after the grant logic has
+settled: G0 stands at 98.5 % or more of VDDL when RST releases, at every point, with VDDH
+first (run E3).
+
+Trip points and static current of the detector, at VDDL ramps of 100 us with VDDH steady (run
+D1, the detector bench, 8 points at each corner):
+
+| corner | VDDL rising (V) | VDDL falling (V) | static VDDH current, VDDL up (nA) | VDDH current, VDDL at 0 V (nA) |
+|---|---|---|---|---|
+| tt | 0.899 to 1.173 | 0.738 to 0.942 | 212 to 488 | 0.009 to 0.108 |
+| ss | 0.971 to 1.246 | 0.783 to 0.989 | 187 to 433 | 0.009 to 0.047 |
+| ff | 0.828 to 1.100 | 0.693 to 0.895 | 239 to 546 | 0.009 to 0.275 |
+| sf | 1.008 to 1.292 | 0.603 to 0.780 | 198 to 458 | 0.009 to 0.622 |
+| fs | 0.933 to 1.141 | 0.860 to 1.063 | 227 to 519 | 0.009 to 0.038 |
+
+The trip lies between 0.60 and 1.29 V at every point, so it keeps at least 0.33 V from the
+least VDDL of 1.62 V. The current is at most 546 nA (ff, -40 C, VDDH 3.6 V), within the
+600 nA that the detector may draw. The block's idle current is four channels' leakage and
+this stack: at ff, 85 C, 1.98 V / 3.6 V the central cell's idle rows (3.80 nA high, 2.06 nA
+low) and the detector's 372.1 nA give 382.1 nA by hand, and the idle bench reads 382.3 nA
+(`tests/test_edrive4_power.py`).
+
+**Power-up.** The powerup bench holds SEL at the sequencer's reset state (mass 1 requested),
+brings the supplies up in 10 us ramps in both orders, VDDL absent for 1.01 ms after VDDH in
+the first, and takes them down again in the reverse order. At every point of run E3 no two
+electrodes were above 10 % of VDDH together. With VDDH first, the highest electrode while
+VDDL is absent was 0.67 % of VDDH (fs, -40 C, 1.98 V / 3.0 V), where all four E rise to
+0.020 V together about 3.5 us into the VDDH ramp and fall back to 0 V within 0.05 us, at about
+1.05 V of VDDH, as the channels' latches set. At sf, -40 C, where the review measured 48 to 57 % with RST alone (finding
+T5-2), the highest E is 0.44 to 0.52 %. When VDDL comes up, RST falls at 0.92 to 1.34 V of
+VDDL, G0 has already risen, and E0 rises once RST is low. With VDDL first, RST stays below
+4.5 % of VDDH throughout, the grant logic has settled before VDDH arrives, and E1 to E3 stay
+at or below 0.66 % of VDDH while E0 follows VDDH up.
+
+**Dropout.** With channel 0 high and VDDH up, VDDL falls to 0 V in 10 us. RST rises at 0.47
+to 1.02 V of VDDL, and E0 falls through 10 % of VDDH 3.7 to 7.6 us after the fall starts,
+before VDDL reaches 0 V (run E3). Through the 1 ms absence every electrode stays at or below
+9.1e-7 % of VDDH, and VDDH draws at most 18.35 nA over its last 100 us (sf, 85 C, 3.6 V), with
+the pull-up stack off since A is at VDDH. On the return, RST falls at 0.92 to 1.34 V of VDDL,
+with G0 at 99.2 % or more of VDDL, and E0 rises again with no overlap. The latest release is
+at sf, 85 C, 1.98 V / 3.0 V: RST rises through half of VDDH at 0.47 V of VDDL, 7.64 us into
+the fall, and E0 falls through 10 % of VDDH within 2 ns of it. This is where the block differs from the central cell, whose datasheet
+states that a dropout with IN high leaves OUT high for the whole absence, since its coupled
+detector does not arm on a dropout.
+
+**Slow ramps.** On 10 ms ramps at sf, 85 C, 1.8 V / 3.3 V (run S1), the block without
+mismatch holds every electrode at 0.61 % or less of VDDH. Under mismatch it does not: in 19
+of 40 samples an electrode follows VDDH up to 25.8 % of its final level (sample 4) before RST
+takes hold, and in 3 samples two electrodes are up together. Until VDDH reaches about 0.85 V
+the pull-up stack barely conducts, so A and RST stay low while a latch that powers up high by
+mismatch lifts its E with VDDH, and the channels' coupled detectors do not arm on so slow a
+ramp. The case stands as a listed miss (tests/misses). A remedy needs a node that resets the
+latches from VDDH of a few hundred mV, below every threshold of the detector, and was not
+tried here. With VDDL first, no sample let an unrequested electrode past 5.7 %.
+
+## 10. Not built yet
+
+The layout with its sign-off after extraction, and the block's views (LEF, Verilog model,
+symbol and datasheet), come next. Their rows stand on signoff/pending with their reasons.
 
 ## Runs
 
 | run | what was run |
 |---|---|
-| E1 | `signoff run signoff/edrive4.toml -j 6` in the work tree of this change, on the schematic (the same figures as a run with `-j 3` before signoff/pending was narrowed) |
+| E1 | `signoff run signoff/edrive4.toml -j 6` in the work tree of commit 36c94bc before it was committed, on the schematic, RST tied to VSS (the same figures as a run with `-j 3` before signoff/pending was narrowed) |
+| E3 | `signoff run signoff/edrive4.toml -j 4` in the work tree of the detector's change before it was committed, on the schematic, 2026-12-21; its spec check took 352 s on a machine shared with other runs |
+| D1 | `signoff sim signoff/edrive4.toml detector --schematic -j 3 --at temp=-40,85 --at vdd=1.62,1.98 --at vddh=3.0,3.6`, in the same work tree as E3 |
+| R0 | `signoff sim signoff/edrive4.toml powerup --schematic -j 4` at the 40 points of the rows, with the first detector (VDDL on the gate of MVS, no replica; a scratch state of the same work tree, not committed) |
+| S1 | `signoff sim signoff/edrive4.toml powerup --schematic --corner sf --samples 40 -j 3 --at temp=85 --at vdd=1.8 --at vddh=3.3 --at tramp=10m --at tstep=20u`, in the same work tree as E3: 10 ms ramps of both supplies, 20 us steps, the point without mismatch and 40 samples |
 | G1 | `signoff sim signoff/edrive4.toml grant -j 3 --out build/signoff/edrive4_grant --at temp=-40,85 --at vdd=1.62,1.98 --at vddh=3.0,3.6` |
 | N1 | the replay at tt, 27 C on the schematic with its tolerance, step and maximum step changed, by scratch copies of the deck with `rusage all` added, run through `ingressdrive.bench` (not committed) |
 | P1 | the planted copy's sweep at 8 points (tt, 27 C, 1.8 V / 3.3 V and seven extreme points), with the committed sweep and with a scratch sweep of 24 steps of 800 ns (not committed) |

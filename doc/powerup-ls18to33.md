@@ -40,6 +40,8 @@ at or below 0.64 % of VDDH at every point and sample, before and after.
 | P7 | sizes of the detector varied in designs/ls18to33/sizes.json by a scratch loop (not committed), each variant built by `make` and run as P5 at -40 C and 85 C with VDDH 3.6 V, and as P6 at 85 C, VDDH 3.0 V, with a 1 ms ramp |
 | P8 | `signoff sim signoff/ls18to33.toml dropout --samples 0 --at temp=-40,27,85 --at vdd=1.62 --at vddh=3.0,3.6 -j 8`, on this cell and in the work tree of P1 |
 | P9 | runs of single thick-oxide devices and of the detector's inverter on the kit's model lines (scratch decks, not committed): off-currents at VDS 3.3 V (DC); the gate capacitance of MDC (a 0.1 V gate ramp in 1 us, tt, 27 C); the inverter's switching point (DC, five corners, -40, 27 and 85 C, VDDH 1.0, 1.2 and 1.5 V), and at fs, 27 C, VDDH 1.0 V with the kit's mismatch switched on, 60 seeds |
+| P10 | `signoff sim signoff/ls18to33.toml powerup --corner sf --samples 40 --at temp=85 --at vdd=1.8 --at vddh=3.3 --at tramp=1m -j 3`, and the same with `--corner fs`, on commit d81c23e (the sized cell, extracted by signoff), 2026-12-21: 1 ms ramps of both supplies, 40 mismatch samples at each corner. The two commands took 30 s each on 3 cores, and 81 and 82 core-seconds |
+| P11 | `signoff sim signoff/ls18to33.toml powerup --corner sf,fs --samples 40 --at temp=85 --at vdd=1.8 --at vddh=3.3 --at tramp=T -j 3` for T of 1.5m, 2m, 3m and 5m, one command each, and the same with `--at vddh=3.0 --at tramp=1m`, on commit d81c23e, 2026-12-21. They took 58, 69, 79, 119 and 53 s on 3 cores and 162, 195, 226, 315 and 142 core-seconds, on a machine shared with other runs |
 
 ## 1. The choices studied
 
@@ -108,6 +110,34 @@ off-current at VDS 3.3 V is at most 30 pA each (L 1 um, sf, 85 C; P9, against 56
 still arms at all five corners at 85 C (P6; with MDC halved it did not, P7); a 10 ms ramp
 (VDDH 3.0 V) arms at -40 C and 27 C, but not at 85 C at four of five corners (P6), and
 stands as a listed miss (tests/misses). The specification's ramps take 10 us.
+
+Slow ramps under mismatch. The limit on the VDDH ramp is set with the row
+powerup_out_mismatch at 85 C, 1.8 V / 3.3 V, on the sized cell of commit d81c23e: 40
+samples at sf and at fs, with the bench's ramps (both supplies) stretched from 10 us by
+`--at tramp=` (P10, P11). A ramp is within the limit when every one of the 80 samples holds
+OUT at or below 10 % of VDDH.
+
+| ramp | sf: worst OUT (sample) | sf: past 10 % | fs: worst OUT (sample) | fs: past 10 % |
+|---|---|---|---|---|
+| 1 ms (P10) | 2.132 % (20) | 0 of 40 | 0.614 % (20) | 0 of 40 |
+| 1.5 ms (P11) | 22.15 % (25) | 3 of 40 | 0.596 % (22) | 0 of 40 |
+| 2 ms (P11) | 22.08 % (25) | 4 of 40 | 0.595 % (22) | 0 of 40 |
+| 3 ms (P11) | 100 % (18, 22, 25) | 7 of 40 | 17.70 % (7) | 2 of 40 |
+| 5 ms (P11) | 100 % (9 samples) | 9 of 40 | 22.45 % (5) | 3 of 40 |
+| 1 ms, VDDH 3.0 V (P11) | 2.602 % (20) | 0 of 40 | 0.668 % (20) | 0 of 40 |
+
+The limit is 1 ms, the ramp that the cell's datasheet gave before from runs without
+mismatch (P6), and the datasheet now states it from P10 and P11. The first ramp past it is
+1.5 ms, so the margin is thin. VDDH 3.0 V in 1 ms still holds, but its slope (3.0 V/ms) is
+not far above that of 3.3 V in 1.5 ms (2.2 V/ms), which fails. The bench prints no
+detector state, so the failures were read from the waveform of the VDDH-first run. In 16
+of the 28 samples past the row, OUT follows VDDH up to 0.54 to 0.74 V (16 to 22 % of its
+final level) and then falls to 0 V for the rest of the hold, so the detector arms late and
+the state after power-up is right. The other 12, all at sf from 3 ms on, do not arm at all,
+and OUT stays at VDDH through the hold until VDDL reaches 0.80 V and INB sets the latch.
+Sample 20 at sf is the worst of those that hold, and its peak grows with the ramp (2.13 % at
+1 ms, 8.71 % at 5 ms). With VDDL first no sample went past the row (at most 3.10 %, sf,
+5 ms, sample 20).
 
 Holding. Once ABSB is low, MDK conducts and holds ABS at VDDH for as long as VDDL is absent,
 and MDR holds Y low with its gate at VDDH: no node is left to leakage. VDDH current after the
@@ -191,7 +221,8 @@ schematic of the buffer (a scratch run of the same deck), with 31 and 76 uA afte
 
 ## What was not run
 
-Ramps other than 10 us, 1 ms and 10 ms; a VDDH that ramps while VDDL is partly up; mismatch
+Ramps other than 10 us, 1 ms and 10 ms without mismatch, and other than 1, 1.5, 2, 3 and
+5 ms under mismatch (85 C, sf and fs only); a VDDH that ramps while VDDL is partly up; mismatch
 on the detector bench (it has no row, so `signoff sim` draws no samples for it: the
 letting-go voltage under mismatch is not measured, and rests on the 0.24 V margin); options
 A and A2 with their own layout; option C.
