@@ -147,10 +147,10 @@ def test_the_central_ramp_limit_is_the_one_under_mismatch():
                                 mismatch_ramps=datasheet.mismatch_ramps_of(CELL))
     text = datasheet.render(sheet, {"delay": "d", "powerup": "p"})
     assert ("VDDH must ramp to its level within 1 ms. The limit is set under mismatch, by 40 samples at sf and at "
-            'fs, 85 C, 1.8 V / 3.3 V (runs P10 and P11 of the note "Power-up of ls18to33")') in text
+            'fs, 85 C, 1.8 V / 3.3 V (run P12 of the note "Power-up of ls18to33")') in text
     assert "With 1.5 ms ramps 3 of the 80 samples went past the row, up to 22.15 % (sf, sample 25)" in text
     assert "With 10 ms ramps the detector stayed unarmed at some points of the table above" in text
-    assert re.search(r'^\| ramps under mismatch \| `signoff sim .* \(runs P10 and P11 of the note "Power-up of '
+    assert re.search(r'^\| ramps under mismatch \| `signoff sim .* \(run P12 of the note "Power-up of '
                      r'ls18to33", not repeated\) \|$', text, re.M)
 
 

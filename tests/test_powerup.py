@@ -121,23 +121,30 @@ def test_the_cell_holds_out_low_in_either_order_and_wakes(tmp_path):
 
 
 def quarter_step_deck(folder):
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "powerup_50ns.sp"
+    """The bench at a quarter of its steps: 1.25 us in the hold, and each ramp in four segments."""
     text = POWERUP.read_text()
-    assert text.count(".param tstep=5u") == 1
-    deck.write_text(text.replace(".param tstep=5u", ".param tstep=50n"))
+    quarters = {".param tstep=5u": ".param tstep=1.25u"}
+    for level in ("vdd", "vddh"):
+        corners = " ".join(f"{{{k}*tramp/4}} {{{k}*{level}/4}}" for k in range(1, 5))
+        quarters[f"pwl(0 0 {{tramp}} {{{level}}})"] = f"pwl(0 0 {corners})"
+    for old, new in quarters.items():
+        assert text.count(old) == 1, f"the bench no longer holds {old!r}"
+        text = text.replace(old, new)
+    folder.mkdir(parents=True, exist_ok=True)
+    deck = folder / "powerup_quarter.sp"
+    deck.write_text(text)
     return deck
 
 
 def test_a_quarter_of_the_step_agrees_within_1_percent(tmp_path):
-    # design review, turn 2, finding T2-1: the figures are the cell's, not the solver's. 50 ns everywhere is a
-    # quarter of the ramps' 200 ns and a 100th of the hold's 5 us. The point, fs, 85 C, 1.98 V, 3.0 V, here on
-    # the schematic, is where the sign-off run of the note "Power-up of ls18to33" found the highest powerup_out
-    # after extraction
+    # design review, turn 2, finding T2-1: the figures are the cell's, not the solver's. Each ramp is one segment,
+    # so its quarter is four, whose corners cut the solver's step, and the hold's 5 us becomes 1.25 us. The point,
+    # fs, 85 C, 1.98 V, 3.0 V, here on the schematic, is where the sign-off run of the note "Power-up of ls18to33"
+    # found the highest powerup_out after extraction
     point = {"vdd": 1.98, "vddh": 3.0, "cload": "1.2p"}
-    coarse = powerup(tmp_path / "200ns", SCHEMATIC, "fs", 85, point)
-    fine = powerup(tmp_path / "50ns", SCHEMATIC, "fs", 85, point, deck=quarter_step_deck(tmp_path))
-    for name in ("out_peak_pct", "ivddh_off_na"):
+    coarse = powerup(tmp_path / "5us", SCHEMATIC, "fs", 85, point)
+    fine = powerup(tmp_path / "1.25us", SCHEMATIC, "fs", 85, point, deck=quarter_step_deck(tmp_path))
+    for name in FIGURES:
         assert fine[name] == pytest.approx(coarse[name], rel=0.01), name
 
 

@@ -59,12 +59,12 @@ class MismatchRamps:
 # sizes fails the datasheet until they are run again.
 MISMATCH_RAMPS = {
     CENTRAL: MismatchRamps(
-        runs='runs P10 and P11 of the note "Power-up of ls18to33"',
+        runs='run P12 of the note "Power-up of ls18to33"',
         command="`signoff sim signoff/ls18to33.toml powerup --corner sf,fs --samples 40 --at temp=85 --at vdd=1.8 "
-                "--at vddh=3.3 --at tramp=T` for T of 1m, 1.5m, 2m, 3m and 5m",
-        sizes_sha="b9b6d292497fe846",
+                "--at vddh=3.3 --at tramp=T` for T of 1m and 1.5m",
+        sizes_sha="f9263fa3160235de",
         where="40 samples at sf and at fs, 85 C, 1.8 V / 3.3 V", samples=80,
-        limit=1e-3, held_pct=2.132, held_at="sf, sample 20",
+        limit=1e-3, held_pct=2.124, held_at="sf, sample 20",
         failing=1.5e-3, failed=3, failed_pct=22.15, failed_at="sf, sample 25",
         failed_how="the detector armed only after OUT had followed VDDH to about 0.7 V"),
 }

@@ -16,9 +16,9 @@ machine is about 2.4 times faster at this work. Scaled by that ratio, the spec c
 take about 2,300 core-seconds there, which is over the 1,300 core-seconds of the plan's
 budget. The budget is therefore shown as met only on this machine. Three levers were tried:
 the supply network (section 3), shorter runs (section 4) and numerics (section 4, the two
-changes not kept). What is left is the power-up ramps' breakpoints, the 0.14 s that every run
-spends reading the kit's models, and the meshes that the rings' bodies still form. The
-figures below are all from this machine.
+changes not kept). The power-up ramps have since lost their breakpoints (section 4). What is
+left is the 0.14 s that every run spends reading the kit's models and the meshes that the
+rings' bodies still form. The figures below are all from this machine.
 
 ## 1. Runs of each bench
 
@@ -156,11 +156,89 @@ default reltol of 1e-3 a run took about a fifth less time, but tphl moved by 9 p
 by 6.5 ps at fs, -40 C against a 25 ps-step run. A 200 ps maximum step moved trise by 6 ps at
 fs and ff, -40 C.
 
-The power-up ramps are the largest cost left: each of the four ramps is written as 50 steps
-whose corners are breakpoints, and after every breakpoint ngspice cuts its step to a tenth of
-the last, so a ramp takes about 400 time points where a maximum step of tramp/50 alone would
-take 50. A maximum step of 200 ns for the whole run would cost 5,000 points in the hold, so the
-breakpoints stay.
+### The power-up ramps
+
+Each of the four supply ramps of the powerup bench was written as 50 steps whose corners were
+breakpoints. After every breakpoint ngspice cuts its step to a tenth of the last, so the ramps
+took more than half of a run's time points. Each ramp is now a single PWL segment from 0 V to its
+level in tramp, and the solver's truncation-error control sets the steps within it (trtol=1,
+reltol=1e-4 and KLU as before). The hold still steps at most 5 us, and VWIN still makes the
+ends of the hold window solved points. Without VWIN a run saved 8 of about 1,340 time points,
+so it stays. Ramps of two, five and ten segments cost more points and agreed no better with
+their own quarter step (run N6).
+
+On one core a run takes 1.23 s of CPU where it took 1.54 s, the mean over the four points of
+section 2, each the best of five runs (run N7). Reading the netlist and the models took 0.42 s
+of either.
+
+| ramps | CPU a run | transient | of which factoring | time points | iterations |
+|---|---|---|---|---|---|
+| 50 steps each (before) | 1.54 s | 1.14 s | 0.53 s | 2,064 | 5,831 |
+| one segment each (after) | 1.23 s | 0.84 s | 0.39 s | 1,353 | 4,304 |
+
+A quarter of the step is 1.25 us in the hold with each ramp split into four segments, whose
+corners cut the solver's step, and the test
+`tests/test_powerup.py::test_a_quarter_of_the_step_agrees_within_1_percent` now runs that
+deck. Every figure that the bench prints agreed within 1 % with it at the 60 points of
+powerup_out and at 80 mismatch samples (fs at 85 C and sf at -40 C, 1.8 / 3.3 V, 40 of each),
+in run N6. out_on_hfirst_pct and out_on_lfirst_pct were 100.00 % in every run. The 50-step
+deck missed its own quarter (200 steps a ramp, 1.25 us) by up to 1.6 % on ivddh_off_na at 8
+of the 60 points and by up to 1.8 % on out_peak_pct at 14 of the 80 samples. ivddh_off_na
+lies between 0.07 and 3.9 nA, and the two decks differed from their quarters by at most 2.4 pA,
+which is of the order of ngspice's current tolerance (abstol, 1 pA). For the smallest
+currents 1 % is therefore below what the solver resolves.
+
+| point (run N6) | out_peak_hfirst_pct | ivddh_off_na | out_peak_lfirst_pct | out_peak_pct |
+|---|---|---|---|---|
+| tt, 27 C, 1.8 / 3.3 V | 0.6530 %, +0.03 % | 0.1830 nA, +0.22 % | 0.5713 %, 0.00 % | 0.6530 %, +0.03 % |
+| ss, 85 C, 1.62 / 3.0 V | 0.6403 %, +0.27 % | 0.3053 nA, +0.15 % | 0.5608 %, -0.12 % | 0.6403 %, +0.27 % |
+| fs, -40 C, 1.62 / 3.6 V | 0.8164 %, -0.59 % | 0.0793 nA, -0.67 % | 0.6985 %, -0.01 % | 0.8164 %, -0.59 % |
+| ff, -40 C, 1.98 / 3.6 V | 0.6900 %, +0.05 % | 0.1210 nA, -0.90 % | 0.5956 %, +0.09 % | 0.6900 %, +0.05 % |
+| fs, 85 C, 1.62 / 3.0 V | 0.8562 %, +0.32 % | 0.2602 nA, -0.19 % | 0.6673 %, 0.00 % | 0.8562 %, +0.32 % |
+| fs, -40 C, 1.62 / 3.0 V (worst powerup_out) | 0.9713 %, -0.35 % | 0.0672 nA, +0.92 % | 0.8313 %, +0.24 % | 0.9713 %, -0.35 % |
+| sf, -40 C, 1.98 / 3.0 V | 0.7504 %, +0.04 % | 0.3825 nA, +0.07 % | 0.7433 %, -0.33 % | 0.7504 %, +0.04 % |
+| all 60 points, largest difference | 0.59 % | 0.92 % | 0.38 % | 0.59 % |
+| all 80 samples, largest difference | 0.29 % | 0.38 % | 0.47 % | 0.29 % |
+
+Each entry gives the one-segment deck's figure and its difference from the quarter step.
+
+Note that a quarter of the step does not reach the steps that the solver takes on the way up
+to OUT's bump, a pulse of 12 to 29 mV and about 20 ns when VDDH passes 0.75 V. The bump
+comes before the quarter deck's first corner, so at several points both decks take the same
+steps there. Against runs with a 5 ns maximum step throughout (ten points with the hold
+shortened to 100 us, run N8) the one-segment deck read out_peak_pct up to 1.7 % low, the
+50-step deck up to 1.3 % low, and the 50-step deck at the former test's 50 ns step up to 1.7 %
+low. ivddh_off_na agreed within 0.2 % in each. The largest
+of these differences is 0.015 of a percentage point against the row's limit of 10 %.
+
+The sizing's replay runs the powerup bench at three inner points, and with the new deck it
+recorded a margin of 0.9125 for powerup_out where it had 0.9119, so the replay no longer
+matched designs/ls18to33_c1p2/sizes.json byte for byte. The search was run again as run S10
+of the note "Sizing of ls18to33_c1p2" was, from the base sizes of its record with seed 1 and
+32 trials (run M1). It chose the same inner set and trial 23 again, and its record differs from
+the old one in those two margins alone, so `make` replays it byte for byte. A `make size` from
+the present sizes (run M0) also kept the sizes, but its record starts from them (best trial 0,
+another inner set), so it was not kept.
+
+### The spec check before and after
+
+The spec check was run four times back to back, alternating the committed deck and the new
+one, each with signoff's default of 8 workers (runs K2 to K5). Other work trees were
+simulating on the machine at the same time, so the load average at each start is given. The
+load at the start of K4 and K5 is mostly the check that had just ended.
+
+| run | ramps | load at start (1, 5, 15 min) | spec check seconds | core-seconds |
+|---|---|---|---|---|
+| K2 | 50 steps each | 1.37, 3.29, 5.35 | 152.4 | 1,161 |
+| K3 | one segment each | 1.46, 3.72, 5.18 | 140.6 | 1,067 |
+| K4 | one segment each | 7.31, 5.26, 5.54 | 133.0 | 1,007 |
+| K5 | 50 steps each | 7.76, 6.16, 5.84 | 146.8 | 1,118 |
+
+With the new deck the spec check took 8.6 % less time on average (136.8 s against 149.6 s)
+and about 100 fewer core-seconds, close to what 300 runs at 0.31 s less each would save (93 s). The worst
+figures of the powerup rows moved by less than 1 %: powerup_out 0.9765 % to 0.9713 % (fs,
+-40 C, 1.62 / 3.0 V), powerup_out_mismatch 1.007 % to 0.9996 % (fs, 85 C, 1.8 / 3.3 V, sample
+20) and powerup_ivddh 3.852 nA to 3.851 nA (sf, 85 C, 1.62 / 3.6 V).
 
 ## 5. The sign-off before and after
 
@@ -246,3 +324,9 @@ faults` runs the whole spec check again on a clean copy first, so it cannot stan
 | N1 to N3 | each bench before and after its change, and at a quarter of its step, on E0 at six points by the same scratch script: the four of P0, sf at 85 C with 1.98 and 3.6 V, and fs at 85 C with 1.98 and 3.0 V |
 | N4 | the powerup bench with a hold step of 20, 10 and 5 us and with 50 ns throughout, on the extraction of the margin-first cell (run S8's sizes) at six points, by a scratch script built as `ingressdrive.bench` builds a run |
 | N5 | the powerup deck of C4's sign-off run at ff, -40 C, 1.62 / 3.0 V, run three times with and three times without its two write lines, alone on one core (taskset), timed by /usr/bin/time: 2.8 to 3.6 s both ways |
+| N6 | the powerup bench with each ramp in one, two, five, ten and 50 segments at the 5 us hold step, and each at a quarter of its step (four times the segments, 1.25 us), on the extraction of commit d81c23e at the 60 points of powerup_out. The one- and 50-segment forms also ran at 80 mismatch samples (fs at 85 C and sf at -40 C, 1.8 / 3.3 V, samples 1 to 40). A scratch script (not committed) built each run from the models, cells and parameters of a `signoff sim` run at that point and ran it on one thread. Commit d81c23e with the new deck as an uncommitted change, 2026-12-21 |
+| N7 | the committed deck and the one-segment deck at the four points of section 2, alternating, five runs each on one thread, by the script of N6 with `rusage all` after each analysis and /usr/bin/time, 2026-12-21 |
+| N8 | one-segment ramps with a 5 ns maximum step throughout, against the one-segment deck, the 50-step deck at a 5 us and at a 50 ns step, and their quarters, with the hold shortened to 100 us (`.param thold=100u` after the point's parameters), at ten points (the seven of the N6 table, fs at 85 C with 1.8 / 3.3 V sample 2, and sf at 85 C with 1.62 and 1.98 / 3.0 V), by the script of N6, 2026-12-21 |
+| K2 to K5 | `signoff run signoff/ls18to33.toml --only spec` with signoff's default of 8 workers, in a work tree of commit d81c23e with its build, back to back on 2026-12-21 in the order K2, K3, K4, K5. K2 and K5 ran the committed powerup deck and K3 and K4 the one-segment deck, swapped in as an uncommitted change. Each was timed by /usr/bin/time, and the seconds are the spec check's own from report.json |
+| M0 | `make size SIZE_JOBS=3` in the work tree of K2 to K5 with the one-segment deck, 2026-12-21, 741 s of wall time. Not kept |
+| M1 | `python -m ingressdrive size ls18to33 --cell ls18to33_c1p2 --search --sizes START -j 3` with START the base sizes of the committed record, in the same work tree, 2026-12-21, 823 s of wall time. Its sizes.json is the new record, and `make` then replayed it byte for byte (78 s on 2 workers) with views unchanged |

@@ -42,6 +42,7 @@ at or below 0.64 % of VDDH at every point and sample, before and after.
 | P9 | runs of single thick-oxide devices and of the detector's inverter on the kit's model lines (scratch decks, not committed): off-currents at VDS 3.3 V (DC); the gate capacitance of MDC (a 0.1 V gate ramp in 1 us, tt, 27 C); the inverter's switching point (DC, five corners, -40, 27 and 85 C, VDDH 1.0, 1.2 and 1.5 V), and at fs, 27 C, VDDH 1.0 V with the kit's mismatch switched on, 60 seeds |
 | P10 | `signoff sim signoff/ls18to33.toml powerup --corner sf --samples 40 --at temp=85 --at vdd=1.8 --at vddh=3.3 --at tramp=1m -j 3`, and the same with `--corner fs`, on commit d81c23e (the sized cell, extracted by signoff), 2026-12-21: 1 ms ramps of both supplies, 40 mismatch samples at each corner. The two commands took 30 s each on 3 cores, and 81 and 82 core-seconds |
 | P11 | `signoff sim signoff/ls18to33.toml powerup --corner sf,fs --samples 40 --at temp=85 --at vdd=1.8 --at vddh=3.3 --at tramp=T -j 3` for T of 1.5m, 2m, 3m and 5m, one command each, and the same with `--at vddh=3.0 --at tramp=1m`, on commit d81c23e, 2026-12-21. They took 58, 69, 79, 119 and 53 s on 3 cores and 162, 195, 226, 315 and 142 core-seconds, on a machine shared with other runs |
+| P12 | `signoff sim signoff/ls18to33.toml powerup --corner sf,fs --samples 40 --at temp=85 --at vdd=1.8 --at vddh=3.3 --at tramp=T -j 2` for T of 1m and 1.5m, with the powerup bench's ramps drawn as single segments (note "Cost of sign-off", section 4), in the work tree of commit 7784720 with that change, 2026-12-21 |
 
 ## 1. The choices studied
 
@@ -127,7 +128,10 @@ OUT at or below 10 % of VDDH.
 | 1 ms, VDDH 3.0 V (P11) | 2.602 % (20) | 0 of 40 | 0.668 % (20) | 0 of 40 |
 
 The limit is 1 ms, the ramp that the cell's datasheet gave before from runs without
-mismatch (P6), and the datasheet now states it from P10 and P11. The first ramp past it is
+mismatch (P6). P10 and P11 ran the bench's earlier ramps of 50 steps. With the ramps drawn as
+single segments, 1 ms again held every sample (worst 2.124 %, sf, sample 20) and 1.5 ms again
+failed 3 samples at sf (worst 22.15 %, sample 25), with no fs sample past 0.61 % (P12). The
+datasheet states the limit from P12. The first ramp past it is
 1.5 ms, so the margin is thin. VDDH 3.0 V in 1 ms still holds, but its slope (3.0 V/ms) is
 not far above that of 3.3 V in 1.5 ms (2.2 V/ms), which fails. The bench prints no
 detector state, so the failures were read from the waveform of the VDDH-first run. In 16

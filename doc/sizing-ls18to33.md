@@ -260,7 +260,11 @@ least margin 44 %, objective 2.09), and their search found trial 23 (16 / 42 um,
 latch pull-downs 4.0 um against 3.3 um), objective 1.673.
 S8 differs from S7 only in its trial count (section "Cost of the loop"), and its first 32
 trials are those of S7, line for line. S10 repeated S8 with the powerup bench's finer hold
-step and wrote the same sizes.json, byte for byte.
+step and wrote the same sizes.json, byte for byte. When the powerup bench's ramps became
+single segments, the same search from the same start chose the same inner set and trial 23
+again, and its record differs from S10's in the margins of powerup_out and
+powerup_out_mismatch alone (0.9125 against 0.9119), so that record is now the cell's (run M1
+of the note "Cost of sign-off").
 
 ### Hand, previous and margin-first cell after extraction
 
