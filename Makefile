@@ -29,15 +29,18 @@ SOURCES := $(wildcard src/ingressdrive/*.py src/ingressdrive/layout/*.py src/ing
 BUILT := build/views/$(TOP)/$(TOP).spice build/gds/$(TOP).gds build/views/$(TOP)/$(TOP).lef
 SIGNOFF_CONFIGS := signoff/ls18to33.toml signoff/edrive4.toml
 EDRIVE := build/views/edrive4/edrive4.spice
-# cells whose sign-off CI does not run: their datasheets come from recorded runs
+# cells whose sign-off CI does not run: their datasheets and models come from recorded runs
 RECORDED := ls18to33_c0p5 ls18to33_c5p0
+# a recorded cell's delays: the rows tplh and tphl of its recorded run, for its Verilog model
+DELAYS := designs/$(CELL)/delays.csv
+MODEL_VALUES := $(if $(filter $(CENTRAL),$(CELL)),build/signoff/ls18to33/spec/values.csv,$(DELAYS))
 SIZE_JOBS ?= 2
 SIZED := build/sizes/ls18to33.json
 SIZING_INPUTS := $(wildcard benches/ls18to33/*.sp) src/ingressdrive/data/kit_figures.json signoff/ls18to33.limits.toml
 
 GDS := build/gds/$(TOP).gds
 
-.PHONY: all venv views verilog size test pytest rings pictures crossings standin signoff datasheet datasheet-check clean
+.PHONY: all venv views verilog delays size test pytest rings pictures crossings standin signoff datasheet datasheet-check clean
 .DELETE_ON_ERROR:
 
 # Another cell's views are drawn on demand (make CELL=ls18to33_c5p0); CI builds and replays the central one.
@@ -72,9 +75,9 @@ build/gds/$(TOP).gds: $(VENV_STAMP) $(SIZES) $(SOURCES)
 build/views/$(TOP)/$(TOP).lef: build/gds/$(TOP).gds $(VENV_STAMP) $(SOURCES)
 	$(PYTHON) -m ingressdrive lef ls18to33 --sizes $(SIZES) --gds $< --out build/views
 
-views: $(BUILT) $(EDRIVE)
-	cp build/views/$(TOP)/$(TOP).spice build/views/$(TOP)/$(TOP).lef views/$(TOP)/
-	mkdir -p views/edrive4 && cp $(EDRIVE) views/edrive4/
+views: $(BUILT) $(if $(filter $(CENTRAL),$(CELL)),$(EDRIVE))
+	mkdir -p views/$(TOP) && cp build/views/$(TOP)/$(TOP).spice build/views/$(TOP)/$(TOP).lef views/$(TOP)/
+	$(if $(filter $(CENTRAL),$(CELL)),mkdir -p views/edrive4 && cp $(EDRIVE) views/edrive4/)
 	$(PYTHON) -m ingressdrive.symbol views/$(TOP)/$(TOP).spice --out views/$(TOP)/$(TOP).sym
 
 # The replay of the committed search: its time on SIZE_JOBS workers is printed as it goes.
@@ -91,9 +94,14 @@ pytest: $(VENV_STAMP)
 rings: $(GDS)
 	$(PYTHON) -m ingressdrive.checks.guard_ring $(GDS)
 
-# The behavioural Verilog model takes its delays from the last sign-off run's values.
+# The behavioural Verilog model takes its delays from the last sign-off run's values, and a recorded cell's from
+# its delays file, which `make delays CELL=...` writes after that cell's sign-off run.
 verilog: $(VENV_STAMP)
-	$(PYTHON) -m ingressdrive.verilog --values build/signoff/ls18to33/spec/values.csv --out views/$(TOP)/$(TOP).v
+	$(PYTHON) -m ingressdrive.verilog $(if $(filter $(CENTRAL),$(CELL)),,--cell $(TOP) )--values $(MODEL_VALUES) --out views/$(TOP)/$(TOP).v
+
+delays: $(VENV_STAMP)
+	$(PYTHON) -m ingressdrive.values build/signoff/$(CELL)/spec/values.csv --rows tplh,tphl --out $(DELAYS) \
+		--run 'the sign-off run that views/$(CELL)/datasheet.md names'
 
 # The crossings study (outside CI) takes its points from the last sign-off run's values.
 crossings: $(GDS)
@@ -115,11 +123,12 @@ datasheet: $(VENV_STAMP)
 	$(PYTHON) -m ingressdrive datasheet --library
 
 # The central cell's datasheet regenerated from this sign-off run, within 1 % of the committed one; the
-# recorded cells' datasheets against the files their runs read; the library page against the datasheets.
+# recorded cells' datasheets against the files their runs read, and their views against those runs and their
+# regeneration; the library page against the datasheets.
 datasheet-check: $(VENV_STAMP)
 	$(PYTHON) -m ingressdrive datasheet $(CENTRAL) --check -j $(SIZE_JOBS)
 	for cell in $(RECORDED); do $(MAKE) --no-print-directory CELL=$$cell all || exit 1; done
-	$(PYTHON) -m ingressdrive datasheet $(RECORDED) --inputs
+	$(PYTHON) -m ingressdrive datasheet $(RECORDED) --inputs --views
 	$(PYTHON) -m ingressdrive datasheet --library --check
 
 # Every configuration is run whole; the pending list is printed whatever the verdict.

@@ -320,10 +320,20 @@ def test_library_rows_come_from_each_datasheet_in_order_of_load(tmp_path, monkey
         (tmp_path / "views" / cell).mkdir(parents=True)
         text = datasheet.render(made_up_sheet(values), {"delay": "d", "powerup": "p"})
         (tmp_path / "views" / cell / "datasheet.md").write_text(text)
+        for suffix in ("spice", "lef", "sym", "v"):
+            (tmp_path / "views" / cell / f"{cell}.{suffix}").write_text("")
     page = datasheet.library(["ls18to33_c5p0", "ls18to33_c0p5"])
     rows = [line for line in page.splitlines() if line.startswith("| [ls18to33")]
     assert [row.split("]")[0] for row in rows] == ["| [ls18to33_c0p5", "| [ls18to33_c5p0"]
     assert "| 4.1 ns |" in rows[0] and "| 4.6 ns |" in rows[1] and rows[0].endswith("| SIGNOFF OPEN |")
+    views = [line for line in page.splitlines() if line.startswith("| ls18to33")]
+    assert [row.split(" | ")[0] for row in views] == ["| ls18to33_c0p5", "| ls18to33_c5p0"]
+    assert "[ls18to33_c5p0.v](../views/ls18to33_c5p0/ls18to33_c5p0.v)" in views[1]
+
+    # a cell without one of its views fails the page
+    (tmp_path / "views" / "ls18to33_c5p0" / "ls18to33_c5p0.sym").unlink()
+    with pytest.raises(DatasheetError, match="views/ls18to33_c5p0/ls18to33_c5p0.sym is missing"):
+        datasheet.library(["ls18to33_c5p0", "ls18to33_c0p5"])
 
 
 def test_a_datasheet_without_its_rows_or_verdict_fails_the_library():

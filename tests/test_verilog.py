@@ -382,3 +382,44 @@ def test_a_missing_values_file_fails_the_command_and_keeps_the_model(tmp_path):
     assert done.returncode != 0
     assert "none.csv can't be read" in done.stderr
     assert out.read_text() == "earlier model\n"
+
+
+# ---- the recorded cells' models --------------------------------------------------------------------------
+
+RECORDED = ("ls18to33_c0p5", "ls18to33_c5p0")
+
+
+def recorded_delays(cell):
+    """(tplh, tphl) in ps at the typical point, from the recorded run's delays that the cell's model names."""
+    found = verilog.read(ROOT / "designs" / cell / "delays.csv")
+    return tuple(found[row][verilog.TYPICAL] * 1000 for row in verilog.ROWS)
+
+
+def first_edges(model, cell, folder):
+    """(rise, fall) delays in ps of the model's first IN edges with both supplies up (lfirst, at 45 us)."""
+    testbench = folder / f"stimulus_{cell}_tb.v"
+    testbench.write_text((CASES / "stimulus_tb.v").read_text().replace(CELL, cell))
+    events, _output = simulate(model, testbench, folder)
+    model_in, model_out = events["lfirst"]["IN"], events["lfirst"]["OUT"]
+    rise = next(t for t, level in model_in if level == "1")
+    fall = next(t for t, level in model_in if t > rise and level == "0")
+    return tuple(next(t for t, level in model_out if t > edge and level == value) - edge
+                 for edge, value in ((rise, "1"), (fall, "0")))
+
+
+def agrees_with(cell, delays):
+    return all(abs(model - recorded) <= 1.0 for model, recorded in zip(delays, recorded_delays(cell)))
+
+
+@pytest.mark.parametrize("cell", RECORDED)
+def test_each_recorded_cells_model_gives_its_own_delays(cell, tmp_path):
+    model = ROOT / "views" / cell / f"{cell}.v"
+    assert agrees_with(cell, first_edges(model, cell, tmp_path))
+
+
+@pytest.mark.parametrize("cell, other", [RECORDED, RECORDED[::-1]])
+def test_a_model_written_with_the_other_loads_delays_fails(cell, other, tmp_path):
+    delays = f"designs/{other}/delays.csv"
+    model = tmp_path / f"{cell}.v"
+    model.write_text(verilog.model(verilog.read(ROOT / delays), delays, f"views/{cell}/{cell}.v", cell))
+    assert not agrees_with(cell, first_edges(model, cell, tmp_path))

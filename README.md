@@ -66,6 +66,10 @@ ls18to33_c0p5 and ls18to33_c5p0). `make CELL=ls18to33_c5p0` draws that cell from
 designs/ls18to33_c5p0/sizes.json and writes its schematic, LEF and benches under build/, and
 `signoff run signoff/ls18to33_c5p0.toml` then signs it off against its locked limits. CI
 builds and signs off the central cell alone, since the budget has no room for the others yet.
+After such a run, `make delays CELL=...` keeps its delays in designs/CELL/delays.csv, and
+`make views CELL=...` and `make verilog CELL=...` write the cell's schematic, LEF, symbol and
+Verilog model into views/CELL/. CI's datasheet stage fails, naming the file, when one of them
+differs from the run that its datasheet names or from its regeneration.
 
 ## Electrode drive
 
@@ -163,12 +167,12 @@ of its points and mismatch samples after extraction, and, where the configuratio
 the rebuilt sizes and every planted fault caught, with nothing of the cell left on
 signoff/pending.
 
-| cell | load | verdict | run |
-|---|---|---|---|
-| ls18to33_c1p2 | 1.2 pF | SIGNOFF OPEN | CI's run of each commit; its datasheet's run, `signoff run signoff/ls18to33.toml -j 3` in a clean clone of commit 415aef0 |
-| ls18to33_c0p5 | 0.5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c0p5.toml -j 2` after `make CELL=ls18to33_c0p5` in a clean clone of commit 415aef0, the run its datasheet names (first signed off in run L0s, note "Sizing of ls18to33_c1p2", section 9); not run in CI |
-| edrive4 | 1.2 pF a channel | SIGNOFF OPEN | CI's run of each commit, on the schematic: every row met, each on signoff/pending until the layout is judged after extraction |
-| ls18to33_c5p0 | 5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c5p0.toml -j 4` after `make CELL=ls18to33_c5p0` in the same clone, the run its datasheet names (first signed off in run L5s, same note, section 9); not run in CI |
+| cell | load | verdict | run | committed views (views/CELL/) |
+|---|---|---|---|---|
+| ls18to33_c1p2 | 1.2 pF | SIGNOFF OPEN | CI's run of each commit; its datasheet's run, `signoff run signoff/ls18to33.toml -j 2` in the work tree of commit 7784720 with the power-up ramps drawn as single segments | schematic, LEF, xschem symbol, Verilog model, datasheet |
+| ls18to33_c0p5 | 0.5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c0p5.toml -j 2` after `make CELL=ls18to33_c0p5` in the same work tree, the run its datasheet and its Verilog model's delays (designs/ls18to33_c0p5/delays.csv) come from (first signed off in run L0s, note "Sizing of ls18to33_c1p2", section 9); not run in CI | schematic, LEF, xschem symbol, Verilog model, datasheet |
+| ls18to33_c5p0 | 5 pF | SIGNOFF PASS | `signoff run signoff/ls18to33_c5p0.toml -j 4` after `make CELL=ls18to33_c5p0` in the same work tree, the run its datasheet and its model's delays come from (first signed off in run L5s, same note, section 9); not run in CI | schematic, LEF, xschem symbol, Verilog model, datasheet |
+| edrive4 | 1.2 pF a channel | SIGNOFF OPEN | CI's run of each commit, on the schematic: every row met, each on signoff/pending until the layout is judged after extraction | schematic |
 
 ls18to33_c1p2 meets every row of its specification, parser_agree included, and its run ends
 in `SIGNOFF OPEN` for one item alone: the planted fault `halve_latch_pulldown` is not caught,
@@ -186,7 +190,7 @@ verdicts hold no fault check.
                         file read again), values (signoff's values.csv of a run), symbol, verilog and
                         datasheet (views), sequence (the electrode drive's SEL sources and marks),
                         layout/ (tech, primitives, floorplan, cells, lef, picture, standin), checks/ (guard rings)
-    designs/NAME/       sizes.json of each design
+    designs/NAME/       sizes.json of each design; a recorded cell's delays.csv for its Verilog model
     benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
                         print figures for the power-up note and the datasheet (`signoff sim CONFIG BENCH`);
                         benches/edrive4: seq, sweep, powerup, dropout and idle carry rows; grant and

@@ -10,4 +10,12 @@ Every cell is the same circuit sized for its load by the sizing step and drawn i
 | [ls18to33_c1p2](../views/ls18to33_c1p2/datasheet.md) | 1.2 pF | 2.007 ns | 1.874 ns | 0.1908 ns | 1.039 ns | 1.037 ns | 10.95 uA | 328.8 um^2 | SIGNOFF OPEN |
 | [ls18to33_c5p0](../views/ls18to33_c5p0/datasheet.md) | 5 pF | 2.422 ns | 2.087 ns | 0.3833 ns | 1.103 ns | 1.073 ns | 43.72 uA | 627 um^2 | SIGNOFF PASS |
 
-Only SIGNOFF PASS is signed off. CI runs the sign-off of ls18to33_c1p2 alone and regenerates its datasheet from that run; the other cells' datasheets come from their recorded runs, and CI checks only that the files those runs read are unchanged.
+Only SIGNOFF PASS is signed off. CI runs the sign-off of ls18to33_c1p2 alone and regenerates its datasheet from that run; the other cells' datasheets come from their recorded runs, and CI checks that the files those runs read are unchanged and that the cells' committed views agree with those runs and with their regeneration.
+
+Each cell's views are committed under views/CELL/:
+
+| cell | schematic | LEF | xschem symbol | Verilog model | datasheet |
+|---|---|---|---|---|---|
+| ls18to33_c0p5 | [ls18to33_c0p5.spice](../views/ls18to33_c0p5/ls18to33_c0p5.spice) | [ls18to33_c0p5.lef](../views/ls18to33_c0p5/ls18to33_c0p5.lef) | [ls18to33_c0p5.sym](../views/ls18to33_c0p5/ls18to33_c0p5.sym) | [ls18to33_c0p5.v](../views/ls18to33_c0p5/ls18to33_c0p5.v) | [datasheet.md](../views/ls18to33_c0p5/datasheet.md) |
+| ls18to33_c1p2 | [ls18to33_c1p2.spice](../views/ls18to33_c1p2/ls18to33_c1p2.spice) | [ls18to33_c1p2.lef](../views/ls18to33_c1p2/ls18to33_c1p2.lef) | [ls18to33_c1p2.sym](../views/ls18to33_c1p2/ls18to33_c1p2.sym) | [ls18to33_c1p2.v](../views/ls18to33_c1p2/ls18to33_c1p2.v) | [datasheet.md](../views/ls18to33_c1p2/datasheet.md) |
+| ls18to33_c5p0 | [ls18to33_c5p0.spice](../views/ls18to33_c5p0/ls18to33_c5p0.spice) | [ls18to33_c5p0.lef](../views/ls18to33_c5p0/ls18to33_c5p0.lef) | [ls18to33_c5p0.sym](../views/ls18to33_c5p0/ls18to33_c5p0.sym) | [ls18to33_c5p0.v](../views/ls18to33_c5p0/ls18to33_c5p0.v) | [datasheet.md](../views/ls18to33_c5p0/datasheet.md) |
