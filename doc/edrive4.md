@@ -263,8 +263,11 @@ these figures.
 
 On the schematic, as CI ran it before the detector, the block's sign-off took 687 s of wall
 time on two cores (run C5), the whole `.ci/run` 36.6 min and 3,929 core-s, with the central
-cell's spec check at 884 s in the same run. The power-up, dropout and idle benches add 120
-runs, about 230 core-s on the schematic (run E3).
+cell's spec check at 884 s in the same run. With the detector and the power-up, dropout and
+idle benches (120 runs more), the block's spec check took 642.6 s on two cores, the whole
+`.ci/run` 27.8 min and 2,974 core-s, with the central cell's spec check at 547.7 s in the
+same run (run C6). Scaled to the slowest day, 27.8 min x 2.4 = 67 min, since 547.7 s is the
+fastest yardstick on record.
 
 ## 9. Detector, power-up and dropout
 
@@ -369,3 +372,4 @@ symbol and datasheet), come next. Their rows stand on signoff/pending with their
 | T1 | `python -m ingressdrive.layout.standin --extract`, then `taskset -c 2 python -m ingressdrive.layout.standin --time tt,85,1.8,3.3` |
 | Y1 | `taskset -c 0,1 signoff run signoff/ls18to33.toml --only spec`, at the same time as T1 |
 | C5 | `.ci/run` on a clean clone of commit 36c94bc with ../shared beside it, an empty HOME and CI=true, under `taskset -c 0,1` |
+| C6 | `.ci/run` on a clean clone of commit 02aa85b with ../shared beside it, an empty HOME and CI=true, under `taskset -c 0,1`, 2026-12-21: green, 27.8 min |

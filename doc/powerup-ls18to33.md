@@ -225,8 +225,8 @@ schematic of the buffer (a scratch run of the same deck), with 31 and 76 uA afte
 
 ## What was not run
 
-Ramps other than 10 us, 1 ms and 10 ms without mismatch, and other than 1, 1.5, 2, 3 and
-5 ms under mismatch (85 C, sf and fs only); a VDDH that ramps while VDDL is partly up; mismatch
-on the detector bench (it has no row, so `signoff sim` draws no samples for it: the
-letting-go voltage under mismatch is not measured, and rests on the 0.24 V margin); options
-A and A2 with their own layout; option C.
+Without mismatch, only ramps of 10 us, 1 ms and 10 ms were run. Under mismatch, only ramps of
+1, 1.5, 2, 3 and 5 ms were run, at 85 C, sf and fs. No run has VDDH ramping while VDDL is
+partly up. The detector bench has no row, so `signoff sim` draws no mismatch samples for it,
+and the letting-go voltage under mismatch is not measured but rests on the 0.24 V margin.
+Options A and A2 were not drawn with their own layout, and option C was not run.
