@@ -33,7 +33,8 @@ EDRIVE := build/views/edrive4/edrive4.spice
 RECORDED := ls18to33_c0p5 ls18to33_c5p0
 # a recorded cell's delays: the rows tplh and tphl of its recorded run, for its Verilog model
 DELAYS := designs/$(CELL)/delays.csv
-MODEL_VALUES := $(if $(filter $(CENTRAL),$(CELL)),build/signoff/ls18to33/spec/values.csv,$(DELAYS))
+IS_CENTRAL := $(filter $(CENTRAL),$(CELL))
+MODEL_VALUES := $(if $(IS_CENTRAL),build/signoff/ls18to33/spec/values.csv,$(DELAYS))
 SIZE_JOBS ?= 2
 SIZED := build/sizes/ls18to33.json
 SIZING_INPUTS := $(wildcard benches/ls18to33/*.sp) src/ingressdrive/data/kit_figures.json signoff/ls18to33.limits.toml
@@ -75,9 +76,9 @@ build/gds/$(TOP).gds: $(VENV_STAMP) $(SIZES) $(SOURCES)
 build/views/$(TOP)/$(TOP).lef: build/gds/$(TOP).gds $(VENV_STAMP) $(SOURCES)
 	$(PYTHON) -m ingressdrive lef ls18to33 --sizes $(SIZES) --gds $< --out build/views
 
-views: $(BUILT) $(if $(filter $(CENTRAL),$(CELL)),$(EDRIVE))
+views: $(BUILT) $(if $(IS_CENTRAL),$(EDRIVE))
 	mkdir -p views/$(TOP) && cp build/views/$(TOP)/$(TOP).spice build/views/$(TOP)/$(TOP).lef views/$(TOP)/
-	$(if $(filter $(CENTRAL),$(CELL)),mkdir -p views/edrive4 && cp $(EDRIVE) views/edrive4/)
+	$(if $(IS_CENTRAL),mkdir -p views/edrive4 && cp $(EDRIVE) views/edrive4/)
 	$(PYTHON) -m ingressdrive.symbol views/$(TOP)/$(TOP).spice --out views/$(TOP)/$(TOP).sym
 
 # The replay of the committed search: its time on SIZE_JOBS workers is printed as it goes.
@@ -86,7 +87,7 @@ $(SIZED): $(VENV_STAMP) $(SIZES) $(SOURCES) $(SIZING_INPUTS)
 
 size: $(VENV_STAMP)
 	$(PYTHON) -m ingressdrive size ls18to33 --cell $(CELL) --search --out $(SIZES) -j $(SIZE_JOBS)
-	$(MAKE) --no-print-directory $(if $(filter $(CENTRAL),$(CELL)),views,all)
+	$(MAKE) --no-print-directory $(if $(IS_CENTRAL),views,all)
 
 pytest: $(VENV_STAMP)
 	$(PYTEST)
@@ -97,7 +98,7 @@ rings: $(GDS)
 # The behavioural Verilog model takes its delays from the last sign-off run's values, and a recorded cell's from
 # its delays file, which `make delays CELL=...` writes after that cell's sign-off run.
 verilog: $(VENV_STAMP)
-	$(PYTHON) -m ingressdrive.verilog $(if $(filter $(CENTRAL),$(CELL)),,--cell $(TOP) )--values $(MODEL_VALUES) --out views/$(TOP)/$(TOP).v
+	$(PYTHON) -m ingressdrive.verilog $(if $(IS_CENTRAL),,--cell $(TOP) )--values $(MODEL_VALUES) --out views/$(TOP)/$(TOP).v
 
 delays: $(VENV_STAMP)
 	$(PYTHON) -m ingressdrive.values build/signoff/$(CELL)/spec/values.csv --rows tplh,tphl --out $(DELAYS) \

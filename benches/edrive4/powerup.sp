@@ -1,8 +1,9 @@
 edrive4 powerup bench: overlaps while the supplies come up and go down in both orders
 * SEL rests at the sequencer's reset state (channel 0 requested), its buffers on VDDL. Two runs of one
 * circuit: VDDH first, VDDL absent for thold, then VDDL; and VDDL first, then VDDH. Each supply ramps in
-* tramp, the first tsettle after the start, and they go down in the reverse order, tsettle apart. The post script counts the overlaps and the
-* highest E that must stay low from powerup_hfirst.raw and powerup_lfirst.raw. The deck prints the reset's
+* tramp, the first tsettle after the start, and they go down in the reverse order, tsettle apart. The post
+* script counts the overlaps and the highest E that must stay low from powerup_hfirst.raw and
+* powerup_lfirst.raw. The deck prints the reset's
 * release (no row). With VDDH first, hfirst_release_v is VDDL when RST falls through half of VDDH, and
 * hfirst_grant_pct is G0 there as a share of VDDL (about 100 once the grant logic has settled). In either
 * order, ORDER_g1_v to ORDER_g3_v are the highest G1 to G3, which SEL never requests, and with VDDL first,

@@ -295,7 +295,8 @@ def detector(sizes, name):
         devices.append(Device(device_name, model, d, g, s, b, w, l, nf, group))
 
     def stack(stem, model, top, bottom, gate, body, where, group):
-        count = entry.get(where, {}).get("count") if isinstance(entry.get(where), dict) else None
+        sized = entry.get(where)
+        count = sized.get("count") if isinstance(sized, dict) else None
         if type(count) is not int or count < 1:
             raise SizesError(f"sizes: detector.{where} needs count, a whole number of devices in series")
         for index in range(1, count + 1):

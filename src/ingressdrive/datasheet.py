@@ -429,8 +429,8 @@ def mismatch_ramps_of(cell):
         return None
     sizes = ROOT / "designs" / cell / "sizes.json"
     if not sizes.exists() or sha(sizes)[:16] != recorded.sizes_sha:
-        raise DatasheetError(f"{sizes.relative_to(ROOT)} is not what {recorded.runs} were run on: run them again "
-                             "and bring MISMATCH_RAMPS up to date")
+        raise DatasheetError(f"{sizes.relative_to(ROOT)} is not the sizes that the ramps under mismatch "
+                             f"({recorded.runs}) used: run them again and bring MISMATCH_RAMPS up to date")
     return recorded
 
 
@@ -839,9 +839,7 @@ def check_views(cell):
     # symbol
     netlist, out = f"views/{cell}/{cell}.spice", f"views/{cell}/{cell}.sym"
     try:
-        names = symbol.ports((ROOT / netlist).read_text(), cell, netlist)
-        text = symbol.symbol(cell, names, f"python -m ingressdrive.symbol {netlist} --out {out}", netlist)
-        if (ROOT / out).read_text() != text:
+        if (ROOT / out).read_text() != symbol.written(netlist, out, ROOT):
             wrong.append(f"{out} differs from its regeneration (make views CELL={cell})")
     except OSError:
         wrong.append(f"{out} or {netlist} is missing (make views CELL={cell})")
@@ -865,7 +863,7 @@ def check_views(cell):
     except OSError:
         wrong.append(f"{out} is missing (make verilog CELL={cell})")
     except verilog.ValuesError as error:
-        wrong.append(f"{error}")
+        wrong.append(str(error))
     if wrong:
         raise DatasheetError("; ".join(wrong))
 

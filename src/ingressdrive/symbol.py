@@ -151,17 +151,23 @@ def symbol(cell, names, command, source):
     return "\n".join(lines) + "\n"
 
 
+def written(netlist, out, root=Path(".")):
+    """The symbol that `python -m ingressdrive.symbol NETLIST --out OUT` writes, the paths as given and the
+    netlist read from under root."""
+    netlist, out = Path(netlist), Path(out)
+    command = f"python -m ingressdrive.symbol {netlist.as_posix()} --out {out.as_posix()}"
+    names = ports((Path(root) / netlist).read_text(), netlist.stem, netlist.as_posix())
+    return symbol(netlist.stem, names, command, netlist.as_posix())
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python -m ingressdrive.symbol", description=__doc__.split("\n")[0])
     parser.add_argument("netlist", type=Path, help="the cell's schematic netlist, views/CELL/CELL.spice")
     parser.add_argument("--out", required=True, type=Path, help="the symbol to write")
     args = parser.parse_args(argv)
 
-    cell = args.netlist.stem
-    command = f"python -m ingressdrive.symbol {args.netlist.as_posix()} --out {args.out.as_posix()}"
     try:
-        names = ports(args.netlist.read_text(), cell, args.netlist.as_posix())
-        text = symbol(cell, names, command, args.netlist.as_posix())
+        text = written(args.netlist, args.out)
         args.out.parent.mkdir(parents=True, exist_ok=True)
         args.out.write_text(text)
     except (SymbolError, OSError) as error:

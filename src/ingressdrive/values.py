@@ -54,13 +54,7 @@ def read(path):
     fields, a finite number or a readable point fails, so that a truncated or garbled file never gives a
     narrower range. A file that `rows` wrote begins with one line "# ..." that names its source."""
     path = Path(path)
-    try:
-        text = path.read_text()
-    except OSError as error:
-        raise ValuesError(f"{path} can't be read: {error.strerror}") from None
-    lines = text.splitlines()
-    if lines and lines[0].startswith(NOTE):
-        lines = lines[1:]
+    lines = _lines(path)
     if not lines or lines[0].strip() != ",".join(COLUMNS):
         raise ValuesError(f"{path} is not signoff's values: its first line is not {','.join(COLUMNS)}")
 
@@ -86,6 +80,15 @@ def read(path):
     return found
 
 
+def _lines(path):
+    """The lines of the file at path, without the note that `rows` writes on the first."""
+    try:
+        lines = Path(path).read_text().splitlines()
+    except OSError as error:
+        raise ValuesError(f"{path} can't be read: {error.strerror}") from None
+    return lines[1:] if lines and lines[0].startswith(NOTE) else lines
+
+
 def rows(source, names, out, note):
     """Writes the lines of source's rows names to out, in source's order, under a first line "# note". Every row
     must have a value, so that a run that lacks one never gives a shorter file."""
@@ -94,9 +97,7 @@ def rows(source, names, out, note):
     missing = [name for name in names if not any(value.row == name for value in found)]
     if missing:
         raise ValuesError(f"{source} holds no value of {', '.join(missing)}")
-    lines = source.read_text().splitlines()
-    if lines[0].startswith(NOTE):
-        lines = lines[1:]
+    lines = _lines(source)
     kept = [line for line in lines[1:] if line.split(",", 1)[0] in names]
     out.parent.mkdir(parents=True, exist_ok=True)
     out.write_text("\n".join([NOTE + note, lines[0], *kept]) + "\n")

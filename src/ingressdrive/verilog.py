@@ -80,10 +80,10 @@ def model(found, values, out, cell=CELL):
     """The text of cell's model, its first line naming the command and the values file."""
     picked = delays(found)
     counts = " and ".join(f"{len(found[row])} values of {row}" for row in ROWS)
+    named = "" if cell == CELL else f" --cell {cell}"
     return TEMPLATE.format(
-        command=f"python -m ingressdrive.verilog{'' if cell == CELL else f' --cell {cell}'} --values {values} --out {out}",
-        values=values,
-        cell=cell, load=f"{loads.load_of(cell):g}", counts=counts, least=_localparams(picked["least"]),
+        command=f"python -m ingressdrive.verilog{named} --values {values} --out {out}", values=values, cell=cell,
+        load=f"{loads.load_of(cell):g}", counts=counts, least=_localparams(picked["least"]),
         greatest=_localparams(picked["greatest"]), typical=_localparams(picked["typical"]))
 
 
