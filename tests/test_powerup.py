@@ -148,6 +148,21 @@ def test_a_quarter_of_the_step_agrees_within_1_percent(tmp_path):
         assert fine[name] == pytest.approx(coarse[name], rel=0.01), name
 
 
+def test_a_50_ns_step_throughout_agrees_within_1_percent(tmp_path):
+    # The former reference of the quarter-step test, kept: a 50 ns step everywhere refines OUT's bump early in
+    # the VDDH ramp, which comes before the quarter deck's first corner
+    point = {"vdd": 1.98, "vddh": 3.0, "cload": "1.2p"}
+    text = POWERUP.read_text()
+    assert text.count(".param tstep=5u") == 1
+    deck = tmp_path / "deck" / "powerup_50ns.sp"
+    deck.parent.mkdir(parents=True)
+    deck.write_text(text.replace(".param tstep=5u", ".param tstep=50n"))
+    coarse = powerup(tmp_path / "5us", SCHEMATIC, "fs", 85, point)
+    fine = powerup(tmp_path / "50ns", SCHEMATIC, "fs", 85, point, deck=deck)
+    for name in FIGURES:
+        assert fine[name] == pytest.approx(coarse[name], rel=0.01), name
+
+
 def read_columns(path):
     """wrdata's columns with wr_singlescale and wr_vecnames: {name: [values]}."""
     lines = path.read_text().split("\n")
