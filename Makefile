@@ -33,15 +33,18 @@ EDRIVE := build/views/edrive4/edrive4.spice
 RECORDED := ls18to33_c0p5 ls18to33_c5p0
 # a recorded cell's delays: the rows tplh and tphl of its recorded run, for its Verilog model
 DELAYS := designs/$(CELL)/delays.csv
+# every cell's shortest IN pulses that reach OUT, for its Verilog model
+PULSES := designs/$(CELL)/pulses.csv
 IS_CENTRAL := $(filter $(CENTRAL),$(CELL))
 MODEL_VALUES := $(if $(IS_CENTRAL),build/signoff/ls18to33/spec/values.csv,$(DELAYS))
+CONFIG := signoff/$(if $(IS_CENTRAL),ls18to33,$(CELL)).toml
 SIZE_JOBS ?= 2
 SIZED := build/sizes/ls18to33.json
 SIZING_INPUTS := $(wildcard benches/ls18to33/*.sp) src/ingressdrive/data/kit_figures.json signoff/ls18to33.limits.toml
 
 GDS := build/gds/$(TOP).gds
 
-.PHONY: all venv views verilog delays size test pytest rings pictures crossings standin signoff datasheet datasheet-check clean
+.PHONY: all venv views verilog delays pulses size test pytest rings pictures crossings standin signoff datasheet datasheet-check clean
 .DELETE_ON_ERROR:
 
 # Another cell's views are drawn on demand (make CELL=ls18to33_c5p0); CI builds and replays the central one.
@@ -96,9 +99,16 @@ rings: $(GDS)
 	$(PYTHON) -m ingressdrive.checks.guard_ring $(GDS)
 
 # The behavioural Verilog model takes its delays from the last sign-off run's values, and a recorded cell's from
-# its delays file, which `make delays CELL=...` writes after that cell's sign-off run.
+# its delays file, which `make delays CELL=...` writes after that cell's sign-off run. Its pulse widths come from
+# `make pulses`, which bisects the pulse bench on the extracted cell at the points of those delays.
 verilog: $(VENV_STAMP)
-	$(PYTHON) -m ingressdrive.verilog $(if $(IS_CENTRAL),,--cell $(TOP) )--values $(MODEL_VALUES) --out views/$(TOP)/$(TOP).v
+	$(PYTHON) -m ingressdrive.verilog $(if $(IS_CENTRAL),,--cell $(TOP) )--values $(MODEL_VALUES) --pulses $(PULSES) \
+		--out views/$(TOP)/$(TOP).v
+
+pulses: $(BUILT)
+	$(SIGNOFF) extract $(CONFIG) $(TOP) -j 1 --out build/pulses/$(TOP)/signoff --to build/pulses/$(TOP)/extracted
+	$(PYTHON) -m ingressdrive.pulses --cell $(TOP) --values $(MODEL_VALUES) \
+		--netlist build/pulses/$(TOP)/extracted/$(TOP).spice --out $(PULSES) -j $(SIZE_JOBS)
 
 delays: $(VENV_STAMP)
 	$(PYTHON) -m ingressdrive.values build/signoff/$(CELL)/spec/values.csv --rows tplh,tphl --out $(DELAYS) \

@@ -495,3 +495,21 @@ Turn 5
      - Not built yet as a gate: ``.ci/run`` prints each stage's core-seconds and signoff's
        report gives the spec check's seconds, and each landing's closing note states its
        2-core time with that yardstick. The release itself waits for the variants' issue.
+
+Issues
+======
+
+.. list-table:: Findings filed as issues of this project
+   :header-rows: 1
+   :widths: 14 22 8 26 30
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix, or the reason for none
+     - Test or run that covers it
+   * - **I34** Models dropped pulses
+     - A 1 ns IN pulse reached OUT in each cell, never in its model.
+     - high
+     - Inertial delay cut to each cell's shortest passing pulse.
+     - ``tests/test_verilog.py``: the 1 ns and just-past pulse cases, and the width sweep.

@@ -107,10 +107,15 @@ def extract(folder):
 
 
 @pytest.fixture(scope="module")
-def spice(tmp_path_factory):
-    """{run: waveform} of each deck of RUNS on the cell as signoff extracts it."""
+def netlist(tmp_path_factory):
+    """The cell as signoff extracts it."""
+    return extract(tmp_path_factory.mktemp("extracted"))
+
+
+@pytest.fixture(scope="module")
+def spice(netlist, tmp_path_factory):
+    """{run: waveform} of each deck of RUNS on the extracted cell."""
     folder = tmp_path_factory.mktemp("verilog")
-    netlist = extract(folder)
     with ThreadPoolExecutor(len(RUNS)) as pool:
         runs = [pool.submit(bench.run, CASES / f"{name}.sp", [netlist], "tt", temp, POINT, folder / name)
                 for name, (temp, _edges) in RUNS.items()]
@@ -232,15 +237,21 @@ def test_the_detector_stays_unarmed_on_a_10_ms_vddh_ramp_at_85_c(spice):
     assert sample(wave, "v(xdut.abs)", 10.09e-3) < 0.5 * sample(wave, "v(vddh)", 10.09e-3)
 
 
+def planted(fault, folder):
+    """A copy of the model in folder with the planted fault's patch applied."""
+    broken = folder / MODEL.name
+    shutil.copy(MODEL, broken)
+    call(["patch", "--batch", "--silent", str(broken), str(FAULTS / f"{fault}.patch")])
+    assert broken.read_text() != MODEL.read_text()
+    return broken
+
+
 @pytest.mark.parametrize("fault, complaints", [
     ("verilog_swap_delays", ["hfirst fall at", "delay order"]),
     ("verilog_x_after_vddl", ["hfirst at 125 us", "OUT does not follow IN in the model"]),
 ])
 def test_a_planted_fault_fails_the_comparison(fault, complaints, spice, tmp_path):
-    broken = tmp_path / MODEL.name
-    shutil.copy(MODEL, broken)
-    call(["patch", "--batch", "--silent", str(broken), str(FAULTS / f"{fault}.patch")])
-    assert broken.read_text() != MODEL.read_text()
+    broken = planted(fault, tmp_path)
     events, _output = simulate(broken, CASES / "stimulus_tb.v", tmp_path)
     found = disagreements(spice, events)
     for complaint in complaints:
@@ -263,6 +274,179 @@ def test_a_missing_simulator_fails(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", str(tmp_path))
     with pytest.raises(pytest.fail.Exception, match="iverilog is not on PATH"):
         simulate(MODEL, CASES / "stimulus_tb.v", tmp_path)
+
+
+# ---- IN pulses -------------------------------------------------------------------------------------------
+
+PULSE_BENCH = ROOT / "benches/ls18to33/pulse.sp"
+DEFINES = (None, "LS18TO33_MIN", "LS18TO33_MAX")
+SENSES = {1: "high", 0: "low"}
+EDGE = {1: "TPLH", 0: "TPHL"}  # the delay whose point a pulse of that sense is run at
+WIDTH = {1: "PULSE_HIGH", 0: "PULSE_LOW"}
+NEAR_PS = 20
+PULSE_START_PS = 10000
+_PARAM = re.compile(r"localparam real (\w+) = ([\d.]+);  // (\w+), (-?\d+) C, VDDL ([\d.]+) V, VDDH ([\d.]+) V$")
+
+
+def model_params(text):
+    """{define: {name: (ps, (process, temp, vdd, vddh))}} of the delays and widths of a model, with the points
+    their comments name."""
+    found, define = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] in (["`ifdef"], ["`elsif"]):
+            define = words[1]
+        elif words[:1] == ["`else"]:
+            define = None
+        match = _PARAM.search(line)
+        if match:
+            point = (match[3], int(match[4]), float(match[5]), float(match[6]))
+            found.setdefault(define, {})[match[1]] = (float(match[2]), point)
+    return found
+
+
+def model_points(text):
+    """{define: {"TPLH": (process, temp, vdd, vddh), "TPHL": ...}} from the comments on the model's delays."""
+    found = {define: {name: point for name, (_ps, point) in params.items() if name in EDGE.values()}
+             for define, params in model_params(text).items()}
+    if sorted(found, key=str) != sorted(DEFINES, key=str) or any(len(edges) != 2 for edges in found.values()):
+        pytest.fail(f"the model names the points of its delays for {sorted(found, key=str)}, not for each define")
+    return found
+
+
+def cell_passes(peak):
+    """Whether a pulse reaches OUT in the cell: OUT crosses half VDDH, as the delays count an edge."""
+    return peak > 50
+
+
+def cell_pulse(netlist, point, sense, width_ns, folder, deck=PULSE_BENCH):
+    """(IN width at the cell's pin in ns, OUT's peak toward the pulse in % of VDDH) of one run of the pulse
+    bench with a pulse of width_ns at the buffer's input."""
+    process, temp, vdd, vddh = point
+    params = {"vdd": vdd, "vddh": vddh, "cload": POINT["cload"], "tpw": f"{width_ns:.4f}n", "sense": sense}
+    found = bench.run(deck, [netlist], process, temp, params, folder,
+                      wanted=("in_width_ns", "out_peak_pct", "out_end_pct"))
+    if found["out_end_pct"] > 10:
+        pytest.fail(f"{folder.name}: OUT ends at {found['out_end_pct']:.1f} % toward the pulse, not back")
+    return found["in_width_ns"], found["out_peak_pct"]
+
+
+def model_pulse(model, define, sense, width_ps, folder):
+    """The levels OUT takes in the model after an IN pulse of width_ps: none when the model drops it."""
+    defines = [f"SENSE={sense}", f"WIDTH_PS={width_ps:.3f}", *([define] if define else [])]
+    events, _output = simulate(model, CASES / "pulse_tb.v", folder, defines)
+    return [level for time, level in events.get("pulse", {}).get("OUT", []) if time > PULSE_START_PS]
+
+
+def pulse_disagreement(out, define, sense, width_ns, peak):
+    """What the model's OUT (model_pulse) does otherwise than the cell's after the same IN pulse, or None."""
+    expected = [str(sense), str(1 - sense)] if cell_passes(peak) else []
+    if out == expected:
+        return None
+    return (f"{SENSES[sense]} IN pulse of {width_ns * 1000:.1f} ps at {define or 'typical'}: the cell's OUT reaches "
+            f"{peak:.1f} % of VDDH, the model's OUT {' then '.join(out) if out else 'does not move'}")
+
+
+@pytest.fixture(scope="module")
+def one_ns(netlist, tmp_path_factory):
+    """{(define, sense): (IN width ns, OUT peak %)} with a 1 ns pulse at the buffer's input, each at the point of
+    the model's delay of the pulse's first edge."""
+    points = model_points(MODEL.read_text())
+    folder = tmp_path_factory.mktemp("pulses")
+    cases = [(define, sense) for define in DEFINES for sense in SENSES]
+    with ThreadPoolExecutor(3) as pool:
+        runs = {(define, sense): pool.submit(cell_pulse, netlist, points[define][EDGE[sense]], sense, 1.0,
+                                             folder / f"{define or 'typical'}_{SENSES[sense]}")
+                for define, sense in cases}
+        return {case: run.result() for case, run in runs.items()}
+
+
+@pytest.mark.parametrize("define", DEFINES)
+@pytest.mark.parametrize("sense", SENSES)
+def test_a_1_ns_in_pulse_reaches_out_in_the_model_as_in_the_cell(define, sense, one_ns, tmp_path):
+    width, peak = one_ns[define, sense]
+    out = model_pulse(MODEL, define, sense, width * 1000, tmp_path)
+    assert pulse_disagreement(out, define, sense, width, peak) is None
+
+
+def test_the_model_behind_one_inertial_delay_again_drops_every_1_ns_pulse(one_ns, tmp_path):
+    broken = planted("verilog_inertial_delay", tmp_path)
+    found = []
+    for (define, sense), (width, peak) in one_ns.items():
+        folder = tmp_path / f"{define or 'typical'}_{SENSES[sense]}"
+        folder.mkdir()
+        found.append(pulse_disagreement(model_pulse(broken, define, sense, width * 1000, folder), define, sense,
+                                        width, peak))
+    assert all(line and "the model's OUT does not move" in line for line in found), found
+
+
+@pytest.fixture(scope="module")
+def near_widths(netlist, one_ns, tmp_path_factory):
+    """{(define, sense, step): (IN width ns, OUT peak %)} with pulses 20 ps shorter (step -1) and longer (+1) at
+    the cell's IN than the model's width, the buffer's share of the width taken from the 1 ns run."""
+    params = model_params(MODEL.read_text())
+    folder = tmp_path_factory.mktemp("near")
+    with ThreadPoolExecutor(3) as pool:
+        runs = {}
+        for define in DEFINES:
+            for sense in SENSES:
+                width, point = params[define][WIDTH[sense]]
+                offset = one_ns[define, sense][0] - 1.0
+                for step in (-1, 1):
+                    runs[define, sense, step] = pool.submit(
+                        cell_pulse, netlist, point, sense, width / 1000 - offset + step * NEAR_PS / 1000,
+                        folder / f"{define or 'typical'}_{SENSES[sense]}_{step}")
+        return {case: run.result() for case, run in runs.items()}
+
+
+@pytest.mark.parametrize("step", (-1, 1))
+@pytest.mark.parametrize("define", DEFINES)
+@pytest.mark.parametrize("sense", SENSES)
+def test_a_pulse_just_past_the_models_width_does_in_the_model_what_it_does_in_the_cell(step, define, sense,
+                                                                                      near_widths, tmp_path):
+    width, peak = near_widths[define, sense, step]
+    threshold, _point = model_params(MODEL.read_text())[define][WIDTH[sense]]
+    # The buffer narrows a 1 ns low pulse by up to 13 ps more than a short one, so a case may lie nearer.
+    assert 5 <= step * (width * 1000 - threshold) <= 2 * NEAR_PS
+    out = model_pulse(MODEL, define, sense, width * 1000, tmp_path)
+    assert pulse_disagreement(out, define, sense, width, peak) is None
+
+
+def test_the_pulse_bench_near_the_width_at_a_quarter_of_its_step_and_tolerance(netlist, tmp_path):
+    # a high pulse at tt, 27 C whose OUT just crosses half VDDH, where the peak moves 1.5 % in 10 ps
+    old = "option reltol=1e-4 trtol=1 klu\ntran 10p 12n 0 20p"
+    text = PULSE_BENCH.read_text()
+    assert text.count(old) == 1
+    fine = tmp_path / "pulse_quarter.sp"
+    fine.write_text(text.replace(old, "option reltol=2.5e-5 trtol=1 klu\ntran 2.5p 12n 0 5p"))
+    point = ("tt", 27, 1.8, 3.3)
+    coarse_width, coarse_peak = cell_pulse(netlist, point, 1, 0.705, tmp_path / "coarse")
+    fine_width, fine_peak = cell_pulse(netlist, point, 1, 0.705, tmp_path / "fine", fine)
+    assert 40 < coarse_peak < 60
+    assert abs(coarse_peak - fine_peak) < 0.5
+    assert abs(coarse_width - fine_width) < 0.002
+
+
+@pytest.mark.parametrize("out, peak, agrees", [
+    (["1", "0"], 50.1, True), ([], 49.9, True),
+    ([], 50.1, False), (["1", "0"], 49.9, False),
+    (["0", "1"], 84.5, False), (["1"], 84.5, False), (["1", "0", "1", "0"], 84.5, False), (["x", "0"], 84.5, False),
+])
+def test_a_high_pulse_agrees_when_out_crosses_half_vddh_in_both_or_neither(out, peak, agrees):
+    assert (pulse_disagreement(out, None, 1, 1.0, peak) is None) is agrees
+
+
+def test_a_low_pulse_must_bring_out_low_then_high():
+    assert pulse_disagreement(["0", "1"], None, 0, 1.0, 100.0) is None
+    assert pulse_disagreement(["1", "0"], None, 0, 1.0, 100.0) is not None
+
+
+def test_a_model_without_the_points_of_its_delays_fails():
+    text = MODEL.read_text()
+    with pytest.raises(pytest.fail.Exception, match="names the points of its delays"):
+        model_points(text.replace("// ss, 85 C", "// ss, hot"))
+    points = model_points(text)
+    assert points["LS18TO33_MAX"]["TPLH"][:2] != points["LS18TO33_MIN"]["TPLH"][:2]
 
 
 # ---- the comparison's limits -----------------------------------------------------------------------------
@@ -310,9 +494,56 @@ def test_the_model_just_inside_and_past_what_was_shown(tmp_path):
     assert got == LIMITS
 
 
-def generated(folder, values=CASES / "values.csv"):
+SWEEP_PERIOD_PS = 10000
+
+
+def sweep_widths(threshold):
+    """IN widths in ps from 5 ps to 2.5 ns, with the model's width and 0.5 ps either side of it."""
+    grid = [5.0 * k for k in range(1, 501) if abs(5.0 * k - threshold) > 0.01]
+    return sorted(grid + [threshold - 0.5, threshold, threshold + 0.5])
+
+
+def sweep_testbench(cell, sense, widths):
+    """A testbench of one IN pulse of each width, one every SWEEP_PERIOD_PS from 10 ns."""
+    steps = [f"        #({SWEEP_PERIOD_PS / 2}) in = {1 - sense};"]
+    for k, width in enumerate(widths):
+        steps += [f"        #({SWEEP_PERIOD_PS - (widths[k - 1] if k else SWEEP_PERIOD_PS / 2):.3f}) in = {sense};",
+                  f"        #({width:.3f}) in = {1 - sense};"]
+    return "\n".join([
+        "`timescale 1ps/1fs", "module sweep_tb;", "    reg in = 1'bx;", "    wire out;",
+        f"    {cell} dut (.IN(in), .OUT(out));", "    initial begin", *steps, f"        #({SWEEP_PERIOD_PS}) $finish;",
+        "    end", '    always @(in) $display("sweep IN %.3f %b", $realtime, in);',
+        '    always @(out) $display("sweep OUT %.3f %b", $realtime, out);', "endmodule", ""])
+
+
+@pytest.mark.parametrize("cell", [CELL, *("ls18to33_c0p5", "ls18to33_c5p0")])
+@pytest.mark.parametrize("define", DEFINES)
+@pytest.mark.parametrize("sense", SENSES)
+def test_the_model_drops_each_pulse_below_its_width_and_keeps_each_other_whole_and_in_order(cell, define, sense,
+                                                                                            tmp_path):
+    params = {name: ps for name, (ps, _point) in model_params((ROOT / "views" / cell / f"{cell}.v").read_text())[
+        define].items()}
+    first, second = (params["TPLH"], params["TPHL"]) if sense else (params["TPHL"], params["TPLH"])
+    threshold = params[WIDTH[sense]]
+    widths = sweep_widths(threshold)
+    testbench = tmp_path / "sweep_tb.v"
+    testbench.write_text(sweep_testbench(cell, sense, widths))
+    events, _output = simulate(ROOT / "views" / cell / f"{cell}.v", testbench, tmp_path, [define] if define else [])
+    out = events["sweep"]["OUT"]
+    assert out[:1] == [(pytest.approx(SWEEP_PERIOD_PS / 2 + second, abs=2e-3), str(1 - sense))]
+    wrong = []
+    for k, width in enumerate(widths):
+        start = (k + 1) * SWEEP_PERIOD_PS
+        seen = [(time - start, level) for time, level in out if start <= time < start + SWEEP_PERIOD_PS]
+        expected = [(first, str(sense)), (width + second, str(1 - sense))] if width >= threshold else []
+        if seen != [(pytest.approx(ps, abs=2e-3), level) for ps, level in expected]:
+            wrong.append(f"{width:.1f} ps: {seen} against {expected}")
+    assert wrong == []
+
+
+def generated(folder, values=CASES / "values.csv", pulses=CASES / "pulses.csv"):
     out = folder / "model.v"
-    assert verilog.main(["--values", str(values), "--out", str(out)]) == 0
+    assert verilog.main(["--values", str(values), "--pulses", str(pulses), "--out", str(out)]) == 0
     return out
 
 
@@ -337,14 +568,16 @@ def test_both_defines_stop_the_run(tmp_path):
 
 # ---- the generator ---------------------------------------------------------------------------------------
 
-def test_the_first_line_names_the_command_and_the_values(tmp_path):
+def test_the_first_line_names_the_command_the_values_and_the_pulses(tmp_path):
     out = generated(tmp_path)
-    values = CASES / "values.csv"
+    values, pulses = CASES / "values.csv", CASES / "pulses.csv"
     assert out.read_text().splitlines()[0] == (
-        f"// Generated by `python -m ingressdrive.verilog --values {values} --out {out}` from {values}; do not edit.")
+        f"// Generated by `python -m ingressdrive.verilog --values {values} --pulses {pulses} --out {out}` "
+        f"from {values} and {pulses}; do not edit.")
     assert MODEL.read_text().splitlines()[0] == (
         "// Generated by `python -m ingressdrive.verilog --values build/signoff/ls18to33/spec/values.csv "
-        "--out views/ls18to33_c1p2/ls18to33_c1p2.v` from build/signoff/ls18to33/spec/values.csv; do not edit.")
+        "--pulses designs/ls18to33_c1p2/pulses.csv --out views/ls18to33_c1p2/ls18to33_c1p2.v` "
+        "from build/signoff/ls18to33/spec/values.csv and designs/ls18to33_c1p2/pulses.csv; do not edit.")
 
 
 TYPICAL_TPLH = "tplh,tt temp=27 vdd=1.8 vddh=3.3,1.5,ns,layout"
@@ -369,19 +602,70 @@ def test_a_garbled_or_short_values_file_writes_nothing(old, new, message, tmp_pa
     values = tmp_path / "values.csv"
     values.write_text(text.replace(old, new))
     out = tmp_path / "model.v"
-    assert verilog.main(["--values", str(values), "--out", str(out)]) == 1
+    assert verilog.main(["--values", str(values), "--pulses", str(CASES / "pulses.csv"), "--out", str(out)]) == 1
     assert message in capsys.readouterr().err
     assert not out.exists()
+
+
+TYPICAL_HIGH = "pulse_high,tt temp=27 vdd=1.8 vddh=3.3,0.7,ns,layout"
+SLOW_LOW = "pulse_low,ss temp=85 vdd=1.62 vddh=3.0,0.65,ns,layout"
+
+
+@pytest.mark.parametrize("old, new, message", [
+    ("row,where,value,unit,netlist", "row,where", "is not signoff's values"),
+    ("pulse_low,", "pulse_lo,", "no value of row pulse_low"),
+    (TYPICAL_HIGH + "\n", "", "no pulse_high at the typical point"),
+    (SLOW_LOW + "\n", "", "no pulse_low at ss, 85 C, VDDL 1.62 V, VDDH 3.0 V, the point of the greatest tphl"),
+    (TYPICAL_HIGH, TYPICAL_HIGH.replace("0.7", "short"), "'short' is no number"),
+    (TYPICAL_HIGH, TYPICAL_HIGH.replace("0.7", "0"), "pulse_high of 0 ns"),
+    (TYPICAL_HIGH, TYPICAL_HIGH + "\n" + TYPICAL_HIGH, "a second pulse_high"),
+    # tplh exceeds tphl by 100 ps at tt, 27 C, and a width must stay below its delay
+    (TYPICAL_HIGH, TYPICAL_HIGH.replace("0.7", "0.1"), "is not above tplh less the other delay (100.000 ps)"),
+    (TYPICAL_HIGH, TYPICAL_HIGH.replace("0.7", "1.5"), "is not below tplh (1500.000 ps)"),
+    (SLOW_LOW, SLOW_LOW.replace("0.65", "1.9"), "is not below tphl (1900.000 ps)"),
+])
+def test_a_garbled_or_short_pulses_file_writes_nothing(old, new, message, tmp_path, capsys):
+    text = (CASES / "pulses.csv").read_text()
+    assert old in text
+    pulses = tmp_path / "pulses.csv"
+    pulses.write_text(text.replace(old, new))
+    out = tmp_path / "model.v"
+    assert verilog.main(["--values", str(CASES / "values.csv"), "--pulses", str(pulses), "--out", str(out)]) == 1
+    assert message in capsys.readouterr().err
+    assert not out.exists()
+
+
+@pytest.mark.parametrize("width", ["0.101", "1.499"])
+def test_a_width_just_inside_its_bounds_is_taken(width, tmp_path):
+    pulses = tmp_path / "pulses.csv"
+    pulses.write_text((CASES / "pulses.csv").read_text().replace(TYPICAL_HIGH, TYPICAL_HIGH.replace("0.7", width)))
+    text = generated(tmp_path, pulses=pulses).read_text()
+    assert f"localparam real PULSE_HIGH = {float(width) * 1000:.3f};  // tt, 27 C" in text
+
+
+def test_a_low_pulse_must_exceed_the_amount_by_which_tphl_exceeds_tplh(tmp_path, capsys):
+    # tphl above tplh by 200 ps at tt, 27 C: a low pulse of 200 ps would end OUT high
+    values = tmp_path / "values.csv"
+    values.write_text((CASES / "values.csv").read_text().replace(TYPICAL_TPLH, TYPICAL_TPLH.replace("1.5", "1.2")))
+    for width, taken in (("0.2", False), ("0.201", True)):
+        pulses = tmp_path / f"pulses_{width}.csv"
+        pulses.write_text((CASES / "pulses.csv").read_text().replace(
+            "pulse_low,tt temp=27 vdd=1.8 vddh=3.3,0.5,", f"pulse_low,tt temp=27 vdd=1.8 vddh=3.3,{width},").replace(
+            TYPICAL_HIGH, TYPICAL_HIGH.replace("0.7", "0.6")))
+        out = tmp_path / f"model_{width}.v"
+        assert (verilog.main(["--values", str(values), "--pulses", str(pulses), "--out", str(out)]) == 0) is taken
+    assert "pulse_low of 200.000 ps at tt, 27 C, VDDL 1.8 V, VDDH 3.3 V is not above tphl" in capsys.readouterr().err
 
 
 def test_a_missing_values_file_fails_the_command_and_keeps_the_model(tmp_path):
     out = tmp_path / "model.v"
     out.write_text("earlier model\n")
-    done = subprocess.run([sys.executable, "-m", "ingressdrive.verilog", "--values", str(tmp_path / "none.csv"),
-                           "--out", str(out)], capture_output=True, text=True)
-    assert done.returncode != 0
-    assert "none.csv can't be read" in done.stderr
-    assert out.read_text() == "earlier model\n"
+    for values, pulses in ((tmp_path / "none.csv", CASES / "pulses.csv"), (CASES / "values.csv", tmp_path / "none.csv")):
+        done = subprocess.run([sys.executable, "-m", "ingressdrive.verilog", "--values", str(values),
+                               "--pulses", str(pulses), "--out", str(out)], capture_output=True, text=True)
+        assert done.returncode != 0
+        assert "none.csv can't be read" in done.stderr
+        assert out.read_text() == "earlier model\n"
 
 
 # ---- the recorded cells' models --------------------------------------------------------------------------
@@ -421,5 +705,7 @@ def test_each_recorded_cells_model_gives_its_own_delays(cell, tmp_path):
 def test_a_model_written_with_the_other_loads_delays_fails(cell, other, tmp_path):
     delays = f"designs/{other}/delays.csv"
     model = tmp_path / f"{cell}.v"
-    model.write_text(verilog.model(verilog.read(ROOT / delays), delays, f"views/{cell}/{cell}.v", cell))
+    pulses = f"designs/{other}/pulses.csv"
+    model.write_text(verilog.model(verilog.read(ROOT / delays), delays, verilog.read_pulses(ROOT / pulses), pulses,
+                                   f"views/{cell}/{cell}.v", cell))
     assert not agrees_with(cell, first_edges(model, cell, tmp_path))

@@ -33,9 +33,13 @@ DAMAGE = {
     "schematic": lambda cell: (f"views/{cell}/{cell}.spice", ".ends", "* one more line\n.ends"),
     "LEF": lambda cell: (f"views/{cell}/{cell}.lef", "END LIBRARY", "# one more line\nEND LIBRARY"),
     "symbol": lambda cell: (f"views/{cell}/{cell}.sym", "name=IN ", "name=INP "),
-    "model": lambda cell: (f"views/{cell}/{cell}.v", "assign #(TPLH, TPHL)", "assign #(TPHL, TPLH)"),
+    "model": lambda cell: (f"views/{cell}/{cell}.v", "#(PULSE_HIGH, PULSE_LOW)", "#(TPLH, TPHL)"),
     "model of other delays": lambda cell: (f"views/{cell}/{cell}.v", f"designs/{cell}/delays.csv",
                                            "designs/ls18to33_c1p2/delays.csv"),
+    "model of other pulses": lambda cell: (f"views/{cell}/{cell}.v", f"designs/{cell}/pulses.csv",
+                                           "designs/ls18to33_c1p2/pulses.csv"),
+    "pulses": lambda cell: (f"designs/{cell}/pulses.csv", "pulse_high,tt temp=27 vdd=1.8 vddh=3.3,",
+                            "pulse_high,tt temp=27 vdd=1.8 vddh=3.3,0.1"),
 }
 
 
@@ -59,9 +63,10 @@ def test_delays_that_disagree_with_the_datasheet_fail(cell, tmp_path, monkeypatc
     value = line.split(",")[2]
     _edit(delays, line, line.replace(f",{value},", f",{float(value) * 1.01:.6g},"))
     model = tmp_path / "views" / cell / f"{cell}.v"
-    relative = f"designs/{cell}/delays.csv"
-    model.write_text(datasheet.verilog.model(datasheet.verilog.read(delays), relative, f"views/{cell}/{cell}.v",
-                                             cell))
+    relative, pulses = f"designs/{cell}/delays.csv", f"designs/{cell}/pulses.csv"
+    model.write_text(datasheet.verilog.model(datasheet.verilog.read(delays), relative,
+                                             datasheet.verilog.read_pulses(tmp_path / pulses), pulses,
+                                             f"views/{cell}/{cell}.v", cell))
     with pytest.raises(datasheet.DatasheetError, match=f"{relative} gives tplh"):
         datasheet.check_views(cell)
 

@@ -55,21 +55,25 @@ runs it as its command. `make pictures` renders each cell's layout to
 `doc/pictures/CELL.png` (`ingressdrive.layout.picture`, at most 150 kB), which is committed.
 `make verilog` writes the cell's behavioural Verilog model (`ingressdrive.verilog`) with the
 delays of the last sign-off run (typical, and the least and greatest under the defines
-LS18TO33_MIN and LS18TO33_MAX); `tests/test_verilog.py` runs it in Icarus against ngspice
-runs of the extracted cell. `make crossings` runs the crossings study of ls18to33 outside
-CI (`ingressdrive.crossings`): the delay bench on the extracted cell at slow-cold,
-fast-hot-low-supply, wiring and res/cap crossings, at points taken from the last sign-off
-run, and writes its table into the note "Crossings of ls18to33_c1p2" (doc/).
+LS18TO33_MIN and LS18TO33_MAX) and the shortest IN pulses that reach OUT at the same points,
+which `make pulses` finds on the extracted cell with the pulse bench and keeps in
+designs/CELL/pulses.csv (`ingressdrive.pulses`). The model drops a shorter pulse, as the cell
+does. `tests/test_verilog.py` runs it in Icarus against ngspice runs of the extracted cell.
+`make crossings` runs the crossings study of ls18to33 outside CI (`ingressdrive.crossings`):
+the delay bench on the extracted cell at slow-cold, fast-hot-low-supply, wiring and res/cap
+crossings, at points taken from the last sign-off run, and writes its table into the note
+"Crossings of ls18to33_c1p2" (doc/).
 
 The load is an input. `CELL` names a cell by its load (ls18to33_c1p2 at 1.2 pF, the default;
 ls18to33_c0p5 and ls18to33_c5p0). `make CELL=ls18to33_c5p0` draws that cell from
 designs/ls18to33_c5p0/sizes.json and writes its schematic, LEF and benches under build/, and
 `signoff run signoff/ls18to33_c5p0.toml` then signs it off against its locked limits. CI
 builds and signs off the central cell alone, since the budget has no room for the others yet.
-After such a run, `make delays CELL=...` keeps its delays in designs/CELL/delays.csv, and
-`make views CELL=...` and `make verilog CELL=...` write the cell's schematic, LEF, symbol and
-Verilog model into views/CELL/. CI's datasheet stage fails, naming the file, when one of them
-differs from the run that its datasheet names or from its regeneration.
+After such a run, `make delays CELL=...` keeps its delays in designs/CELL/delays.csv,
+`make pulses CELL=...` its shortest pulses in designs/CELL/pulses.csv, and `make views
+CELL=...` and `make verilog CELL=...` write the cell's schematic, LEF, symbol and Verilog model
+into views/CELL/. CI's datasheet stage fails, naming the file, when one of them differs from
+the run that its datasheet names or from its regeneration.
 
 ## Electrode drive
 
@@ -187,12 +191,14 @@ verdicts hold no fault check.
                         kitfigures (the kit's per-um figures, data/kit_figures.json), estimate (hand CV/I),
                         optimise (the sizing step), crossings (the crossings study), wiring (per-net
                         wiring capacitance of an extraction), raw, edges and post (the delay bench's raw
-                        file read again), values (signoff's values.csv of a run), symbol, verilog and
-                        datasheet (views), sequence (the electrode drive's SEL sources and marks),
+                        file read again), values (signoff's values.csv of a run), symbol, pulses, verilog
+                        and datasheet (views), sequence (the electrode drive's SEL sources and marks),
                         layout/ (tech, primitives, floorplan, cells, lef, picture, standin), checks/ (guard rings)
-    designs/NAME/       sizes.json of each design; a recorded cell's delays.csv for its Verilog model
+    designs/NAME/       sizes.json of each design; each cell's pulses.csv and a recorded cell's delays.csv
+                        for its Verilog model
     benches/NAME/       ngspice decks: delay, power, fast and powerup carry rows; dropout and detector
-                        print figures for the power-up note and the datasheet (`signoff sim CONFIG BENCH`);
+                        print figures for the power-up note and the datasheet (`signoff sim CONFIG BENCH`),
+                        and pulse the width of an IN pulse that reaches OUT for the Verilog model;
                         benches/edrive4: seq, sweep, powerup, dropout and idle carry rows; grant and
                         detector print a hand-over's timing and the detector's trip points
     views/CELL/         generated schematic, LEF, xschem symbol, behavioural Verilog model and datasheet
