@@ -4,7 +4,7 @@ Design review findings
 
 The findings below are those of "Design review of the plan, round 1", of "Review of the plan
 changes, turn 2", "turn 3", "turn 4" and "turn 5", and of the second review of the plan, an
-issue of this project, all on "ingressdrive: architecture". The tables give each finding with its
+issue of this project, all on "ingressdrive: architecture", and those filed as issues. The tables give each finding with its
 failing case, its fix and the test or run that shows the fix holds. Where the part that
 mends a finding is not built yet, the row names that part and its row on signoff/pending.
 

@@ -580,6 +580,20 @@ def test_the_first_line_names_the_command_the_values_and_the_pulses(tmp_path):
         "from build/signoff/ls18to33/spec/values.csv and designs/ls18to33_c1p2/pulses.csv; do not edit.")
 
 
+def edited(name, old, new, folder):
+    """A copy in folder of the case file name, with old replaced by new."""
+    text = (CASES / name).read_text()
+    assert old in text
+    path = folder / name
+    path.write_text(text.replace(old, new))
+    return path
+
+
+def writes_nothing(folder, values=CASES / "values.csv", pulses=CASES / "pulses.csv"):
+    out = folder / "model.v"
+    return verilog.main(["--values", str(values), "--pulses", str(pulses), "--out", str(out)]) == 1 and not out.exists()
+
+
 TYPICAL_TPLH = "tplh,tt temp=27 vdd=1.8 vddh=3.3,1.5,ns,layout"
 
 
@@ -597,14 +611,8 @@ TYPICAL_TPLH = "tplh,tt temp=27 vdd=1.8 vddh=3.3,1.5,ns,layout"
     (TYPICAL_TPLH, TYPICAL_TPLH.replace("1.5", "-1.5"), "tplh of -1.5 ns"),
 ])
 def test_a_garbled_or_short_values_file_writes_nothing(old, new, message, tmp_path, capsys):
-    text = (CASES / "values.csv").read_text()
-    assert old in text
-    values = tmp_path / "values.csv"
-    values.write_text(text.replace(old, new))
-    out = tmp_path / "model.v"
-    assert verilog.main(["--values", str(values), "--pulses", str(CASES / "pulses.csv"), "--out", str(out)]) == 1
+    assert writes_nothing(tmp_path, values=edited("values.csv", old, new, tmp_path))
     assert message in capsys.readouterr().err
-    assert not out.exists()
 
 
 TYPICAL_HIGH = "pulse_high,tt temp=27 vdd=1.8 vddh=3.3,0.7,ns,layout"
@@ -625,36 +633,26 @@ SLOW_LOW = "pulse_low,ss temp=85 vdd=1.62 vddh=3.0,0.65,ns,layout"
     (SLOW_LOW, SLOW_LOW.replace("0.65", "1.9"), "is not below tphl (1900.000 ps)"),
 ])
 def test_a_garbled_or_short_pulses_file_writes_nothing(old, new, message, tmp_path, capsys):
-    text = (CASES / "pulses.csv").read_text()
-    assert old in text
-    pulses = tmp_path / "pulses.csv"
-    pulses.write_text(text.replace(old, new))
-    out = tmp_path / "model.v"
-    assert verilog.main(["--values", str(CASES / "values.csv"), "--pulses", str(pulses), "--out", str(out)]) == 1
+    assert writes_nothing(tmp_path, pulses=edited("pulses.csv", old, new, tmp_path))
     assert message in capsys.readouterr().err
-    assert not out.exists()
 
 
 @pytest.mark.parametrize("width", ["0.101", "1.499"])
 def test_a_width_just_inside_its_bounds_is_taken(width, tmp_path):
-    pulses = tmp_path / "pulses.csv"
-    pulses.write_text((CASES / "pulses.csv").read_text().replace(TYPICAL_HIGH, TYPICAL_HIGH.replace("0.7", width)))
+    pulses = edited("pulses.csv", TYPICAL_HIGH, TYPICAL_HIGH.replace("0.7", width), tmp_path)
     text = generated(tmp_path, pulses=pulses).read_text()
     assert f"localparam real PULSE_HIGH = {float(width) * 1000:.3f};  // tt, 27 C" in text
 
 
 def test_a_low_pulse_must_exceed_the_amount_by_which_tphl_exceeds_tplh(tmp_path, capsys):
     # tphl above tplh by 200 ps at tt, 27 C: a low pulse of 200 ps would end OUT high
-    values = tmp_path / "values.csv"
-    values.write_text((CASES / "values.csv").read_text().replace(TYPICAL_TPLH, TYPICAL_TPLH.replace("1.5", "1.2")))
-    for width, taken in (("0.2", False), ("0.201", True)):
-        pulses = tmp_path / f"pulses_{width}.csv"
-        pulses.write_text((CASES / "pulses.csv").read_text().replace(
-            "pulse_low,tt temp=27 vdd=1.8 vddh=3.3,0.5,", f"pulse_low,tt temp=27 vdd=1.8 vddh=3.3,{width},").replace(
-            TYPICAL_HIGH, TYPICAL_HIGH.replace("0.7", "0.6")))
-        out = tmp_path / f"model_{width}.v"
-        assert (verilog.main(["--values", str(values), "--pulses", str(pulses), "--out", str(out)]) == 0) is taken
+    values = edited("values.csv", TYPICAL_TPLH, TYPICAL_TPLH.replace("1.5", "1.2"), tmp_path)
+    typical_low = "pulse_low,tt temp=27 vdd=1.8 vddh=3.3,0.5,"
+    assert writes_nothing(tmp_path, values, edited("pulses.csv", typical_low, typical_low.replace("0.5", "0.2"),
+                                                   tmp_path))
     assert "pulse_low of 200.000 ps at tt, 27 C, VDDL 1.8 V, VDDH 3.3 V is not above tphl" in capsys.readouterr().err
+    assert not writes_nothing(tmp_path, values, edited("pulses.csv", typical_low, typical_low.replace("0.5", "0.201"),
+                                                       tmp_path))
 
 
 def test_a_missing_values_file_fails_the_command_and_keeps_the_model(tmp_path):

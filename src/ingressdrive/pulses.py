@@ -133,7 +133,11 @@ def main(argv=None):
                     for row, key in wanted}
             found = {}
             for (row, key), run in runs.items():
-                shortest, longest = run.result()
+                try:
+                    shortest, longest = run.result()
+                except PulseError:
+                    pool.shutdown(cancel_futures=True)
+                    raise
                 found[row, key] = shortest
                 print(f"{row} at {verilog.label(key)}: {shortest * 1000:.1f} ps reaches OUT, "
                       f"{longest * 1000:.1f} ps does not")
